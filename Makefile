@@ -1,0 +1,41 @@
+# wesmul make targets; every simulation goes through signoff sim with the kit's corner models
+
+CONFIG := signoff/wesmul.toml
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?=
+VCC ?=
+
+corner_tt := tt
+corner_ss := ss_cold
+corner_ff := ff_cold
+corner_name = $(or $(corner_$(CORNER)),$(CORNER))
+at_options = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VCC),--at vdd=$(VCC))
+
+.PHONY: bench iq-sweep stability char test pytest signoff
+
+bench:
+	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --out build/bench
+
+iq-sweep:
+	signoff sim $(CONFIG) iq_sweep --corner $(corner_name) $(at_options) --out build/iq_sweep
+	$(PYTHON) tools/iq_table.py build/iq_sweep
+
+stability:
+	signoff sim $(CONFIG) stab --corner $(corner_name) $(at_options) --out build/stability
+
+# sizing tables at tt and ss_hot, committed as doc/char_tt.csv and doc/char_ss_hot.csv
+char:
+	signoff sim $(CONFIG) char --corner tt --out build/char_tt
+	signoff sim $(CONFIG) char --corner ss_hot --out build/char_ss_hot
+	$(PYTHON) tools/char_table.py build/char_tt doc
+	$(PYTHON) tools/char_table.py build/char_ss_hot doc
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config; done

@@ -1,0 +1,1 @@
+"""WESMUL measurement code: harmonic power and two-port stability."""
