@@ -4,10 +4,12 @@ wesmul chain, 0 dBm at fin from 50 ohm into 50 ohm
 .include ../design/tripler.sp
 .include ../design/wesmul.sp
 
-* trapezoid with edges of 1/(3 fin) has no third harmonic, 0.601 V gives 0 dBm available
+* trapezoid with edges of 1/(3 fin) and 50 % duty, so no third harmonic; 0.601 V gives 0 dBm available
+* it is a clipped triangle in a b-source because pulse's breakpoints stalled ngspice near 1 ns
 .param amp = 0.601
-.param edge = {1/(3*fin)}
-vsrc src 0 PULSE({-amp} {amp} 0 {edge} {edge} {1/(2*fin) - edge} {1/fin})
+vparam_fin param_fin 0 {fin}
+vparam_vdd param_vdd 0 {vdd}
+bsrc src 0 v = {amp}*max(-1, min(1, 1.5*(4*abs(time*{fin} - 0.25 - floor(time*{fin} + 0.25)) - 1)))
 rsrc src rfin 50
 rload rfout 0 50
 vcc vcc 0 {vdd}
@@ -19,16 +21,26 @@ xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-let fin = 25e9
-let vsupply = 2.5
-PROBES
 
 * quiescent: the same circuit with the source at 0 V
 alterparam amp = 0
 reset
-save SAVES
+save v(src) v(rfout) i(vcc) v(param_fin) v(param_vdd) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie] @q.xdut.xdriver.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ib] v(xdut.xamp.xstage1.base) v(xdut.xamp.xstage1.casc) v(xdut.xamp.xstage1.coll) v(xdut.xamp.xstage1.emit) v(xdut.xamp.xstage1.mid) v(xdut.xamp.xstage2.base) v(xdut.xamp.xstage2.casc) v(xdut.xamp.xstage2.coll) v(xdut.xamp.xstage2.emit) v(xdut.xamp.xstage2.mid) v(xdut.xdriver.base1) v(xdut.xdriver.base2) v(xdut.xdriver.col) v(xdut.xdriver.emit1) v(xdut.xdriver.mid) v(xdut.xtripler.x)
 tran 10p 2n
-QUIESCENT
+let fin = v(param_fin)[0]
+let vsupply = v(param_vdd)[0]
+let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
+meas tran iq_driver_quiescent avg emitter_driver from=1n to=2n
+let emitter_amp1 = -1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ie]
+meas tran iq_amp1_quiescent avg emitter_amp1 from=1n to=2n
+let emitter_amp2 = -1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
+meas tran iq_amp2_quiescent avg emitter_amp2 from=1n to=2n
+let base_driver = 1e6*@q.xdut.xdriver.xq2.qnpn13g2[ib]
+meas tran ib_q2_driver_quiescent avg base_driver from=1n to=2n
+let base_amp1 = 1e6*@q.xdut.xamp.xstage1.xq2.qnpn13g2[ib]
+meas tran ib_q2_amp1_quiescent avg base_amp1 from=1n to=2n
+let base_amp2 = 1e6*@q.xdut.xamp.xstage2.xq2.qnpn13g2[ib]
+meas tran ib_q2_amp2_quiescent avg base_amp2 from=1n to=2n
 
 * driven: 6 ns to settle (thermal time constants near 5 ns), then 32 periods
 alterparam amp = 0.601
@@ -38,9 +50,90 @@ let tstart = 6n
 let tstop = tstart + 32*period
 let tstep = period/120
 let tmax = period/60
-save SAVES
+let window = tstop - 32*period
+set window_start = $&window
+set window_stop = $&tstop
+set supply_volts = $&vsupply
+save v(src) v(rfout) i(vcc) v(param_fin) v(param_vdd) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie] @q.xdut.xdriver.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ib] v(xdut.xamp.xstage1.base) v(xdut.xamp.xstage1.casc) v(xdut.xamp.xstage1.coll) v(xdut.xamp.xstage1.emit) v(xdut.xamp.xstage1.mid) v(xdut.xamp.xstage2.base) v(xdut.xamp.xstage2.casc) v(xdut.xamp.xstage2.coll) v(xdut.xamp.xstage2.emit) v(xdut.xamp.xstage2.mid) v(xdut.xdriver.base1) v(xdut.xdriver.base2) v(xdut.xdriver.col) v(xdut.xdriver.emit1) v(xdut.xdriver.mid) v(xdut.xtripler.x)
 tran $&tstep $&tstop $&tstart $&tmax
-DRIVEN
+let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
+meas tran iq_driver_driven avg emitter_driver from=$window_start to=$window_stop
+let emitter_amp1 = -1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ie]
+meas tran iq_amp1_driven avg emitter_amp1 from=$window_start to=$window_stop
+let emitter_amp2 = -1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
+meas tran iq_amp2_driven avg emitter_amp2 from=$window_start to=$window_stop
+let base_driver = 1e6*@q.xdut.xdriver.xq2.qnpn13g2[ib]
+meas tran ib_q2_driver_driven avg base_driver from=$window_start to=$window_stop
+let base_amp1 = 1e6*@q.xdut.xamp.xstage1.xq2.qnpn13g2[ib]
+meas tran ib_q2_amp1_driven avg base_amp1 from=$window_start to=$window_stop
+let base_amp2 = 1e6*@q.xdut.xamp.xstage2.xq2.qnpn13g2[ib]
+meas tran ib_q2_amp2_driven avg base_amp2 from=$window_start to=$window_stop
+let supply_ma = -1000*i(vcc)
+meas tran supply_driven avg supply_ma from=$window_start to=$window_stop
+let pdc = $supply_volts*supply_driven
+
+* peak junction voltages of every hbt
+let vce_driver_q1 = v(xdut.xdriver.mid) - v(xdut.xdriver.emit1)
+let vcb_driver_q1 = v(xdut.xdriver.mid) - v(xdut.xdriver.base1)
+meas tran vce_driver_q1_peak max vce_driver_q1 from=$window_start to=$window_stop
+meas tran vcb_driver_q1_peak max vcb_driver_q1 from=$window_start to=$window_stop
+let vce_driver_q2 = v(xdut.xdriver.col) - v(xdut.xdriver.mid)
+let vcb_driver_q2 = v(xdut.xdriver.col) - v(xdut.xdriver.base2)
+meas tran vce_driver_q2_peak max vce_driver_q2 from=$window_start to=$window_stop
+meas tran vcb_driver_q2_peak max vcb_driver_q2 from=$window_start to=$window_stop
+let vce_amp1_q1 = v(xdut.xamp.xstage1.mid) - v(xdut.xamp.xstage1.emit)
+let vcb_amp1_q1 = v(xdut.xamp.xstage1.mid) - v(xdut.xamp.xstage1.base)
+meas tran vce_amp1_q1_peak max vce_amp1_q1 from=$window_start to=$window_stop
+meas tran vcb_amp1_q1_peak max vcb_amp1_q1 from=$window_start to=$window_stop
+let vce_amp1_q2 = v(xdut.xamp.xstage1.coll) - v(xdut.xamp.xstage1.mid)
+let vcb_amp1_q2 = v(xdut.xamp.xstage1.coll) - v(xdut.xamp.xstage1.casc)
+meas tran vce_amp1_q2_peak max vce_amp1_q2 from=$window_start to=$window_stop
+meas tran vcb_amp1_q2_peak max vcb_amp1_q2 from=$window_start to=$window_stop
+let vce_amp2_q1 = v(xdut.xamp.xstage2.mid) - v(xdut.xamp.xstage2.emit)
+let vcb_amp2_q1 = v(xdut.xamp.xstage2.mid) - v(xdut.xamp.xstage2.base)
+meas tran vce_amp2_q1_peak max vce_amp2_q1 from=$window_start to=$window_stop
+meas tran vcb_amp2_q1_peak max vcb_amp2_q1 from=$window_start to=$window_stop
+let vce_amp2_q2 = v(xdut.xamp.xstage2.coll) - v(xdut.xamp.xstage2.mid)
+let vcb_amp2_q2 = v(xdut.xamp.xstage2.coll) - v(xdut.xamp.xstage2.casc)
+meas tran vce_amp2_q2_peak max vce_amp2_q2 from=$window_start to=$window_stop
+meas tran vcb_amp2_q2_peak max vcb_amp2_q2 from=$window_start to=$window_stop
+let diode_voltage = abs(v(xdut.xtripler.x))
+meas tran vce_tripler_peak max diode_voltage from=$window_start to=$window_stop
+
+* figures
+let value = tran1.iq_driver_quiescent
+echo "iq_driver_quiescent_ma = $&value"
+echo "iq_driver_driven_ma = $&iq_driver_driven"
+let value = tran1.iq_amp1_quiescent
+echo "iq_amp1_quiescent_ma = $&value"
+echo "iq_amp1_driven_ma = $&iq_amp1_driven"
+let value = tran1.iq_amp2_quiescent
+echo "iq_amp2_quiescent_ma = $&value"
+echo "iq_amp2_driven_ma = $&iq_amp2_driven"
+let value = tran1.ib_q2_driver_quiescent
+echo "ib_q2_driver_quiescent_ua = $&value"
+echo "ib_q2_driver_driven_ua = $&ib_q2_driver_driven"
+let value = tran1.ib_q2_amp1_quiescent
+echo "ib_q2_amp1_quiescent_ua = $&value"
+echo "ib_q2_amp1_driven_ua = $&ib_q2_amp1_driven"
+let value = tran1.ib_q2_amp2_quiescent
+echo "ib_q2_amp2_quiescent_ua = $&value"
+echo "ib_q2_amp2_driven_ua = $&ib_q2_amp2_driven"
+echo "vce_driver_q1_peak_v = $&vce_driver_q1_peak"
+echo "vcb_driver_q1_peak_v = $&vcb_driver_q1_peak"
+echo "vce_driver_q2_peak_v = $&vce_driver_q2_peak"
+echo "vcb_driver_q2_peak_v = $&vcb_driver_q2_peak"
+echo "vce_amp1_q1_peak_v = $&vce_amp1_q1_peak"
+echo "vcb_amp1_q1_peak_v = $&vcb_amp1_q1_peak"
+echo "vce_amp1_q2_peak_v = $&vce_amp1_q2_peak"
+echo "vcb_amp1_q2_peak_v = $&vcb_amp1_q2_peak"
+echo "vce_amp2_q1_peak_v = $&vce_amp2_q1_peak"
+echo "vcb_amp2_q1_peak_v = $&vcb_amp2_q1_peak"
+echo "vce_amp2_q2_peak_v = $&vce_amp2_q2_peak"
+echo "vcb_amp2_q2_peak_v = $&vcb_amp2_q2_peak"
+echo "vce_tripler_peak_v = $&vce_tripler_peak"
+echo "supply_driven_ma = $&supply_driven"
+echo "pdc_mw = $&pdc"
 linearize v(src) v(rfout)
 set wr_singlescale
 set wr_vecnames

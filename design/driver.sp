@@ -1,5 +1,7 @@
 * 25 GHz cascode driver
 
+.include ind_q.sp
+
 .subckt driver rfin rfout vcc vb ve gnd
 
 * input match
@@ -10,7 +12,7 @@ xlin match base1 ind_q l=400p ; series arm, lifts the base to 50 ohm
 
 * common-emitter stage
 xrchoke vb base1 gnd rppd w=1u l=1.65u ; 500 ohm, several times the bias cell output at fin and 3 fin
-xq1 mid base1 emit1 gnd npn13G2 Nx=8 m=4 ; 32 emitters at 0.6 ma each
+xq1 mid base1 emit1 gnd npn13G2 Nx=8 m=4 ; 32 emitters at 0.55 ma each
 xlemit emit1 ve ind_q l=75p ; degeneration, holds driven current near 25 ma
 
 * cascode

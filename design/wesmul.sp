@@ -2,11 +2,11 @@
 * every stage's q1 emitter return (ve) is tied to gnd here, where its bias cell's q3 returns too
 
 .param rbase_driver = 16k
-.param remit_driver = 50
-.param rbase_amp1 = 6k
-.param remit_amp1 = 50
-.param rbase_amp2 = 14k
-.param remit_amp2 = 50
+.param remit_driver = 35
+.param rbase_amp1 = 10k
+.param remit_amp1 = 20
+.param rbase_amp2 = 16k
+.param remit_amp2 = 25
 
 .subckt wesmul rfin rfout vcc iref_drv iref_amp1 iref_amp2 gnd
 xbias_driver vcc iref_drv vb_driver gnd gnd bias_cell rbase={rbase_driver} remit={remit_driver} ; driver q1 base current

@@ -1,0 +1,67 @@
+* two-stage 75 GHz cascode amplifier
+
+.include ind_q.sp
+
+.subckt amp75_stage1 rfin out vcc vb ve gnd
+
+* input match
+xrport rfin gnd gnd rppd w=1u l=3.58u ; 1k, keeps the port lossy below the band
+xcpin rfin gnd cap_cmim w=5.6u l=5.6u ; 47 fF, shunt arm of the input match
+xcin rfin match cap_cmim w=21.91u l=21.91u ; 0.72 pF dc block, near short at 75 GHz
+xlb match base ind_q l=100p ; series arm, tunes out the base capacitance
+xrchoke vb base gnd rppd w=1u l=3.58u ; 1k, about 7x the bias cell output
+
+* cascode
+xq1 mid base emit gnd npn13G2 Nx=5 m=2 ; 10 emitters at about 0.55 mA each
+xle emit ve ind_q l=30p ; degeneration sets the input resistance
+xq2 coll casc mid gnd npn13G2 Nx=5 m=2 ; same density as q1
+
+* cascode base at 0.7 vcc
+xrtop vcc casc gnd rppd w=2u l=5.5u ; 750 ohm, divider near 1 mA
+xrbot casc gnd gnd rppd w=2u l=13.19u ; 1.75k, holds q2 vce under 1.7 V at 2.7 V
+xrdec casc cascdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the decoupling
+xcdec cascdec gnd cap_cmim w=25.82u l=25.82u ; 1 pF, low base impedance at 25 and 75 GHz
+
+* supply decoupling
+xrvcc vcc vccdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the supply resonance
+xcvcc vccdec gnd cap_cmim w=36.51u l=36.51u ; 2 pF at the collector feed
+
+* interstage high-pass
+xlc vcc coll ind_q l=47p ; collector feed, resonates the output capacitance
+xcs coll out cap_cmim w=5.94u l=5.94u ; 53 fF series arm
+xlsh out gnd ind_q l=100p ; shunt arm and dc return of the interstage
+xrshunt out gnd gnd rppd w=1u l=7.42u ; 2k, damps the interstage below the band
+.ends amp75_stage1
+
+.subckt amp75_stage2 in rfout vcc vb ve gnd
+
+* input
+xcin in base cap_cmim w=25.82u l=25.82u ; 1 pF dc block, near short at 75 GHz
+xrchoke vb base gnd rppd w=1u l=3.58u ; 1k, about 7x the bias cell output
+
+* cascode
+xq1 mid base emit gnd npn13G2 Nx=8 m=2 ; 16 emitters at about 0.55 mA each
+xle emit ve ind_q l=4.3p ; light degeneration, gain is needed at ss_hot
+xq2 coll casc mid gnd npn13G2 Nx=8 m=2 ; same density as q1
+
+* cascode base at 0.7 vcc
+xrtop vcc casc gnd rppd w=2u l=5.5u ; 750 ohm, divider near 1 mA
+xrbot casc gnd gnd rppd w=2u l=13.19u ; 1.75k, holds q2 vce under 1.7 V at 2.7 V
+xrdec casc cascdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the decoupling
+xcdec cascdec gnd cap_cmim w=25.82u l=25.82u ; 1 pF, low base impedance at 25 and 75 GHz
+
+* supply decoupling
+xrvcc vcc vccdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the supply resonance
+xcvcc vccdec gnd cap_cmim w=36.51u l=36.51u ; 2 pF at the collector feed
+
+* output band-pass
+xlc vcc coll ind_q l=70p ; collector feed, resonates the output capacitance
+xcout coll series cap_cmim w=4.47u l=4.47u ; 30 fF dc block, sets the load line
+xlo series rfout ind_q l=24p ; series arm, trims the match and the 150 GHz harmonic
+xrport rfout gnd gnd rppd w=1u l=2.04u ; 600 ohm, keeps the port lossy below the band
+.ends amp75_stage2
+
+.subckt amp75 rfin rfout vcc vb1 ve1 vb2 ve2 gnd
+xstage1 rfin inter vcc vb1 ve1 gnd amp75_stage1 ; 5 mA gain stage
+xstage2 inter rfout vcc vb2 ve2 gnd amp75_stage2 ; 9 mA power stage, kept small for dc power
+.ends amp75
