@@ -1,6 +1,7 @@
 wesmul bias-loop phase margins, Tian probe at each q3 base
 
 .include ref100u.sp
+* the cell file by hand, because only its two halves are placed here
 .include ../design/bias_cell.sp
 .include ../design/tripler.sp
 .include ../design/wesmul.sp

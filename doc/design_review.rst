@@ -63,12 +63,15 @@ is still open, signoff/pending lists it.
        ss_hot, so a weak divider moves Q2's base by tenths of a volt.
      - serious risk at ff_hot and ss_hot
      - Q2's base divider runs at about 1 mA and is decoupled by cap_cmim through a small resistor.
-     - chain.sp prints Q2's base currents and each HBT's peak Vce and Vcb
+       This holds at tt, but at ff_cold stage 2 of amp75 still reverses about 220 uA of base
+       current under drive, about 110 mV at its base, and the case stays open.
+     - chain.sp prints Q2's base currents and each HBT's peak Vce and Vcb; open at ff_cold in
+       signoff/pending
    * - 8
      - At ss_cold, HBT self-heating can stall ngspice at zero current during start-up.
      - serious risk to startup
      - startup.sp runs with gear, reltol 1e-4, a 1 ns step bound and a 10 ns flat lead-in, with
-       self-heating kept.
+       self-heating kept. It ran at ss_cold without a stall.
      - startup row at ss_cold
    * - 9
      - A stage biased through a cell that follows the rectified RF, or a driver overdriven to
@@ -97,3 +100,16 @@ is still open, signoff/pending lists it.
      - stab.sp also cuts amp75 at the interstage with 50 ohm on its outer ports, and the loop of
        the two facing reflection coefficients must not encircle +1.
      - interstage_amp75 row (stab.sp, wesmul.stability)
+
+Smaller points were taken into the design as they stood. Every drift, error and margin is printed
+as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps
+its old value. The collector-substrate junction of the tripler diode on node x is simulated, and the
+second harmonic is measured rather than assumed to cancel. amp75's small-signal gain at tt is 18.1 dB at
+75 GHz and -20.1 dB at 25 GHz (stab.sp), 38 dB of selectivity against the 14 dB asked for, but only
+10.8 dB at 50 GHz. Q3 is a single instance, so the mismatch run moves each
+stage's current by its own draw.
+
+Two findings were added during the build and are not plan findings. The temperature drift of the
+stage current (doc/failures.md) was covered by an emitter resistor on Q3 and is held by the iq rows.
+ngspice's pulse source stalled the chain transient at a breakpoint, so the source is the same
+trapezoid written as a clipped triangle (doc/failures.md).

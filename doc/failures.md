@@ -28,3 +28,39 @@ of stage to Q3 current, so the driver's Q1 went from 50 to 32 emitters.
 
 `reset` clears the list of saved vectors, so the second transient of iq.sp (27 C, 2.5 V) had no
 emitter currents and its averages came out as zero. The save list is now given again after reset.
+
+## Chain transient stopped near 1 ns
+
+With a `PULSE` source, one mismatch sample at tt and the 27 GHz run stopped with 'timestep too
+small' (a step of 1e-24 s) about 0.98 ns into the driven transient, while every waveform was smooth.
+Two of the source's breakpoints had landed a rounding error apart. The source is now the same
+trapezoid (edges of 1/(3 fin), 50 % duty, 0.601 V) written in a B-source as a clipped triangle, which
+sets no breakpoints, and the step is bounded by tmax instead.
+
+## DC power of 172 to 184 mW at tt
+
+The first whole chain, with amp75's stages at 14 and 32 emitters, gave 11.6 dBm out but 68.7 mA
+driven, because stage 2 ran deep into compression and its mean current rose from 15.6 to 27.3 mA.
+Stage 1 went to 10 emitters and stage 2 to 16 (its collector feed from 44 to 70 pH for the smaller
+device), and the driver's Q3 degeneration from 50 to 35 ohm. The chain now gives 10.8 dBm and
+142 mW at tt, and 5.2 dBm at ss_hot.
+
+## Second-harmonic rejection of 22 dB at the ff corners (open)
+
+At ff_cold the chain gives 11.2 dBm at 75 GHz but only 22.2 dB over 50 GHz (23.7 dB at ff_hot),
+against 28.1 dB at tt. The tripler's 25 GHz trap detunes with the bcs capacitors, and amp75's
+stage 2, overdriven at this corner, mixes the residual 25 GHz with 75 GHz into 50 GHz. In the same
+runs stage 2's cascode device swings to 5.1 V Vce and its base current reverses. Four stage-2 output
+networks (45 and 60 fF coupling with 40 to 60 pH feeds) gave 21.7 to 23.9 dB at ff_cold and lost up
+to 5 dB at ss_hot, so none was kept. The row stays on signoff/pending.
+
+## Bias loop bench could not find the bias cell
+
+loop.sp opens each bias loop by placing the cell's two halves (bias_reference and bias_core) with a
+probe between them. `signoff` brings in a listed cell only where a deck places it by name, so the
+halves were unknown. loop.sp now includes design/bias_cell.sp itself.
+
+## Cells could not find ind_q
+
+`signoff` takes each listed cell from its own file, and driver and amp75 place ind_q, which lives in
+design/ind_q.sp. Both files now include it.
