@@ -15,7 +15,10 @@ at_options = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VCC),--at vdd=$(VCC))
 .PHONY: bench iq-sweep stability char test pytest signoff
 
 bench:
-	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --out build/bench
+	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --samples 0 --out build/bench
+	@for run in build/bench/spec/chain/*/; do \
+	  echo "$$run"; cat "$$run/post.log"; \
+	  grep -E '^(iq_.*_ma|pdc_mw) = ' "$$run/run.log"; done
 
 iq-sweep:
 	signoff sim $(CONFIG) iq_sweep --corner $(corner_name) $(at_options) --out build/iq_sweep

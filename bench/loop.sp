@@ -29,6 +29,11 @@ xcore_amp2 vcc x_amp2 vb_amp2 feed_amp2 base_amp2 0 0 bias_core rbase={rbase_amp
 vprobe_amp2 base_amp2 feed_amp2 dc 0 ac 0
 iprobe_amp2 0 feed_amp2 dc 0 ac 0
 
+* estimated bias-line loads, as in wesmul
+cwire_driver vb_driver 0 30f
+cwire_amp1 vb_amp1 0 30f
+cwire_amp2 vb_amp2 0 30f
+
 xdriver rfin drive vcc vb_driver 0 0 driver
 xtripler drive third 0 tripler
 xamp third rfout vcc vb_amp1 0 vb_amp2 0 0 amp75

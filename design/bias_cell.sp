@@ -3,8 +3,8 @@
 * remit degenerates q3 for the stage's emitter-inductor drop and for q3's own extra self-heating
 
 .subckt bias_cell vcc iref vb ve gnd rbase=20k remit=40
-xreference vcc iref x gnd bias_reference
-xcore vcc x vb base3 base3 ve gnd bias_core rbase={rbase} remit={remit}
+xreference vcc iref x gnd bias_reference ; sources 5 x iref into x
+xcore vcc x vb base3 base3 ve gnd bias_core rbase={rbase} remit={remit} ; q3 and q4, both drops matched to the stage
 .ends bias_cell
 
 * iref sits two vbe up, then 5 x iref turned around by a pmos mirror into out

@@ -4,7 +4,7 @@
 xc1 in gnd cap_cmim w=10.4u l=10.4u ; 165 ff, steps 50 ohm down to the diode resistance
 xl1 in x ind_q l=350p ; cancels the diode capacitance at fin, near open at 3 fin
 
-xcore x gnd tripler_core
+xcore x gnd tripler_core ; anti-parallel pair at x
 
 * output high-pass
 xc2 x mid cap_cmim w=8.3u l=8.3u ; 105 ff, high impedance at fin
