@@ -59,6 +59,11 @@ xlc vcc coll ind_q l=70p ; collector feed, resonates the output capacitance
 xcout coll series cap_cmim w=4.47u l=4.47u ; 30 fF dc block, sets the load line
 xlo series rfout ind_q l=24p ; series arm, trims the match and the 150 GHz harmonic
 xrport rfout gnd gnd rppd w=1u l=2.04u ; 600 ohm, keeps the port lossy below the band
+
+* 2 fin trap at the output, where stage 2 mixes leftover fin with 3 fin into 2 fin
+* a large l and small c keep the arm light at 3 fin, about 100 ohm inductive
+xltrap rfout trap ind_q l=400p ; series resonance with xctrap near 2 fin
+xctrap trap gnd cap_cmim w=4.11u l=4.11u ; 25 fF
 .ends amp75_stage2
 
 .subckt amp75 rfin rfout vcc vb1 ve1 vb2 ve2 gnd

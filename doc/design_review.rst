@@ -63,8 +63,8 @@ is still open, signoff/pending lists it.
        ss_hot, so a weak divider moves Q2's base by tenths of a volt.
      - serious risk at ff_hot and ss_hot
      - Q2's base divider runs at about 1 mA and is decoupled by cap_cmim through a small resistor.
-       This holds at tt, but at ff_cold stage 2 of amp75 still reverses about 220 uA of base
-       current under drive, about 110 mV at its base, and the case stays open.
+       This holds at tt, but at ff_cold stage 2 of amp75 still reverses about 120 uA of base
+       current under drive, about 60 mV at its base, and the case stays open.
      - chain.sp prints Q2's base currents and each HBT's peak Vce and Vcb; open at ff_cold in
        signoff/pending
    * - 8
@@ -104,9 +104,9 @@ is still open, signoff/pending lists it.
 Smaller points were taken into the design as they stood. Every drift, error and margin is printed
 as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps
 its old value. The collector-substrate junction of the tripler diode on node x is simulated, and the
-second harmonic is measured rather than assumed to cancel. amp75's small-signal gain at tt is 18.1 dB at
-75 GHz and -20.1 dB at 25 GHz (stab.sp), 38 dB of selectivity against the 14 dB asked for, but only
-10.8 dB at 50 GHz. Q3 is a single instance, so the mismatch run moves each
+second harmonic is measured rather than assumed to cancel. amp75's small-signal gain at tt is 17.4 dB at
+75 GHz, -20.8 dB at 25 GHz and -6.8 dB at 50 GHz (stab.sp), 38 dB of selectivity at fin against
+the 14 dB asked for. Q3 is a single instance, so the mismatch run moves each
 stage's current by its own draw.
 
 Two findings were added during the build and are not plan findings. The temperature drift of the

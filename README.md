@@ -28,31 +28,41 @@ corner (27 C, 2.5 V); the worst column is the worst corner or sample of the row.
 
 | row | limit | tt | worst | status |
 |---|---|---|---|---|
-| function_tt: output at 75 GHz, tt | at least 0 dBm | 10.8 dBm | | met |
-| pout: output at 75 GHz, every corner | at least 0 dBm | 10.8 dBm | 5.2 dBm (ss_hot) | met |
-| rej_f1: 3 fin over fin | at least 25 dB | 53.1 dB | 36.5 dB (ff_cold) | met |
-| rej_f2: 3 fin over 2 fin | at least 25 dB | 28.1 dB | 22.2 dB (ff_cold) | pending |
-| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 50.0 dB (sample 9) | met |
-| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 25.3 dB (sample 5) | met |
-| pdc: driven, references included, tt | at most 150 mW | 142.1 mW | | met |
-| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 10.3 and 10.8 dBm | | met |
+| function_tt: output at 75 GHz, tt | at least 0 dBm | 10.7 dBm | | met |
+| pout: output at 75 GHz, every corner | at least 0 dBm | 10.7 dBm | 4.4 dBm (ss_hot) | met |
+| rej_f1: 3 fin over fin | at least 25 dB | 54.8 dB | 40.0 dB (ff_cold) | met |
+| rej_f2: 3 fin over 2 fin | at least 25 dB | 41.2 dB | 35.0 dB (ff_hot) | met |
+| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 49.7 dB (sample 9) | met |
+| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 38.4 dB (sample 5) | met |
+| pdc: driven, references included, tt | at most 150 mW | 142.3 mW | | met |
+| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 10.4 and 10.6 dBm | | met |
 | iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | 6.2 % | 7.6 % (ff, 125 C, 2.7 V) | met |
 | iq_amp1: drift | at most 20 % | 6.2 % | 7.1 % (ff, 125 C, 2.7 V) | met |
 | iq_amp2: drift | at most 20 % | 6.1 % | 7.4 % (ff, 125 C, 2.7 V) | met |
 | headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | 0.61 V | 0.60 V (ss) | met |
 | mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.127 | 1.114 (ss_hot) | met |
-| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.162 | 1.146 (ss_hot) | met |
-| bias_loop: least phase margin of the bias loops | at least 45 deg | 77.3 deg | 74.0 deg (ff_cold) | met |
+| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.128 | 1.116 (ss_hot) | met |
+| bias_loop: least phase margin of the bias loops | at least 45 deg | 76.9 deg | 73.6 deg (ff_cold) | met |
 | startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met |
 | model: model against transistors | at most 1.5 dB | | | pending, no model yet |
 | interstage_amp75 (project row): encirclements of +1 at amp75's interstage | 0 | 0 | 0 | met |
 
 Open rows and parts not built yet are listed, with their reasons, in signoff/pending, which CI
 prints. The quiescent, driven and Q2 base currents and the peak Vce and Vcb of every HBT are printed by
-bench/chain.sp at each corner (build/signoff/wesmul/spec/chain/CORNER/run.log). At ff_cold, stage 2's
-cascode device reaches 5.1 V peak Vce and 4.4 V peak Vcb under drive, and its base current reverses
-(-216 uA), which moves its base by about 110 mV against the 30 mV the plan allows. This is open
-together with rej_f2.
+bench/chain.sp at each corner (build/signoff/wesmul/spec/chain/CORNER/run.log). The chain at each
+corner, from the same run:
+
+| corner | pout | rej_f1 | rej_f2 | DC power | peak Vce of amp75 stage-2 Q2 | its mean base current |
+|---|---|---|---|---|---|---|
+| tt | 10.7 dBm | 54.8 dB | 41.2 dB | 142 mW | 3.0 V | 39 uA |
+| ss_cold | 9.8 dBm | 51.1 dB | 45.6 dB | 121 mW | 2.7 V | 30 uA |
+| ss_hot | 4.4 dBm | 51.5 dB | 43.9 dB | 98 mW | 2.0 V | 51 uA |
+| ff_cold | 12.0 dBm | 40.0 dB | 35.3 dB | 226 mW | 4.9 V | -120 uA |
+| ff_hot | 10.3 dBm | 51.8 dB | 35.0 dB | 161 mW | 3.2 V | 20 uA |
+
+At ff_cold the chain is overdriven. Stage 2's cascode device swings to 4.9 V Vce and 4.3 V Vcb, and
+its base current reverses through avalanche, which moves its base by about 60 mV (estimated from the
+divider's 525 ohm) against the 30 mV the plan allows. This stays open in signoff/pending.
 
 ## Using it
 
@@ -73,8 +83,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 cells and the model, and are not there yet.
 
 One chain run (bench/chain.sp at tt, 8.3 ns of transient) takes 32 CPU-seconds against a budget of
-2 CPU-minutes. The whole of `signoff run signoff/wesmul.toml` took 2 minutes 17 seconds of wall time
-and 12.6 CPU-minutes on 8 cores.
+2 CPU-minutes. The whole of `signoff run signoff/wesmul.toml` took 1 minute 25 seconds of wall time
+and 10 CPU-minutes on 8 cores, and `.ci/run` on a clean clone about 2 minutes.
 
 ## Layout of the project
 
