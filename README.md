@@ -26,26 +26,26 @@ All figures below are from the schematic (no block is drawn yet), made by `signo
 signoff/wesmul.toml` (the CI run) at the corners the locked limits name. The tt column is the typical
 corner (27 C, 2.5 V); the worst column is the worst corner or sample of the row.
 
-| row | limit | tt | worst | status |
-|---|---|---|---|---|
-| function_tt: output at 75 GHz, tt | at least 0 dBm | 10.7 dBm | | met |
-| pout: output at 75 GHz, every corner | at least 0 dBm | 10.7 dBm | 4.4 dBm (ss_hot) | met |
-| rej_f1: 3 fin over fin | at least 25 dB | 54.8 dB | 40.0 dB (ff_cold) | met |
-| rej_f2: 3 fin over 2 fin | at least 25 dB | 41.2 dB | 35.0 dB (ff_hot) | met |
-| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 49.7 dB (sample 9) | met |
-| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 38.4 dB (sample 5) | met |
-| pdc: driven, references included, tt | at most 150 mW | 142.3 mW | | met |
-| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 10.4 and 10.6 dBm | | met |
-| iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | 6.2 % | 7.6 % (ff, 125 C, 2.7 V) | met |
-| iq_amp1: drift | at most 20 % | 6.2 % | 7.1 % (ff, 125 C, 2.7 V) | met |
-| iq_amp2: drift | at most 20 % | 6.1 % | 7.4 % (ff, 125 C, 2.7 V) | met |
-| headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | 0.61 V | 0.60 V (ss) | met |
-| mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.127 | 1.114 (ss_hot) | met |
-| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.128 | 1.116 (ss_hot) | met |
-| bias_loop: least phase margin of the bias loops | at least 45 deg | 76.9 deg | 73.6 deg (ff_cold) | met |
-| startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met |
-| model: model against transistors | at most 1.5 dB | | | pending, no model yet |
-| interstage_amp75 (project row): encirclements of +1 at amp75's interstage | 0 | 0 | 0 | met |
+| row | limit | tt | worst | status | bench |
+|---|---|---|---|---|---|
+| function_tt: output at 75 GHz, tt | at least 0 dBm | 10.7 dBm | | met | chain |
+| pout: output at 75 GHz, every corner | at least 0 dBm | 10.7 dBm | 4.4 dBm (ss_hot) | met | chain |
+| rej_f1: 3 fin over fin | at least 25 dB | 54.8 dB | 40.0 dB (ff_cold) | met | chain |
+| rej_f2: 3 fin over 2 fin | at least 25 dB | 41.2 dB | 35.0 dB (ff_hot) | met | chain |
+| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 49.7 dB (sample 9) | met | chain |
+| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 38.4 dB (sample 5) | met | chain |
+| pdc: driven, references included, tt | at most 150 mW | 142.3 mW | | met | chain |
+| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 10.4 and 10.6 dBm | | met | chain |
+| iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | 6.2 % | 7.6 % (ff, 125 C, 2.7 V) | met | iq |
+| iq_amp1: drift | at most 20 % | 6.2 % | 7.1 % (ff, 125 C, 2.7 V) | met | iq |
+| iq_amp2: drift | at most 20 % | 6.1 % | 7.4 % (ff, 125 C, 2.7 V) | met | iq |
+| headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | 0.61 V | 0.60 V (ss) | met | iq |
+| mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.127 | 1.114 (ss_hot) | met | stab |
+| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.128 | 1.116 (ss_hot) | met | stab |
+| bias_loop: least phase margin of the bias loops | at least 45 deg | 76.9 deg | 73.6 deg (ff_cold) | met | loop |
+| startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met | startup |
+| model: model against transistors | at most 1.5 dB | | | pending, no model yet | none yet |
+| interstage_amp75 (project row): encirclements of +1 at amp75's interstage | 0 | 0 | 0 | met | stab |
 
 Open rows and parts not built yet are listed, with their reasons, in signoff/pending, which CI
 prints. The quiescent, driven and Q2 base currents and the peak Vce and Vcb of every HBT are printed by
