@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of WESMUL was reviewed by reading and hand calculation before any circuit was drawn, and a
-second reading of the plan raised two more cases. Each finding below gives the failing case, its
+second reading of the plan raised two more cases. Figures quoted below are from the schematic, from
+the bench that each row names. Each finding below gives the failing case, its
 severity, the change made and the test or run of this project that covers it. Where a covering run
 is still open, signoff/pending lists it.
 
@@ -105,7 +106,7 @@ Smaller points were taken into the design as they stood. Every drift, error and 
 as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps
 its old value. The collector-substrate junction of the tripler diode on node x is simulated, and the
 second harmonic is measured rather than assumed to cancel. amp75's small-signal gain at tt is 17.4 dB at
-75 GHz, -20.8 dB at 25 GHz and -6.8 dB at 50 GHz (stab.sp), 38 dB of selectivity at fin against
+75 GHz, -20.8 dB at 25 GHz and -6.8 dB at 50 GHz (stab.sp on the schematic), 38 dB of selectivity at fin against
 the 14 dB asked for. Q3 is a single instance, so the mismatch run moves each
 stage's current by its own draw.
 

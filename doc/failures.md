@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while the design was built, with its cause and the fix.
+Each entry is a failure met while the design was built, with its cause and the fix. The figures are
+from the schematic. Where a note names no bench, they come from working decks of single blocks made
+during the design, which are not kept in the project.
 
 ## Inductor model would not load
 
