@@ -30,9 +30,9 @@ vprobe_amp2 base_amp2 feed_amp2 dc 0 ac 0
 iprobe_amp2 0 feed_amp2 dc 0 ac 0
 
 * estimated bias-line loads, as in wesmul
-cwire_driver vb_driver 0 30f
-cwire_amp1 vb_amp1 0 30f
-cwire_amp2 vb_amp2 0 30f
+cwire_driver vb_driver 0 {cwire_bias}
+cwire_amp1 vb_amp1 0 {cwire_bias}
+cwire_amp2 vb_amp2 0 {cwire_bias}
 
 xdriver rfin drive vcc vb_driver 0 0 driver
 xtripler drive third 0 tripler

@@ -13,9 +13,9 @@ xref_amp2 vcc iref_amp2 ref100u
 xbias_driver vcc iref_drv vb_driver 0 0 bias_cell rbase={rbase_driver} remit={remit_driver}
 xbias_amp1 vcc iref_amp1 vb_amp1 0 0 bias_cell rbase={rbase_amp1} remit={remit_amp1}
 xbias_amp2 vcc iref_amp2 vb_amp2 0 0 bias_cell rbase={rbase_amp2} remit={remit_amp2}
-cwire_driver vb_driver 0 30f
-cwire_amp1 vb_amp1 0 30f
-cwire_amp2 vb_amp2 0 30f
+cwire_driver vb_driver 0 {cwire_bias}
+cwire_amp1 vb_amp1 0 {cwire_bias}
+cwire_amp2 vb_amp2 0 {cwire_bias}
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 

@@ -1,3 +1,5 @@
+.include ind_q.sp
+
 .subckt tripler in out gnd
 
 * input low-pass

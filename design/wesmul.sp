@@ -10,15 +10,17 @@
 .param rbase_amp2 = 16k
 .param remit_amp2 = 25
 
+* bias lines run about 150 um from the bias cells beside the drawn core to the stages
+.param cwire_bias = 30f
+
 .subckt wesmul rfin rfout vcc iref_drv iref_amp1 iref_amp2 gnd
 xbias_driver vcc iref_drv vb_driver gnd gnd bias_cell rbase={rbase_driver} remit={remit_driver} ; driver q1 base current
 xbias_amp1 vcc iref_amp1 vb_amp1 gnd gnd bias_cell rbase={rbase_amp1} remit={remit_amp1} ; stage 1 q1 base current
 xbias_amp2 vcc iref_amp2 vb_amp2 gnd gnd bias_cell rbase={rbase_amp2} remit={remit_amp2} ; stage 2 q1 base current
 
-* bias lines run about 150 um from the bias cells beside the drawn core to the stages
-cwire_driver vb_driver gnd 30f ; estimated wire load
-cwire_amp1 vb_amp1 gnd 30f ; estimated wire load
-cwire_amp2 vb_amp2 gnd 30f ; estimated wire load
+cwire_driver vb_driver gnd {cwire_bias} ; estimated wire load
+cwire_amp1 vb_amp1 gnd {cwire_bias} ; estimated wire load
+cwire_amp2 vb_amp2 gnd {cwire_bias} ; estimated wire load
 
 xdriver rfin drive vcc vb_driver gnd gnd driver ; 25 GHz, 50 ohm out
 xtripler drive third gnd tripler ; 75 GHz, 50 ohm out
