@@ -30,9 +30,9 @@ corner (27 C, 2.5 V); the worst column is the worst corner or sample of the row.
 |---|---|---|---|---|---|
 | function_tt: output at 75 GHz, tt | at least 0 dBm | 10.7 dBm | | met | chain |
 | pout: output at 75 GHz, every corner | at least 0 dBm | 10.7 dBm | 4.4 dBm (ss_hot) | met | chain |
-| rej_f1: 3 fin over fin | at least 25 dB | 54.8 dB | 40.0 dB (ff_cold) | met | chain |
-| rej_f2: 3 fin over 2 fin | at least 25 dB | 41.2 dB | 35.0 dB (ff_hot) | met | chain |
-| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 49.7 dB (sample 9) | met | chain |
+| rej_f1: 3 fin over fin | at least 25 dB | 54.5 dB | 40.1 dB (ff_cold) | met | chain |
+| rej_f2: 3 fin over 2 fin | at least 25 dB | 41.1 dB | 35.0 dB (ff_hot) | met | chain |
+| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 49.8 dB (sample 9) | met | chain |
 | rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 38.4 dB (sample 5) | met | chain |
 | pdc: driven, references included, tt | at most 150 mW | 142.3 mW | | met | chain |
 | pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 10.4 and 10.6 dBm | | met | chain |
@@ -54,10 +54,10 @@ corner, from the same run:
 
 | corner | pout | rej_f1 | rej_f2 | DC power | peak Vce of amp75 stage-2 Q2 | its mean base current |
 |---|---|---|---|---|---|---|
-| tt | 10.7 dBm | 54.8 dB | 41.2 dB | 142 mW | 3.0 V | 39 uA |
-| ss_cold | 9.8 dBm | 51.1 dB | 45.6 dB | 121 mW | 2.7 V | 30 uA |
+| tt | 10.7 dBm | 54.5 dB | 41.1 dB | 142 mW | 3.0 V | 34 uA |
+| ss_cold | 9.8 dBm | 51.1 dB | 45.7 dB | 121 mW | 2.7 V | 30 uA |
 | ss_hot | 4.4 dBm | 51.5 dB | 43.9 dB | 98 mW | 2.0 V | 51 uA |
-| ff_cold | 12.0 dBm | 40.0 dB | 35.3 dB | 226 mW | 4.9 V | -120 uA |
+| ff_cold | 12.0 dBm | 40.1 dB | 35.4 dB | 226 mW | 4.9 V | -123 uA |
 | ff_hot | 10.3 dBm | 51.8 dB | 35.0 dB | 161 mW | 3.2 V | 20 uA |
 
 At ff_cold the chain is overdriven. Stage 2's cascode device swings to 4.9 V Vce and 4.3 V Vcb, and
@@ -84,7 +84,7 @@ cells and the model, and are not there yet.
 
 One chain run (bench/chain.sp at tt, 8.3 ns of transient) takes 32 CPU-seconds against a budget of
 2 CPU-minutes. The whole of `signoff run signoff/wesmul.toml` took 1 minute 25 seconds of wall time
-and 10 CPU-minutes on 8 cores, and `.ci/run` on a clean clone about 2 minutes.
+and 10 CPU-minutes on 8 cores, and `.ci/run` on a clean clone about 2.5 minutes.
 
 ## Layout of the project
 
