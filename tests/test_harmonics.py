@@ -45,6 +45,26 @@ def test_available_power_of_the_source():
     assert figures["pin_avail_dbm"] == pytest.approx(0.0, abs=0.01)
 
 
+@pytest.mark.parametrize("name, spur, ghz", [
+    ("spur_low_above.txt", 0.030, 37.5),
+    ("spur_high_above.txt", 0.030, 112.5),
+])
+def test_largest_spur_between_the_harmonics(name, spur, ghz):
+    figures = harmonics.measure(case(name), FIN)
+    assert figures["spur_db"] == pytest.approx(20 * math.log10(0.40 / spur), abs=0.05)
+    assert figures["spur_ghz"] == pytest.approx(ghz)
+    # the lines at 1.5 fin and 4.5 fin leave the harmonics and rejections as they were
+    assert figures["pout_dbm"] == pytest.approx(tone_dbm(0.40), abs=0.01)
+    assert figures["rej_f1_db"] == pytest.approx(20 * math.log10(0.40 / 0.20), abs=0.01)
+    assert figures["rej_f2_db"] == pytest.approx(20 * math.log10(0.40 / 0.05), abs=0.01)
+
+
+def test_spur_leaves_out_the_harmonics():
+    # fin and 2 fin lie 6 and 18 dB under 3 fin, and are no spur
+    figures = harmonics.measure(case("tone_f1_above.txt"), FIN)
+    assert figures["spur_db"] > 100
+
+
 @pytest.mark.parametrize("name, words", [
     ("tone_truncated.txt", "truncated"),
     ("tone_short.txt", "periods"),

@@ -4,7 +4,8 @@ Reads the waveform file that bench/chain.sp writes (a header of vector
 names, then time and one column per vector on a uniform time grid, with
 lines that start with # passed over) and
 gives the power at k fin into the load, the rejections of fin and 2 fin
-against 3 fin, and the available power of the source at fin.
+against 3 fin, the largest line that is no multiple of fin (spur), and the
+available power of the source at fin.
 """
 
 import argparse
@@ -18,6 +19,7 @@ LOAD_OHM = 50.0
 SOURCE_OHM = 50.0
 POINTS_PER_PERIOD = 512
 MIN_PERIODS = 8
+SPUR_HIGHEST = 6
 
 
 class WaveformError(ValueError):
@@ -64,8 +66,8 @@ def read_waveform(path):
     return names, time, {name: data[:, index] for index, name in enumerate(names[1:], start=1)}
 
 
-def phasors(time, values, fin, harmonics, periods=None):
-    """Complex peak amplitude at k fin for each k, over the last whole periods."""
+def window(time, values, fin, periods=None):
+    """Samples of the last whole periods on a uniform grid, and their count of periods."""
     period = 1.0 / fin
     available = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
     count = available if periods is None else periods
@@ -77,17 +79,38 @@ def phasors(time, values, fin, harmonics, periods=None):
     per_period = period / (time[1] - time[0])
     if abs(per_period - round(per_period)) < 1e-6 * per_period:
         points = int(round(per_period)) * count
-        grid = time[-points:]
-        sampled = values[-points:]
-    else:
-        start = time[-1] - count * period
-        grid = start + np.arange(1, count * POINTS_PER_PERIOD + 1) * (period / POINTS_PER_PERIOD)
-        sampled = np.interp(grid, time, values)
+        return time[-points:], values[-points:], count
+    start = time[-1] - count * period
+    grid = start + np.arange(1, count * POINTS_PER_PERIOD + 1) * (period / POINTS_PER_PERIOD)
+    return grid, np.interp(grid, time, values), count
+
+
+def phasors(time, values, fin, harmonics, periods=None):
+    """Complex peak amplitude at k fin for each k, over the last whole periods."""
+    grid, sampled, _ = window(time, values, fin, periods)
     result = {}
     for k in harmonics:
         kernel = np.exp(-2j * np.pi * k * fin * grid)
         result[k] = 2.0 * np.mean(sampled * kernel)
     return result
+
+
+def largest_spur(time, values, fin, periods=None, highest=SPUR_HIGHEST):
+    """Peak amplitude and frequency of the largest line off the multiples of fin.
+
+    Every bin of fin/N over the N whole periods of the window is a candidate, from
+    fin/N up to highest fin; DC and the bins at k fin are left out.
+    """
+    _, sampled, count = window(time, values, fin, periods)
+    spectrum = np.fft.rfft(sampled)
+    last = highest * count
+    if last >= len(spectrum):
+        raise WaveformError(f"{len(sampled) // count} points a period cannot show {highest} fin")
+    bins = np.arange(1, last + 1)
+    bins = bins[bins % count != 0]
+    peaks = 2.0 * np.abs(spectrum[bins]) / len(sampled)
+    largest = int(np.argmax(peaks))
+    return peaks[largest], bins[largest] * fin / count
 
 
 def dbm(peak_volts, ohms):
@@ -111,6 +134,9 @@ def measure(path, fin, output="v(rfout)", source="v(src)", periods=None):
         "rej_f2_db": power[3] - power[2],
     }
     figures["rej_worst_db"] = min(figures["rej_f1_db"], figures["rej_f2_db"])
+    spur_peak, spur_hz = largest_spur(time, columns[output], fin, periods)
+    figures["spur_db"] = power[3] - dbm(spur_peak, LOAD_OHM)
+    figures["spur_ghz"] = spur_hz / 1e9
     if source in columns:
         open_circuit = phasors(time, columns[source], fin, (1,), periods)[1]
         # available power: half the open-circuit voltage across a matched load
