@@ -1,6 +1,10 @@
 wesmul chain, 0 dBm at fin from 50 ohm into 50 ohm
 
 .include ref100u.sp
+.include ../design/bias_cell.sp
+.include ../design/driver.sp
+.include ../design/tripler_core.sp
+.include ../design/amp75.sp
 .include ../design/tripler.sp
 .include ../design/wesmul.sp
 

@@ -1,6 +1,10 @@
 wesmul quiescent current drift and bias headroom
 
 .include ref100u.sp
+.include ../design/bias_cell.sp
+.include ../design/driver.sp
+.include ../design/tripler_core.sp
+.include ../design/amp75.sp
 .include ../design/tripler.sp
 .include ../design/wesmul.sp
 

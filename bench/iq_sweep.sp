@@ -2,6 +2,10 @@ wesmul quiescent current against temperature, compensated cell and the usual mir
 
 .include ref100u.sp
 .include ../design/bias_mirror.sp
+.include ../design/bias_cell.sp
+.include ../design/driver.sp
+.include ../design/tripler_core.sp
+.include ../design/amp75.sp
 .include ../design/tripler.sp
 .include ../design/wesmul.sp
 

@@ -1,31 +1,33 @@
 wesmul bias-loop phase margins, Tian probe at each q3 base
 
 .include ref100u.sp
-* the cell file by hand, because only its two halves are placed here
 .include ../design/bias_cell.sp
+.include ../design/driver.sp
+.include ../design/tripler_core.sp
+.include ../design/amp75.sp
 .include ../design/tripler.sp
 .include ../design/wesmul.sp
 
-* the chain as in wesmul, with each bias cell opened between q3's base resistor and q3
+* the chain as in wesmul, with each bias loop opened between q3's base resistor and the cell's pin base
 rsrc rfin 0 50
 rload rfout 0 50
 vcc vcc 0 {vdd}
 
 xref_driver vcc iref_drv ref100u
-xreference_driver vcc iref_drv x_driver 0 bias_reference
-xcore_driver vcc x_driver vb_driver feed_driver base_driver 0 0 bias_core rbase={rbase_driver} remit={remit_driver}
+xbias_driver vcc iref_drv vb_driver base_driver emitter_driver 0 0 bias_cell
+xtrim_driver vb_driver feed_driver emitter_driver 0 0 bias_trim_driver
 vprobe_driver base_driver feed_driver dc 0 ac 0
 iprobe_driver 0 feed_driver dc 0 ac 0
 
 xref_amp1 vcc iref_amp1 ref100u
-xreference_amp1 vcc iref_amp1 x_amp1 0 bias_reference
-xcore_amp1 vcc x_amp1 vb_amp1 feed_amp1 base_amp1 0 0 bias_core rbase={rbase_amp1} remit={remit_amp1}
+xbias_amp1 vcc iref_amp1 vb_amp1 base_amp1 emitter_amp1 0 0 bias_cell
+xtrim_amp1 vb_amp1 feed_amp1 emitter_amp1 0 0 bias_trim_amp1
 vprobe_amp1 base_amp1 feed_amp1 dc 0 ac 0
 iprobe_amp1 0 feed_amp1 dc 0 ac 0
 
 xref_amp2 vcc iref_amp2 ref100u
-xreference_amp2 vcc iref_amp2 x_amp2 0 bias_reference
-xcore_amp2 vcc x_amp2 vb_amp2 feed_amp2 base_amp2 0 0 bias_core rbase={rbase_amp2} remit={remit_amp2}
+xbias_amp2 vcc iref_amp2 vb_amp2 base_amp2 emitter_amp2 0 0 bias_cell
+xtrim_amp2 vb_amp2 feed_amp2 emitter_amp2 0 0 bias_trim_amp2
 vprobe_amp2 base_amp2 feed_amp2 dc 0 ac 0
 iprobe_amp2 0 feed_amp2 dc 0 ac 0
 

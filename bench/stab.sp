@@ -1,6 +1,9 @@
 wesmul amplifier stability, each amplifier alone between 50 ohm ports
 
 .include ref100u.sp
+.include ../design/bias_cell.sp
+.include ../design/driver.sp
+.include ../design/amp75.sp
 .include ../design/wesmul.sp
 
 * 1 driver, 2 amp75, 3 amp75 up to the interstage, 4 amp75 from the interstage
@@ -10,9 +13,12 @@ vcc vcc 0 {vdd}
 xref_driver vcc iref_drv ref100u
 xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
-xbias_driver vcc iref_drv vb_driver 0 0 bias_cell rbase={rbase_driver} remit={remit_driver}
-xbias_amp1 vcc iref_amp1 vb_amp1 0 0 bias_cell rbase={rbase_amp1} remit={remit_amp1}
-xbias_amp2 vcc iref_amp2 vb_amp2 0 0 bias_cell rbase={rbase_amp2} remit={remit_amp2}
+xbias_driver vcc iref_drv vb_driver base_driver emitter_driver 0 0 bias_cell
+xtrim_driver vb_driver base_driver emitter_driver 0 0 bias_trim_driver
+xbias_amp1 vcc iref_amp1 vb_amp1 base_amp1 emitter_amp1 0 0 bias_cell
+xtrim_amp1 vb_amp1 base_amp1 emitter_amp1 0 0 bias_trim_amp1
+xbias_amp2 vcc iref_amp2 vb_amp2 base_amp2 emitter_amp2 0 0 bias_cell
+xtrim_amp2 vb_amp2 base_amp2 emitter_amp2 0 0 bias_trim_amp2
 cwire_driver vb_driver 0 {cwire_bias}
 cwire_amp1 vb_amp1 0 {cwire_bias}
 cwire_amp2 vb_amp2 0 {cwire_bias}

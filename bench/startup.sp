@@ -1,6 +1,10 @@
 wesmul bias start-up after a 1 us supply ramp
 
 .include ref100u.sp
+.include ../design/bias_cell.sp
+.include ../design/driver.sp
+.include ../design/tripler_core.sp
+.include ../design/amp75.sp
 .include ../design/tripler.sp
 .include ../design/wesmul.sp
 
