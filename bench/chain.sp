@@ -46,11 +46,11 @@ meas tran ib_q2_amp1_quiescent avg base_amp1 from=1n to=2n
 let base_amp2 = 1e6*@q.xdut.xamp.xstage2.xq2.qnpn13g2[ib]
 meas tran ib_q2_amp2_quiescent avg base_amp2 from=1n to=2n
 
-* driven: 6 ns to settle (thermal time constants near 5 ns), then 32 periods
+* driven: the window starts after four thermal time constants (5.2 ns each), then 32 periods
 alterparam amp = 0.601
 reset
 let period = 1/fin
-let tstart = 6n
+let tstart = 22n
 let tstop = tstart + 32*period
 let tstep = period/120
 let tmax = period/60
@@ -58,7 +58,7 @@ let window = tstop - 32*period
 set window_start = $&window
 set window_stop = $&tstop
 set supply_volts = $&vsupply
-save v(src) v(rfout) i(vcc) v(param_fin) v(param_vdd) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie] @q.xdut.xdriver.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ib] v(xdut.xamp.xstage1.base) v(xdut.xamp.xstage1.casc) v(xdut.xamp.xstage1.coll) v(xdut.xamp.xstage1.emit) v(xdut.xamp.xstage1.mid) v(xdut.xamp.xstage2.base) v(xdut.xamp.xstage2.casc) v(xdut.xamp.xstage2.coll) v(xdut.xamp.xstage2.emit) v(xdut.xamp.xstage2.mid) v(xdut.xdriver.base1) v(xdut.xdriver.base2) v(xdut.xdriver.col) v(xdut.xdriver.emit1) v(xdut.xdriver.mid) v(xdut.xtripler.x)
+save v(src) v(rfout) i(vcc) v(param_fin) v(param_vdd) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie] @q.xdut.xdriver.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ib] @q.xdut.xdriver.xq1.qnpn13g2[ic] @q.xdut.xdriver.xq2.qnpn13g2[ic] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ic] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ic] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ic] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ic] @q.xdut.xtripler.xcore.xd1a.qnpn13g2[ie] @q.xdut.xtripler.xcore.xd2a.qnpn13g2[ie] v(xdut.xamp.xstage1.base) v(xdut.xamp.xstage1.casc) v(xdut.xamp.xstage1.coll) v(xdut.xamp.xstage1.emit) v(xdut.xamp.xstage1.mid) v(xdut.xamp.xstage2.base) v(xdut.xamp.xstage2.casc) v(xdut.xamp.xstage2.coll) v(xdut.xamp.xstage2.emit) v(xdut.xamp.xstage2.mid) v(xdut.xdriver.base1) v(xdut.xdriver.base2) v(xdut.xdriver.col) v(xdut.xdriver.emit1) v(xdut.xdriver.mid) v(xdut.xtripler.x)
 tran $&tstep $&tstop $&tstart $&tmax
 let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
 meas tran iq_driver_driven avg emitter_driver from=$window_start to=$window_stop
@@ -101,8 +101,30 @@ let vce_amp2_q2 = v(xdut.xamp.xstage2.coll) - v(xdut.xamp.xstage2.mid)
 let vcb_amp2_q2 = v(xdut.xamp.xstage2.coll) - v(xdut.xamp.xstage2.casc)
 meas tran vce_amp2_q2_peak max vce_amp2_q2 from=$window_start to=$window_stop
 meas tran vcb_amp2_q2_peak max vcb_amp2_q2 from=$window_start to=$window_stop
+let vcb_peak = max(vcb_driver_q1_peak, vcb_driver_q2_peak)
+let vcb_peak = max(vcb_peak, max(vcb_amp1_q1_peak, vcb_amp1_q2_peak))
+let vcb_peak = max(vcb_peak, max(vcb_amp2_q1_peak, vcb_amp2_q2_peak))
+
+* tripler diodes: diode one's emitter is on gnd, diode two's on x
 let diode_voltage = abs(v(xdut.xtripler.x))
 meas tran vce_tripler_peak max diode_voltage from=$window_start to=$window_stop
+let reverse_diode1 = -v(xdut.xtripler.x)
+let reverse_diode2 = v(xdut.xtripler.x)
+meas tran veb_reverse_diode1_peak max reverse_diode1 from=$window_start to=$window_stop
+meas tran veb_reverse_diode2_peak max reverse_diode2 from=$window_start to=$window_stop
+
+* peak collector current per emitter, against 3.5 mA; a diode's is its emitter current
+let density_driver_q1 = 1000*@q.xdut.xdriver.xq1.qnpn13g2[ic]/32
+let density_driver_q2 = 1000*@q.xdut.xdriver.xq2.qnpn13g2[ic]/40
+let density_amp1_q1 = 1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ic]/10
+let density_amp1_q2 = 1000*@q.xdut.xamp.xstage1.xq2.qnpn13g2[ic]/10
+let density_amp2_q1 = 1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ic]/16
+let density_amp2_q2 = 1000*@q.xdut.xamp.xstage2.xq2.qnpn13g2[ic]/16
+let density_diode1 = -1000*@q.xdut.xtripler.xcore.xd1a.qnpn13g2[ie]/2
+let density_diode2 = -1000*@q.xdut.xtripler.xcore.xd2a.qnpn13g2[ie]/2
+foreach device driver_q1 driver_q2 amp1_q1 amp1_q2 amp2_q1 amp2_q2 diode1 diode2
+  meas tran ic_{$device}_peak max density_$device from=$window_start to=$window_stop
+end
 
 * figures
 let value = tran1.iq_driver_quiescent
@@ -135,7 +157,14 @@ echo "vce_amp2_q1_peak_v = $&vce_amp2_q1_peak"
 echo "vcb_amp2_q1_peak_v = $&vcb_amp2_q1_peak"
 echo "vce_amp2_q2_peak_v = $&vce_amp2_q2_peak"
 echo "vcb_amp2_q2_peak_v = $&vcb_amp2_q2_peak"
+echo "vcb_peak_v = $&vcb_peak"
 echo "vce_tripler_peak_v = $&vce_tripler_peak"
+echo "veb_reverse_diode1_peak_v = $&veb_reverse_diode1_peak"
+echo "veb_reverse_diode2_peak_v = $&veb_reverse_diode2_peak"
+foreach device driver_q1 driver_q2 amp1_q1 amp1_q2 amp2_q1 amp2_q2 diode1 diode2
+  let value = ic_{$device}_peak
+  echo "ic_{$device}_peak_ma_per_emitter = $&value"
+end
 echo "supply_driven_ma = $&supply_driven"
 echo "pdc_mw = $&pdc"
 linearize v(src) v(rfout)
