@@ -15,9 +15,31 @@ xqb3 pbias mirror gnd gnd npn13G2 Nx=1 ; as xqb1
 xqb4 pbias mirror gnd gnd npn13G2 Nx=1 ; as xqb1
 xqb5 pbias mirror gnd gnd npn13G2 Nx=1 ; as xqb1
 
-* pmos mirror into x
-xmp1 pbias pbias vcc vcc sg13_hv_pmos w=100u l=1u ng=10 ; long channel, low overdrive for headroom at x
-xmp2 x pbias vcc vcc sg13_hv_pmos w=100u l=1u ng=10 ; matched to xmp1
+* row fillers, drawn in the two gaps that put qa on the qb centroid
+xqd1 gnd gnd gnd gnd npn13G2 Nx=1 ; dummy, every terminal on gnd
+xqd2 gnd gnd gnd gnd npn13G2 Nx=1 ; as xqd1
+
+* pmos mirror into x, drawn as 20 single fingers in the order ABBA ABBA ... (A = xmp1, B = xmp2)
+xmp1a pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; long channel, low overdrive for headroom at x, one finger of ten
+xmp1b pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1c pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1d pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1e pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1f pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1g pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1h pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1i pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp1j pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
+xmp2a x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; matched to xmp1a
+xmp2b x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2c x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2d x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2e x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2f x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2g x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2h x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2i x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+xmp2j x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
 
 * compensated core: q3 senses the stage's vbe, q4 supplies both base currents
 xq3 x base emitter gnd npn13G2 Nx=1 ; one emitter at 0.5 mA, q1's density
