@@ -12,7 +12,9 @@ corner_ff := ff_cold
 corner_name = $(or $(corner_$(CORNER)),$(CORNER))
 at_options = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VCC),--at vdd=$(VCC))
 
-.PHONY: bench iq-sweep stability char test pytest signoff
+crossing_corners := ff_hot_low,hbt_slow_rc_fast_cold,hbt_slow_rc_fast_hot,hbt_fast_rc_slow_cold,hbt_fast_rc_slow_hot,ss_cold
+
+.PHONY: bench iq-sweep stability char crossings layout extract test pytest signoff
 
 bench:
 	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --samples 0 --out build/bench
@@ -34,11 +36,27 @@ char:
 	$(PYTHON) tools/char_table.py build/char_tt doc
 	$(PYTHON) tools/char_table.py build/char_ss_hot doc
 
+# each bench once at the crossings of the ranges, outside CI; the table is committed as doc/crossings.md
+# a missed row still gets its table, and a run that gave no figure stops the table script
+crossings:
+	-signoff sim crossings/crossings.toml chain iq stab loop startup --corner $(crossing_corners) --samples 0 --out build/crossings
+	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
+
+# the drawn core, and its pictures for the README (doc/*.png are generated here)
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/bias_cell.py build/gds/bias_cell.gds
+	$(PYTHON) tools/layout_png.py bias_cell build/gds/bias_cell.gds doc/bias_cell.png
+
+extract: layout
+	signoff extract signoff/bias_cell.toml
+	signoff run signoff/bias_cell.toml --only drc
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config; done
