@@ -67,3 +67,36 @@ halves were unknown. loop.sp now includes design/bias_cell.sp itself.
 
 `signoff` takes each listed cell from its own file, and driver and amp75 place ind_q, which lives in
 design/ind_q.sp. Both files now include it.
+
+## Division by two went unseen
+
+At ff_cold amp75 divided by two, with lines near 1.5 fin and 4.5 fin, the second only 13.5 dB under
+the 75 GHz output (fin = 25 GHz, chain at ff_cold, schematic). The harmonic measurement projected the
+window onto fin, 2 fin and 3 fin over 32 periods, an even count, so every half-integer line was
+orthogonal to its kernels and no row moved. wesmul.harmonics now also takes the whole spectrum of the
+window, every bin of fin/N up to 6 fin, and reports the largest line that is no multiple of fin as
+spur_db and spur_ghz, held by the spur rows.
+
+## Q3's emitter resistor below the kit's minimum length
+
+remit was an rppd 4 um wide and 0.03 to 0.26 um long, under the kit's 0.5 um (rppd_minL). ngspice
+simulated the short body, but the PCell would have drawn at least 0.5 um, about 50 ohm, and LVS does
+not compare resistor bodies. Both of Q3's resistors now stand beside each stage in wesmul.sp
+(bias_trim_driver, _amp1, _amp2), and remit is 1 um long and 9.4 to 16.5 um wide for the same 35, 20
+and 25 ohm. The worst drift at tt rose from 6.1 to 6.2 % to 6.9 to 7.3 % (iq at tt, schematic, before
+and after), well inside the 20 % row, and was not trimmed back.
+
+## Drawn bias cell: spacing and pad rules
+
+The first drawings of bias_cell failed the kit's DRC in three places. At a pitch of 7.0 um the pSD
+rings of neighbouring npn13G2 stood 0.30 um apart, under the 0.31 um of pSD.b, so the row pitch is
+now 7.2 um. A Via2 array along the pmos gate bus fell on the Qb collector vias and ran past its
+Metal3 bus (V2.a, V2.b, M3.c1), so the pbias bus now stays in Metal2. The Metal2 pad on rpd's head
+was 0.138 um² against the 0.144 um² of M2.d, and a Via1 at the end of a tap strip lacked its Metal1
+end cap (V1.c1); both pads are larger now.
+
+## Bias-cell fault stopped applying
+
+Moving Q3's resistors out of bias_cell left tests/faults/mirror_gate_to_drain.patch pointing at lines
+that no longer exist, and with bias_cell drawn a patch of the schematic alone no longer reaches the
+simulated netlist. The fault now plants the same slip in the schematic and in the layout script.
