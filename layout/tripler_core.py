@@ -1,0 +1,216 @@
+import contextlib
+import math
+import os
+import sys
+
+import gdstk
+
+import kit
+
+# diode of each instance, left to right; both diodes have their centroid in the middle of the row
+ORDER = (1, 2, 2, 1, 1, 2, 2, 1)
+
+GRID = 0.005
+WIDTH = 0.8
+LEVEL = 1.2
+TAP_PITCH = 1.5
+RING = 0.9
+PSD_OVER = 0.03
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def turned(bounds):
+    # the devices are placed a quarter turn counterclockwise, which shortens the row
+    (x0, y0), (x1, y1) = bounds
+    return (-y1, x0), (-y0, x1)
+
+
+def terminals(device):
+    # drawn collector and base Metal1 and emitter Metal2, each found by the PCell's own label
+    layers = {"C": (8, 0), "B": (8, 0), "E": (10, 0)}
+    found = {}
+    for label in device.labels:
+        for polygon in device.polygons:
+            if layers.get(label.text) == (polygon.layer, polygon.datatype) and polygon.contain(label.origin):
+                found[label.text] = turned(polygon.bounding_box())
+    if sorted(found) != ["B", "C", "E"]:
+        raise RuntimeError(f"npn13G2 terminals not found: {sorted(found)}")
+    return found
+
+
+def via_stack(cell, x, y, bottom, top):
+    metals = (kit.METAL1, kit.METAL2, kit.METAL3)
+    cuts = (kit.VIA1, kit.VIA2)
+    for level in range(bottom, top):
+        for offset in (-0.205, 0.205):
+            box(cell, cuts[level - 1], x + offset - 0.095, y - 0.095, x + offset + 0.095, y + 0.095)
+    for level in range(bottom, top + 1):
+        box(cell, metals[level - 1], x - 0.4, y - 0.175, x + 0.4, y + 0.175)
+
+
+def length(path):
+    return sum(math.dist(a, b) for a, b in zip(path, path[1:]))
+
+
+def tree(leaves, levels):
+    """Paths from the root to every leaf of a binary tree, one level of horizontal wire per entry of levels.
+
+    Each node sits where its two branches are equally long, so every leaf is the same distance from the root.
+    """
+    nodes = [[[leaf]] for leaf in leaves]
+    for level in levels:
+        parents = []
+        for first in range(0, len(nodes), 2):
+            (left, right) = nodes[first:first + 2]
+            (x1, y1), (x2, y2) = left[0][0], right[0][0]
+            reach1 = abs(level - y1) + length(left[0])
+            reach2 = abs(level - y2) + length(right[0])
+            x = snap((x1 + x2 + reach2 - reach1) / 2)
+            if not x1 <= x <= x2:
+                raise RuntimeError(f"no balanced node between {x1} and {x2} um")
+            parents.append([[(x, level), (x1, level)] + path for path in left]
+                           + [[(x, level), (x2, level)] + path for path in right])
+        nodes = parents
+    (root,) = nodes
+    return root
+
+
+def draw(cell, paths):
+    half = WIDTH / 2
+    for path in paths:
+        for (x0, y0), (x1, y1) in zip(path, path[1:]):
+            box(cell, kit.METAL3, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def effective(paths, diodes, diode):
+    # drawn length weighted by the square of each segment's share of one diode's current
+    share = {}
+    count = diodes.count(diode)
+    for path, owner in zip(paths, diodes):
+        if owner != diode:
+            continue
+        for segment in zip(path, path[1:]):
+            share[segment] = share.get(segment, 0) + 1 / count
+    return sum(math.dist(*segment) * part ** 2 for segment, part in share.items())
+
+
+def taps(cell, tap, x0, y0, x1, y1):
+    # ptap1 cells from (x0, y0) to (x1, y1), which bound their diffusion
+    (left, bottom), (right, top) = tap.bounding_box()
+    size = right - left - 2 * PSD_OVER
+    horizontal = x1 - x0 > y1 - y0
+    span = (x1 - x0) if horizontal else (y1 - y0)
+    count = int((span - size) // TAP_PITCH) + 2
+    step = (span - size) / (count - 1)
+    for index in range(count):
+        offset = snap(index * step)
+        cell.add(gdstk.Reference(tap, (x0 + offset, y0) if horizontal else (x0, y0 + offset)))
+
+
+@contextlib.contextmanager
+def warnings_to_stderr():
+    # KLayout's logger writes the kit's warnings to file descriptor 1, which carries the figures
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        yield
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
+
+
+def main(path):
+    with warnings_to_stderr():
+        device = kit.pcells({"tripler_npn": ("npn13G2", {"Nx": 2})})["tripler_npn"]
+    tap = kit.fixed_cell("ptap1")
+    pins = terminals(device)
+    (left, bottom), (right, top) = turned(device.bounding_box())
+    (collector, base, emitter) = (pins["C"], pins["B"], pins["E"])
+    cell = gdstk.Cell("tripler_core")
+
+    # devices in one row, all turned alike; neighbours share the devices' own substrate ring
+    pitch = snap(right - left - RING)
+    centres = [snap((index - (len(ORDER) - 1) / 2) * pitch) for index in range(len(ORDER))]
+
+    # Metal1 straps tie collector to base beyond both ends of the emitter fingers, and each strap
+    # widens into a tab that holds its via stack clear of the emitter plate
+    strap_top = (emitter[1][1] - 0.325, emitter[1][1] + 0.675)
+    strap_bottom = (emitter[0][1] - 0.675, emitter[0][1] + 0.345)
+
+    x_leaves, gnd_leaves = [], []
+    for centre, diode in zip(centres, ORDER):
+        cell.add(gdstk.Reference(device, (centre, 0), rotation=math.pi / 2))
+        for low, high in (strap_top, strap_bottom):
+            box(cell, kit.METAL1, centre + collector[0][0], low, centre + base[1][0], high)
+
+        # diode one reaches x from its straps and gnd from its emitter, diode two the other way round
+        strap_up = (centre, strap_top[1] - 0.225)
+        strap_down = (centre, strap_bottom[0] + 0.225)
+        emitter_up = (centre, emitter[1][1] - 0.145)
+        emitter_down = (centre, emitter[0][1] + 0.145)
+        if diode == 1:
+            via_stack(cell, *strap_up, 1, 3)
+            via_stack(cell, *emitter_down, 2, 3)
+            x_leaves.append(strap_up)
+            gnd_leaves.append(emitter_down)
+        else:
+            via_stack(cell, *emitter_up, 2, 3)
+            via_stack(cell, *strap_down, 1, 3)
+            x_leaves.append(emitter_up)
+            gnd_leaves.append(strap_down)
+
+    # equal-length trees on Metal3, x above the row and gnd below
+    x_paths = tree(x_leaves, [strap_up[1] + 0.6 + LEVEL * step for step in range(3)])
+    gnd_paths = tree(gnd_leaves, [strap_down[1] - 0.6 - LEVEL * step for step in range(3)])
+    draw(cell, x_paths)
+    draw(cell, gnd_paths)
+
+    # ptap1 ring, its diffusion abutting the devices' substrate rings
+    (tap_left, tap_bottom), (tap_right, tap_top) = tap.bounding_box()
+    size = tap_right - tap_left - 2 * PSD_OVER
+    ring_left = centres[0] + left - PSD_OVER - size
+    ring_right = centres[-1] + right + PSD_OVER + size
+    ring_bottom = bottom - PSD_OVER - size
+    ring_top = top + PSD_OVER + size
+    sides = ((ring_left, ring_top - size, ring_right, ring_top),
+             (ring_left, ring_bottom, ring_right, ring_bottom + size),
+             (ring_left, ring_bottom, ring_left + size, ring_top),
+             (ring_right - size, ring_bottom, ring_right, ring_top))
+    for index, (x0, y0, x1, y1) in enumerate(sides):
+        inset = 0 if index < 2 else size + 0.3
+        taps(cell, tap, x0, y0 + inset, x1, y1 - inset)
+        box(cell, kit.METAL1, x0 + 0.14, y0 + 0.14, x1 - 0.14, y1 - 0.14)
+        box(cell, kit.PSD, x0 - PSD_OVER, y0 - PSD_OVER, x1 + PSD_OVER, y1 + PSD_OVER)
+
+    # pins at the roots; gnd also meets the ring there
+    (x_root, gnd_root) = (x_paths[0][0], gnd_paths[0][0])
+    kit.pin(cell, kit.METAL3, "x", x_root[0] - 0.8, x_root[1] - 0.4, x_root[0] + 0.8, x_root[1] + 1.2)
+    via_stack(cell, gnd_root[0], ring_bottom + size / 2, 1, 3)
+    kit.pin(cell, kit.METAL3, "gnd", gnd_root[0] - 0.8, gnd_root[1] - 0.4, gnd_root[0] + 0.8,
+            ring_bottom + size / 2 + 0.175)
+
+    library = gdstk.Library("tripler_core")
+    library.add(cell, device, tap)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)
+
+    # mean over each diode's four instances, which the trees make equal
+    diodes = list(ORDER)
+    for name, paths in (("x", x_paths), ("gnd", gnd_paths)):
+        for diode in (1, 2):
+            mine = [length(p) for p, owner in zip(paths, diodes) if owner == diode]
+            print(f"diode{diode}_{name}_um = {sum(mine) / len(mine):.2f}")
+    for name, paths in (("x", x_paths), ("gnd", gnd_paths)):
+        print(f"{name}_effective_um = {max(effective(paths, diodes, diode) for diode in (1, 2)):.2f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
