@@ -14,7 +14,7 @@ GRID = 0.005
 WIDTH = 0.8
 LEVEL = 1.2
 TAP_PITCH = 1.5
-RING = 0.9
+SHARED_RING = 0.9
 PSD_OVER = 0.03
 
 
@@ -137,7 +137,7 @@ def main(path):
     cell = gdstk.Cell("tripler_core")
 
     # devices in one row, all turned alike; neighbours share the devices' own substrate ring
-    pitch = snap(right - left - RING)
+    pitch = snap(right - left - SHARED_RING)
     centres = [snap((index - (len(ORDER) - 1) / 2) * pitch) for index in range(len(ORDER))]
 
     # Metal1 straps tie collector to base beyond both ends of the emitter fingers, and each strap
@@ -168,8 +168,10 @@ def main(path):
             gnd_leaves.append(strap_down)
 
     # equal-length trees on Metal3, x above the row and gnd below
-    x_paths = tree(x_leaves, [strap_up[1] + 0.6 + LEVEL * step for step in range(3)])
-    gnd_paths = tree(gnd_leaves, [strap_down[1] - 0.6 - LEVEL * step for step in range(3)])
+    highest = max(y for _, y in x_leaves)
+    lowest = min(y for _, y in gnd_leaves)
+    x_paths = tree(x_leaves, [highest + 0.6 + LEVEL * step for step in range(3)])
+    gnd_paths = tree(gnd_leaves, [lowest - 0.6 - LEVEL * step for step in range(3)])
     draw(cell, x_paths)
     draw(cell, gnd_paths)
 
@@ -206,8 +208,8 @@ def main(path):
     diodes = list(ORDER)
     for name, paths in (("x", x_paths), ("gnd", gnd_paths)):
         for diode in (1, 2):
-            mine = [length(p) for p, owner in zip(paths, diodes) if owner == diode]
-            print(f"diode{diode}_{name}_um = {sum(mine) / len(mine):.2f}")
+            lengths = [length(path) for path, owner in zip(paths, diodes) if owner == diode]
+            print(f"diode{diode}_{name}_um = {sum(lengths) / len(lengths):.2f}")
     for name, paths in (("x", x_paths), ("gnd", gnd_paths)):
         print(f"{name}_effective_um = {max(effective(paths, diodes, diode) for diode in (1, 2)):.2f}")
 

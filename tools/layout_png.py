@@ -1,7 +1,4 @@
-"""Draws a cell of a GDS file as a PNG with the kit's layer colours.
-
-    python tools/layout_png.py CELL GDS PNG
-"""
+"""python tools/layout_png.py CELL GDS PNG: the cell drawn with the kit's layer colours."""
 
 import os
 import struct
