@@ -43,14 +43,18 @@ crossings:
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
 
 # the drawn core, and its pictures for the README (doc/*.png are generated here)
+drawn_cells := tripler_core bias_cell
+
 layout:
 	mkdir -p build/gds
-	$(PYTHON) layout/bias_cell.py build/gds/bias_cell.gds
-	$(PYTHON) tools/layout_png.py bias_cell build/gds/bias_cell.gds doc/bias_cell.png
+	@set -e; for cell in $(drawn_cells); do \
+	  echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; \
+	  $(PYTHON) tools/layout_png.py $$cell build/gds/$$cell.gds doc/$$cell.png; done
 
+# capacitance-only netlists in build/extracted, then the kit's drc on each cell
 extract: layout
-	signoff extract signoff/bias_cell.toml
-	signoff run signoff/bias_cell.toml --only drc
+	@set -e; for cell in $(drawn_cells); do \
+	  signoff extract signoff/$$cell.toml; signoff run signoff/$$cell.toml --only drc; done
 
 test: pytest signoff
 
