@@ -58,7 +58,7 @@ let window = tstop - 32*period
 set window_start = $&window
 set window_stop = $&tstop
 set supply_volts = $&vsupply
-save v(src) v(rfout) i(vcc) v(param_fin) v(param_vdd) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie] @q.xdut.xdriver.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ib] @q.xdut.xdriver.xq1.qnpn13g2[ic] @q.xdut.xdriver.xq2.qnpn13g2[ic] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ic] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ic] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ic] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ic] @q.xdut.xtripler.xcore.xd1a.qnpn13g2[ie] @q.xdut.xtripler.xcore.xd2a.qnpn13g2[ie] v(xdut.xamp.xstage1.base) v(xdut.xamp.xstage1.casc) v(xdut.xamp.xstage1.coll) v(xdut.xamp.xstage1.emit) v(xdut.xamp.xstage1.mid) v(xdut.xamp.xstage2.base) v(xdut.xamp.xstage2.casc) v(xdut.xamp.xstage2.coll) v(xdut.xamp.xstage2.emit) v(xdut.xamp.xstage2.mid) v(xdut.xdriver.base1) v(xdut.xdriver.base2) v(xdut.xdriver.col) v(xdut.xdriver.emit1) v(xdut.xdriver.mid) v(xdut.xtripler.x)
+save v(src) v(rfout) i(vcc) v(param_fin) v(param_vdd) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie] @q.xdut.xdriver.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ib] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ib] @q.xdut.xdriver.xq1.qnpn13g2[ic] @q.xdut.xdriver.xq2.qnpn13g2[ic] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ic] @q.xdut.xamp.xstage1.xq2.qnpn13g2[ic] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ic] @q.xdut.xamp.xstage2.xq2.qnpn13g2[ic] @r.xdut.xtripler.xlcore.rseries[i] @r.xdut.xtripler.xlcore.rshunt[i] v(xdut.xamp.xstage1.base) v(xdut.xamp.xstage1.casc) v(xdut.xamp.xstage1.coll) v(xdut.xamp.xstage1.emit) v(xdut.xamp.xstage1.mid) v(xdut.xamp.xstage2.base) v(xdut.xamp.xstage2.casc) v(xdut.xamp.xstage2.coll) v(xdut.xamp.xstage2.emit) v(xdut.xamp.xstage2.mid) v(xdut.xdriver.base1) v(xdut.xdriver.base2) v(xdut.xdriver.col) v(xdut.xdriver.emit1) v(xdut.xdriver.mid) v(xdut.xtripler.core) v(xdut.xtripler.core_gnd)
 tran $&tstep $&tstop $&tstart $&tmax
 let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
 meas tran iq_driver_driven avg emitter_driver from=$window_start to=$window_stop
@@ -105,23 +105,26 @@ let vcb_peak = max(vcb_driver_q1_peak, vcb_driver_q2_peak)
 let vcb_peak = max(vcb_peak, max(vcb_amp1_q1_peak, vcb_amp1_q2_peak))
 let vcb_peak = max(vcb_peak, max(vcb_amp2_q1_peak, vcb_amp2_q2_peak))
 
-* tripler diodes: diode one's emitter is on gnd, diode two's on x
-let diode_voltage = abs(v(xdut.xtripler.x))
-meas tran vce_tripler_peak max diode_voltage from=$window_start to=$window_stop
-let reverse_diode1 = -v(xdut.xtripler.x)
-let reverse_diode2 = v(xdut.xtripler.x)
+* tripler diodes, across the drawn core: diode one's emitter is on core_gnd, diode two's on core
+let diode_voltage = v(xdut.xtripler.core) - v(xdut.xtripler.core_gnd)
+let diode_magnitude = abs(diode_voltage)
+meas tran vce_tripler_peak max diode_magnitude from=$window_start to=$window_stop
+let reverse_diode1 = -diode_voltage
 meas tran veb_reverse_diode1_peak max reverse_diode1 from=$window_start to=$window_stop
-meas tran veb_reverse_diode2_peak max reverse_diode2 from=$window_start to=$window_stop
+meas tran veb_reverse_diode2_peak max diode_voltage from=$window_start to=$window_stop
 
-* peak collector current per emitter, against 3.5 mA; a diode's is its emitter current
+* peak collector current per emitter, against 3.5 mA
+* the extracted core has no device names, so each diode's current is the core's current through the
+* x tree while that diode conducts, junction and wiring charge included, over its 8 emitters
 let density_driver_q1 = 1000*@q.xdut.xdriver.xq1.qnpn13g2[ic]/32
 let density_driver_q2 = 1000*@q.xdut.xdriver.xq2.qnpn13g2[ic]/40
 let density_amp1_q1 = 1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ic]/10
 let density_amp1_q2 = 1000*@q.xdut.xamp.xstage1.xq2.qnpn13g2[ic]/10
 let density_amp2_q1 = 1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ic]/16
 let density_amp2_q2 = 1000*@q.xdut.xamp.xstage2.xq2.qnpn13g2[ic]/16
-let density_diode1 = -1000*@q.xdut.xtripler.xcore.xd1a.qnpn13g2[ie]/2
-let density_diode2 = -1000*@q.xdut.xtripler.xcore.xd2a.qnpn13g2[ie]/2
+let core_current = @r.xdut.xtripler.xlcore.rseries[i] + @r.xdut.xtripler.xlcore.rshunt[i]
+let density_diode1 = 1000*core_current/8
+let density_diode2 = -1000*core_current/8
 foreach device driver_q1 driver_q2 amp1_q1 amp1_q2 amp2_q1 amp2_q2 diode1 diode2
   meas tran ic_{$device}_peak max density_$device from=$window_start to=$window_stop
 end
