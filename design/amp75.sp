@@ -30,7 +30,7 @@ xcvcc vccdec gnd cap_cmim w=36.51u l=36.51u ; 2 pF at the collector feed
 xlc vcc coll ind_q l=47p ; collector feed, resonates the output capacitance
 xcs coll out cap_cmim w=5.94u l=5.94u ; 53 fF series arm
 xlsh out gnd ind_q l=100p ; shunt arm and dc return of the interstage
-xrshunt out gnd gnd rppd w=1u l=7.42u ; 2k, damps the interstage below the band
+xrshunt out gnd gnd rppd w=4u l=1.27u ; 100 ohm, damps the interstage resonance near 1.5 fin, where a hard-driven stage 2 divides by two
 .ends amp75_stage1
 
 .subckt amp75_stage2 in rfout vcc vb ve gnd
@@ -44,9 +44,9 @@ xq1 mid base emit gnd npn13G2 Nx=8 m=2 ; 16 emitters at about 0.55 mA each
 xle emit ve ind_q l=4.3p ; light degeneration, gain is needed at ss_hot
 xq2 coll casc mid gnd npn13G2 Nx=8 m=2 ; same density as q1
 
-* cascode base at 0.7 vcc
-xrtop vcc casc gnd rppd w=2u l=5.5u ; 750 ohm, divider near 1 mA
-xrbot casc gnd gnd rppd w=2u l=13.19u ; 1.75k, holds q2 vce under 1.7 V at 2.7 V
+* cascode base at 0.75 vcc
+xrtop vcc casc gnd rppd w=2u l=4.54u ; 620 ohm, divider near 1 mA
+xrbot casc gnd gnd rppd w=2u l=14.15u ; 1.86k, base high enough that q2's peak vcb stays under 3.8 V at ff_cold
 xrdec casc cascdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the decoupling
 xcdec cascdec gnd cap_cmim w=25.82u l=25.82u ; 1 pF, low base impedance at 25 and 75 GHz
 
