@@ -20,7 +20,7 @@ def limits():
                 bound = [f"at least {spec['min']:g}" if "min" in spec else "",
                          f"at most {spec['max']:g}" if "max" in spec else ""]
                 rows[spec["name"]] = (" and ".join(part for part in bound if part), spec.get("unit", ""),
-                                      "min" in spec, spec.get("stretch", False))
+                                      "min" in spec, spec.get("stretch", False), spec.get("corners"))
     return rows
 
 
@@ -69,7 +69,7 @@ def main(build, corners):
         "Each block's benches (chain, iq, stab, loop and startup) were run once at the crossings of the",
         "specification's ranges, outside CI, by `" + COMMAND + "` (crossings/crossings.toml, which adds these",
         "corners to the sign-off configuration). Every figure is from the netlists that configuration",
-        "simulates. A row's figure is its worst over the corner's runs (the chain at 23, 25 and 27 GHz, iq over",
+        "simulates: the extracted tripler_core and bias_cell and the schematics of the other blocks. A row's figure is its worst over the corner's runs (the chain at 23, 25 and 27 GHz, iq over",
         "-40, 27 and 125 C and 2.3, 2.5 and 2.7 V).",
         "",
         "| corner | process | supply | temperature | hbt | res and cap |",
@@ -87,7 +87,8 @@ def main(build, corners):
     lines += ["", "## Rows", "", "| row | limit | " + " | ".join(corners) + " |",
               "|---|---|" + "---|" * len(corners)]
     misses = []
-    for row, (bound, unit, higher_is_better, stretch) in bounds.items():
+    unbound = set()
+    for row, (bound, unit, higher_is_better, stretch, own_corners) in bounds.items():
         cells = []
         for corner in corners:
             value = worst.get((row, corner))
@@ -97,13 +98,21 @@ def main(build, corners):
             limit_values = [float(number) for number in re.findall(r"-?[0-9.]+", bound)]
             met = all(value >= limit if word == "least" else value <= limit
                       for word, limit in zip(re.findall(r"least|most", bound), limit_values))
+            # rows the specification bounds at the typical corner alone are printed, not judged
+            if own_corners == ["tt"]:
+                cells.append(f"{value:.4g}")
+                unbound.add(row)
+                continue
             cells.append(f"{value:.4g}" + ("" if met else " (missed)"))
             if not met:
                 misses.append(f"{row} at {corner}: {value:.4g} {unit} against {bound} {unit}"
                               + (" (stretch)" if stretch else ""))
         if any(cells):
-            lines.append(f"| {row} | {bound} {unit} | " + " | ".join(cells) + " |")
+            lines.append(f"| {row} | {f'{bound} {unit}'.strip()} | " + " | ".join(cells) + " |")
     lines += ["", "Missed: " + ("; ".join(misses) + "." if misses else "none."), ""]
+    if unbound:
+        lines += ["The specification bounds these rows at the typical corner alone, so their figures here are",
+                  "printed and not judged: " + ", ".join(sorted(unbound)) + ".", ""]
 
     for bench in ("chain", "stab", "loop", "startup"):
         runs = {corner: printed(os.path.join(build, "spec", bench, corner)) for corner in corners}

@@ -100,3 +100,39 @@ end cap (V1.c1); both pads are larger now.
 Moving Q3's resistors out of bias_cell left tests/faults/mirror_gate_to_drain.patch pointing at lines
 that no longer exist, and with bias_cell drawn a patch of the schematic alone no longer reaches the
 simulated netlist. The fault now plants the same slip in the schematic and in the layout script.
+
+## amp75 divided by two at ff_cold
+
+At ff_cold the output held a line near 4.5 fin 13.7 dB under 3 fin, and the same happened with fin
+at 27 GHz. Stage 2's cascode reached 4.24 V peak Vcb, its base current reversed to -114 uA, its mean
+current rose from 8.8 to 37.2 mA, and the chain drew 225 mW. amp75's interstage has a parallel
+resonance of about 100 ohm near 39 GHz at ff_cold, set by the shunt inductor and stage 2's input
+capacitance. Under drive that capacitance grows with stage 2's mean current, the resonance moves onto
+1.5 fin, and the capacitance, pumped at 3 fin, sustains the subharmonic. mu and the interstage loop
+are small-signal figures, so stab.sp did not show it. The interstage shunt went from 2 kohm to
+100 ohm, which halves the resonance's peak and costs 0.3 dB at 75 GHz, and stage 2's cascode base
+went from 0.7 to 0.75 vcc. A series R-L-C arm tuned to 37.5 GHz, a resistor in stage 2's base and a
+larger emitter inductor were tried and dropped. With the drawn core in the chain, ff_cold now gives
+a spur rejection of 59.8 dB, 3.41 V largest peak Vcb and 197 mW.
+
+## Higher driver cascode base saturated its Q2
+
+Raising the driver's cascode base to 0.75 vcc lowered its peak Vcb at ff_cold from 3.35 to 3.09 V,
+but Q2 then saturated at the bottom of the swing, and its base moved by up to 65 mV at 23 GHz
+(ff_hot). The divider was left at 0.7 vcc.
+
+## Tripler extraction never finished
+
+On the first tripler layout the collector-base straps were placed from the PCell's pin shapes, which
+are smaller than its drawn metal, and came within 0.05 um of the emitter fingers. Magic wrote an
+infinite coupling capacitance and signoff's lvs and pex timed out. The straps are now placed from
+the drawn Metal1 and Metal2, 0.25 um clear of the fingers. The pSD of the separate ptap1 cells also
+left 0.24 um notches at the corners of the tap ring (pSD.a, pSD.b), so each side of the ring now has
+one continuous pSD rectangle.
+
+## Tripler diode probes lost in the extracted core
+
+chain.sp read each diode's current from the device probe of one instance. The extracted core names
+its devices X0 to X7, so the probes were gone and the tripler_core configuration's rej_f2 row gave no
+value at any corner. The diodes' stress is now measured across the core from tripler.sp, the voltage
+between core and core_gnd and the current through the x tree's inductor.
