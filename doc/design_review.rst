@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of WESMUL was reviewed by reading and hand calculation before any circuit was drawn, and a
-second reading of the plan raised two more cases. Figures quoted below are from the schematic, from
+second reading of the plan raised two more cases. Findings 13 to 18 come from a review of the first
+cut's waveforms and of the plan for the drawn core. Figures quoted for findings 1 to 12 are from the
+schematic, and those for 13 to 18 from the chain with the extracted tripler_core and bias_cell, from
 the bench that each row names. Each finding below gives the failing case, its
 severity, the change made and the test or run of this project that covers it. Where a covering run
 is still open, signoff/pending lists it.
@@ -64,10 +66,11 @@ is still open, signoff/pending lists it.
        ss_hot, so a weak divider moves Q2's base by tenths of a volt.
      - serious risk at ff_hot and ss_hot
      - Q2's base divider runs at about 1 mA and is decoupled by cap_cmim through a small resistor.
-       This holds at tt, but at ff_cold stage 2 of amp75 still reverses about 120 uA of base
-       current under drive, about 60 mV at its base, and the case stays open.
-     - chain.sp prints Q2's base currents and each HBT's peak Vce and Vcb; open at ff_cold in
-       signoff/pending
+       At 25 GHz every Q2 base stays within 17 mV from no drive to full drive at every corner, once
+       the division of finding 13 was mended (stage 2 at ff_cold moves 1.7 mV). At 23 and 27 GHz the
+       driver's Q2 base moves up to 59 mV at ff_hot, and that case stays open.
+     - chain.sp prints Q2's base currents and each HBT's peak Vce and Vcb; the band edges are
+       open in signoff/pending
    * - 8
      - At ss_cold, HBT self-heating can stall ngspice at zero current during start-up.
      - serious risk to startup
@@ -101,6 +104,68 @@ is still open, signoff/pending lists it.
      - stab.sp also cuts amp75 at the interstage with 50 ohm on its outer ports, and the loop of
        the two facing reflection coefficients must not encircle +1.
      - interstage_amp75 row (stab.sp, wesmul.stability)
+   * - 13
+     - amp75 divides by two at ff_cold, at fin = 25 and 27 GHz. The output carries lines near
+       1.5 fin and 4.5 fin, the second 13.5 dB under the 75 GHz output at 25 GHz and 10.7 dB at
+       27 GHz, and the interstage carries 37.5 GHz at about its 75 GHz level. The harmonic
+       measurement projected on fin, 2 fin and 3 fin over an even number of periods, to which every
+       half-integer line is orthogonal, and mu is small-signal, so no row saw it.
+     - blocks the function at ff_cold
+     - wesmul.harmonics reports spur_db over every bin of fin/N up to 6 fin, leaving out DC and the
+       multiples of fin, with pytest cases at 1.5 fin and 4.5 fin in both orders. The cause, an interstage resonance that moves onto
+       1.5 fin as stage 2's input capacitance grows under drive, is damped by an interstage shunt of
+       100 ohm in place of 2 kohm, and stage 2's cascode base sits at 0.75 vcc. ff_cold gives a spur
+       rejection of 59.8 dB (chain at tt, ss_hot and ff_cold, drawn core extracted).
+     - spur and spur_mismatch rows (chain, every corner and sample); tests/test_harmonics.py
+   * - 14
+     - At ff_cold stage 2's cascode device of amp75 reaches 4.24 V peak Vcb against BVCBO of 3.8 V
+       minimum (SG13G2 Process Specification, section 3.1), with its mean current rising from 9.0 to
+       37.4 mA under drive and 226 mW for the chain. The driver's cascode reaches 3.34 V, and the
+       tripler diodes about 1.05 V of reverse emitter-base voltage against BVEBO of 1.0 V minimum.
+     - serious reliability risk
+     - chain.sp prints every amplifier HBT's peak Vce and Vcb, their largest Vcb (vcb_peak_v), each
+       tripler diode's peak reverse Veb across the drawn core and each HBT's peak current per emitter.
+       The largest peak Vcb is now 3.41 V (driver Q2, ff_cold). The
+       diodes' reverse Veb (up to 1.09 V) and the peak currents over 3.5 mA per emitter stay open in
+       signoff/pending with their figures.
+     - vcb_peak and vcb_peak_mismatch rows (chain); the stress figures of every chain run
+   * - 15
+     - The driven window started at 6 ns, about one thermal time constant (5.2 ns from the kit's Rth
+       and Cth). Started at 25 ns, rej_f1 at ff_cold moved from 40.1 to 44.8 dB and rej_f2 from 35.4 to
+       33.5 dB, while pout moved under 0.01 dB.
+     - serious risk to the rejection figures
+     - The window starts at 22 ns, over four thermal time constants, and holds 32 periods. The same deck started at 27 ns, over five time constants, moved pout and
+       both rejections by 0.08 dB or less at tt, ss_hot and ff_cold.
+     - every chain run; the settling record in the README
+   * - 16
+     - A drawn bias_cell is extracted flat, so loop.sp, which placed the cell's two halves with a
+       probe between them, would have gone on measuring the schematic.
+     - blocks bias_loop on the drawn cell
+     - Q3's base resistor moved out of the cell (finding 17), and loop.sp opens each loop between it
+       and the cell's pin base, so the probe sits outside the drawn cell.
+     - bias_loop row in signoff/bias_cell.toml (extracted cell, tt, ss_cold, ff_hot) and in
+       signoff/wesmul.toml
+   * - 17
+     - One drawn bias_cell must serve three stages, but each stage had its own Q3 base resistor
+       (16k, 10k, 16k) and emitter resistor (35, 20, 25 ohm) inside the cell, and an extracted
+       netlist has no parameters. The emitter resistor's rppd was 0.03 to 0.26 um long, under the
+       kit's 0.5 um, which the PCell would have drawn at about 50 ohm unseen by LVS.
+     - blocks the drawn bias cell
+     - Both resistors stand beside each stage in wesmul.sp (bias_trim_driver, _amp1, _amp2), in rppd
+       1 um long and 9.4 to 16.5 um wide, and bias_cell has the pins base and emitter. iq, the chain
+       and loop were run at tt before drawing: drift at most 7.3 %, headroom 0.61 V, 142.7 mW,
+       76.9 deg.
+     - iq, pdc and bias_loop rows on the extracted cell
+   * - 18
+     - Extraction gives capacitance only, so unequal series connections in the tripler core would
+       give the same rej_f2 as equal ones, and the wiring's inductance would be missing from pout.
+     - serious, the drawn symmetry is unguarded
+     - layout/tripler_core.py prints each diode's connection lengths (24.73 um to x and 25.33 um to
+       gnd for both), tests/test_tripler_layout.py holds the two diodes within 0.5 um, and tripler.sp
+       carries the trees' inductance as two ind_q of 10 pH. The planted layout fault draws one
+       diode's connections 0.60 um longer and is caught by that test.
+     - tests/test_tripler_layout.py; the layout fault of signoff/tripler_core.toml; rej_f2 on the
+       extracted core (tt, ss_hot, ff_cold)
 
 Smaller points were taken into the design as they stood. Every drift, error and margin is printed
 as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps
