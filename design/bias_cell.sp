@@ -19,27 +19,11 @@ xqb5 pbias mirror gnd gnd npn13G2 Nx=1 ; as xqb1
 xqd1 gnd gnd gnd gnd npn13G2 Nx=1 ; dummy, every terminal on gnd
 xqd2 gnd gnd gnd gnd npn13G2 Nx=1 ; as xqd1
 
-* pmos mirror into x, drawn as 20 single fingers in the order ABBA ABBA ... (A = xmp1, B = xmp2)
-xmp1a pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; long channel, low overdrive for headroom at x, one finger of ten
-xmp1b pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1c pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1d pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1e pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1f pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1g pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1h pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1i pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp1j pbias pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1a
-xmp2a x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; matched to xmp1a
-xmp2b x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2c x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2d x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2e x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2f x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2g x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2h x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2i x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
-xmp2j x pbias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp2a
+* 1:1 pmos mirror into x, separate instances for matching, drawn A B B A (A = xmp1, B = xmp2)
+xmp1a pbias pbias vcc vcc sg13_hv_pmos w=50u l=1u ng=1 ; diode side, long channel keeps the overdrive low for headroom at x
+xmp2a x pbias vcc vcc sg13_hv_pmos w=50u l=1u ng=1 ; output side, sized as xmp1a
+xmp2b x pbias vcc vcc sg13_hv_pmos w=50u l=1u ng=1 ; as xmp2a, a mismatch draw of its own rather than m=2
+xmp1b pbias pbias vcc vcc sg13_hv_pmos w=50u l=1u ng=1 ; as xmp1a, far end of the row for a common centroid
 
 * compensated core: q3 senses the stage's vbe, q4 supplies both base currents
 xq3 x base emitter gnd npn13G2 Nx=1 ; one emitter at 0.5 mA, q1's density

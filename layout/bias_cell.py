@@ -13,12 +13,13 @@ METALS = [kit.METAL1, kit.METAL2, kit.METAL3, kit.METAL4, kit.METAL5, kit.TOPMET
 CUTS = [kit.VIA1, kit.VIA2, kit.VIA3, kit.VIA4, kit.TOPVIA1]
 NPN_PITCH = 7.2
 PMOS_PITCH = 2.4
+PMOS_WIDTH = 50.0
 QUARTER = math.pi / 2
 
 # reference row: qa and the five qb share one centroid, with a dummy in each gap
 ROW = ["qb", "qb", "qb", "qa", "dummy", "qb", "dummy", "qb", "qf"]
-# pmos fingers: a drains pbias (xmp1), b drains x (xmp2)
-FINGERS = "ABBAABBAABBAABBAABBA"
+# pmos fingers from the bottom up: a drains pbias (xmp1), b drains x (xmp2)
+FINGERS = "ABBA"
 
 top = gdstk.Cell("bias_cell")
 
@@ -60,13 +61,13 @@ def place(device, x, y, rotation=0):
 devices = kit.pcells({
     "bias_npn1": ("npn13G2", {"Nx": 1}),
     "bias_npn2": ("npn13G2", {"Nx": 2}),
-    "bias_pmos": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}),
+    "bias_pmos": ("pmosHV", {"w": "50u", "l": "1u", "ng": 1}),
     "bias_rf": ("rppd", {"w": "0.5u", "l": "36u"}),
     "bias_rpd": ("rppd", {"w": "0.5u", "l": "9u"}),
     "bias_cc": ("cmim", {"w": "40u", "l": "40u"}),
     "bias_ptap_row": ("ptap1", {"w": "0.78u", "l": "63u"}),
     "bias_ptap_low": ("ptap1", {"w": "0.78u", "l": "40u"}),
-    "bias_ntap": ("ntap1", {"w": "1u", "l": "47.5u"}),
+    "bias_ntap": ("ntap1", {"w": "1u", "l": "50u"}),
 })
 
 # floor plan: bottom band (rf, rpd, q4, q3), reference row, pmos mirror, trunks, capacitor
@@ -139,34 +140,43 @@ for slot in range(len(ROW) - 2):
     cuts(kit.VIA1, x - 0.4, 13.54, x + 0.4, 14.04)
     box(kit.METAL2, x - 0.4, 13.54, x + 0.4, gnd_bus[1])
 
-# pmos mirror, one finger a device, gates and sources common
+# pmos mirror, one finger a device, gates joined on the left, sources on the right
+# the fingers lie along the row with the n-well tap over their whole length, because LU.a allows
+# no more than 20 um from any p+ diffusion to a tap
+pmos_end = pmos_x + PMOS_WIDTH
 for index, finger in enumerate(FINGERS):
-    x = pmos_x + index * PMOS_PITCH
-    place(devices["bias_pmos"], x, pmos_y)
-    box(kit.GATPOLY, x + 0.34, pmos_y - 1.2, x + 1.34, pmos_y)
-    cuts(kit.CONT, x + 0.34, pmos_y - 1.14, x + 1.34, pmos_y - 0.7)
-    box(kit.METAL1, x + 0.02, pmos_y + 10.0, x + 0.28, pmos_y + 11.4)
-    box(kit.METAL1, x + 1.4, pmos_y, x + 1.66, pmos_y + 10.0)
-    cuts(kit.VIA1, x + 1.4, pmos_y + 0.2, x + 1.66, pmos_y + 9.8)
+    y = pmos_y + index * PMOS_PITCH
+    place(devices["bias_pmos"], pmos_x, y + 1.68, rotation=-QUARTER)
+    box(kit.GATPOLY, pmos_x - 1.2, y + 0.34, pmos_x, y + 1.34)
+    cuts(kit.CONT, pmos_x - 1.14, y + 0.34, pmos_x - 0.7, y + 1.34)
+    box(kit.METAL1, pmos_end, y + 1.4, pmos_end + 1.4, y + 1.66)
+    box(kit.METAL1, pmos_x, y + 0.02, pmos_end, y + 0.28)
+    cuts(kit.VIA1, pmos_x + 0.2, y + 0.02, pmos_end - 0.2, y + 0.28)
     if finger == "A":
-        box(kit.METAL2, x + 1.38, pmos_y - 1.3, x + 1.68, pmos_y + 10.0)
+        box(kit.METAL2, pmos_x - 1.3, y, pmos_end, y + 0.3)
     else:
-        box(kit.METAL2, x + 1.38, pmos_y, x + 1.68, pmos_y + 13.6)
-pmos_end = pmos_x + (len(FINGERS) - 1) * PMOS_PITCH + 1.68
-box(kit.NWELL, pmos_x - 0.62, pmos_y - 1.6, pmos_end + 0.62, pmos_y + 12.6)
-box(kit.PSD, pmos_x - 0.18, pmos_y - 0.4, pmos_end + 0.18, pmos_y + 10.4)
-box(kit.METAL1, pmos_x, pmos_y - 1.3, pmos_end, pmos_y - 0.5)
-box(kit.METAL2, pmos_x, pbias_bus[0], row_x + 7 * NPN_PITCH + 0.4, pbias_bus[1])
-cuts(kit.VIA1, pmos_x, pmos_y - 1.3, pmos_end, pmos_y - 0.5)
-place(devices["bias_ntap"], pmos_x, pmos_y + 12.2, rotation=-QUARTER)
-box(kit.METAL1, pmos_x, pmos_y + 11.28, vcc_trunk[1], pmos_y + 12.12)
-stack(1, 4, vcc_trunk[0], pmos_y + 11.28, vcc_trunk[1], pmos_y + 12.12)
-box(kit.METAL2, pmos_x + PMOS_PITCH + 1.38, pmos_y + 12.8, x_trunk[1], pmos_y + 13.6)
-stack(2, 4, x_trunk[0], pmos_y + 12.8, x_trunk[1], pmos_y + 13.6)
+        box(kit.METAL2, pmos_x, y, pmos_end + 3.6, y + 0.3)
+pmos_top = pmos_y + (len(FINGERS) - 1) * PMOS_PITCH + 1.68
+box(kit.NWELL, pmos_x - 1.6, pmos_y - 0.62, pmos_end + 0.62, pmos_top + 2.6)
+box(kit.PSD, pmos_x - 0.4, pmos_y - 0.18, pmos_end + 0.4, pmos_top + 0.18)
+box(kit.METAL1, pmos_x - 1.3, pmos_y, pmos_x - 0.5, pmos_top)
+cuts(kit.VIA1, pmos_x - 1.3, pmos_y, pmos_x - 0.5, pmos_top)
+box(kit.METAL2, pmos_x - 1.3, pbias_bus[0], pmos_x - 0.5, pmos_top)
+box(kit.METAL2, pmos_x - 1.3, pbias_bus[0], row_x + 7 * NPN_PITCH + 0.4, pbias_bus[1])
+
+# n-well tap and sources to vcc, b drains to x
+place(devices["bias_ntap"], pmos_x, pmos_top + 2.2, rotation=-QUARTER)
+box(kit.METAL1, pmos_end + 1.28, pmos_y, pmos_end + 2.12, pmos_top + 2.12)
+box(kit.METAL1, pmos_x, pmos_top + 1.28, vcc_trunk[1], pmos_top + 2.12)
+stack(1, 4, vcc_trunk[0], pmos_top + 1.28, vcc_trunk[1], pmos_top + 2.12)
+x_strap = (pmos_y + 1.5 * PMOS_PITCH - 0.25, pmos_y + 1.5 * PMOS_PITCH + 0.55)
+box(kit.METAL2, pmos_end + 2.8, pmos_y + PMOS_PITCH, pmos_end + 3.6, pmos_y + 2 * PMOS_PITCH + 0.3)
+box(kit.METAL2, pmos_end + 2.8, x_strap[0], x_trunk[1], x_strap[1])
+stack(2, 4, x_trunk[0], x_strap[0], x_trunk[1], x_strap[1])
 
 # trunks
-box(kit.METAL4, vcc_trunk[0], 11.3, vcc_trunk[1], pmos_y + 12.12)
-box(kit.METAL4, x_trunk[0], 2.0, x_trunk[1], pmos_y + 13.6)
+box(kit.METAL4, vcc_trunk[0], 11.3, vcc_trunk[1], pmos_top + 2.12)
+box(kit.METAL4, x_trunk[0], 2.0, x_trunk[1], x_strap[1])
 
 # rf from mirror down to gnd
 place(devices["bias_rf"], 4.0, 4.0, rotation=-QUARTER)
