@@ -136,3 +136,15 @@ chain.sp read each diode's current from the device probe of one instance. The ex
 its devices X0 to X7, so the probes were gone and the tripler_core configuration's rej_f2 row gave no
 value at any corner. The diodes' stress is now measured across the core from tripler.sp, the voltage
 between core and core_gnd and the current through the x tree's inductor.
+
+## Chain run over its CPU budget
+
+The bias cell's pmos mirror was drawn as twenty single fingers of 10 um, and the extraction keeps
+each finger as its own PSP device, sixty in the chain. PSP is an OSDI model and slow to evaluate, so
+one chain run at tt took 237 to 249 CPU-seconds, where the time step and the number of time points
+had not changed. The mirror is now four fingers of 50 um drawn A B B A along the reference row, with
+the n-well tap over their whole length for LU.a, so each half stays 100 um wide at l = 1 um. The
+chain's figures at tt moved by under 0.02 dB, and one run now takes 122 to 135 CPU-seconds (three
+runs of bench/chain.sp at tt, ngspice alone), still just over the 2 CPU-minute budget. A larger time
+step does not help, because the step is set by the truncation error, and a step twice as long moved
+both rejections by over 1 dB.
