@@ -115,7 +115,7 @@ is still open, signoff/pending lists it.
        multiples of fin, with pytest cases at 1.5 fin and 4.5 fin in both orders. The cause, an interstage resonance that moves onto
        1.5 fin as stage 2's input capacitance grows under drive, is damped by an interstage shunt of
        100 ohm in place of 2 kohm, and stage 2's cascode base sits at 0.75 vcc. ff_cold gives a spur
-       rejection of 59.8 dB (chain at tt, ss_hot and ff_cold, drawn core extracted).
+       rejection of 58.9 dB (the CI run of the chain, drawn core extracted).
      - spur and spur_mismatch rows (chain, every corner and sample); tests/test_harmonics.py
    * - 14
      - At ff_cold stage 2's cascode device of amp75 reaches 4.24 V peak Vcb against BVCBO of 3.8 V

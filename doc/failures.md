@@ -113,7 +113,8 @@ are small-signal figures, so stab.sp did not show it. The interstage shunt went 
 100 ohm, which halves the resonance's peak and costs 0.3 dB at 75 GHz, and stage 2's cascode base
 went from 0.7 to 0.75 vcc. A series R-L-C arm tuned to 37.5 GHz, a resistor in stage 2's base and a
 larger emitter inductor were tried and dropped. With the drawn core in the chain, ff_cold now gives
-a spur rejection of 59.8 dB, 3.41 V largest peak Vcb and 197 mW.
+a spur rejection of 58.9 dB, 3.41 V largest peak Vcb and 197 mW (the CI run of `signoff run
+signoff/wesmul.toml`).
 
 ## Higher driver cascode base saturated its Q2
 
