@@ -81,6 +81,11 @@ corners against BVEBO of 1.0 V minimum. The peak current per emitter exceeds 3.5
 2 at ff_cold (5.1 mA, 1.7 mA mean) and in the tripler diodes at tt and the fast corners (4.0 to 4.9
 mA, junction charge included).
 
+Every line of the output spectrum lies at a multiple of fin at every corner of that run. The
+largest after 3 fin is 6 fin (150 GHz), 12.3 dB under the output at ff_cold and 20 dB or more
+elsewhere, and no row bounds it. The 3 fin amplitude of the first and last four periods of each
+window agrees within 0.01 %.
+
 The driven window of chain.sp starts at 22 ns, after four thermal time constants of the HBTs (5.2 ns
 each), and holds 32 periods. The same deck started at 27 ns moved pout and both rejections by 0.08
 dB or less at tt, ss_hot and ff_cold (chain at 25 GHz, drawn core extracted). Doubling the largest
