@@ -82,8 +82,9 @@ corners against BVEBO of 1.0 V minimum. The peak current per emitter exceeds 3.5
 mA, junction charge included).
 
 Every line of the output spectrum lies at a multiple of fin at every corner of that run. The
-largest after 3 fin is 6 fin (150 GHz), 12.3 dB under the output at ff_cold and 20 dB or more
-elsewhere, and no row bounds it. The 3 fin amplitude of the first and last four periods of each
+largest after 3 fin is a harmonic above the band: 6 fin (150 GHz) 12.3 dB under the output at
+ff_cold, 4 fin (100 GHz) 18.4 dB under at ff_hot, and 6 fin 16.6 to 20.0 dB under at the other
+corners. No row bounds these lines. The 3 fin amplitude of the first and last four periods of each
 window agrees within 0.01 %.
 
 The driven window of chain.sp starts at 22 ns, after four thermal time constants of the HBTs (5.2 ns
