@@ -24,12 +24,11 @@ FINGERS = "ABBA"
 top = gdstk.Cell("bias_cell")
 
 
-def grid(value):
-    return round(value / 0.005) * 0.005
+grid = kit.snap
 
 
 def box(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((grid(x0), grid(y0)), (grid(x1), grid(y1)), layer=layer[0], datatype=layer[1]))
+    kit.box(top, layer, x0, y0, x1, y1)
 
 
 def cuts(layer, x0, y0, x1, y1):

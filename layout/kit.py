@@ -4,6 +4,7 @@ Devices come from the kit's own KLayout PCells (library SG13_dev) or from its fi
 sg13g2_pr.gds, read from $PDK_ROOT at run time, and are handed to gdstk for placement and wiring.
 """
 
+import contextlib
 import os
 import sys
 import tempfile
@@ -46,6 +47,31 @@ PIN = {
 }
 
 
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """A rectangle on the 5 nm grid."""
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+@contextlib.contextmanager
+def warnings_to_stderr():
+    # KLayout's logger writes the kit's warnings to file descriptor 1, which carries a script's figures
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        yield
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
+
+
 def pcells(devices):
     """gdstk cells drawn by the kit's PCells.
 
@@ -57,18 +83,19 @@ def pcells(devices):
         if path not in sys.path:
             sys.path.insert(0, path)
     os.environ.setdefault("KLAYOUT_PATH", KLAYOUT)
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    with warnings_to_stderr():
+        import pya
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    for name, (pcell, parameters) in devices.items():
-        variant = layout.create_cell(pcell, "SG13_dev", parameters)
-        if variant is None:
-            raise RuntimeError(f"the kit has no PCell {pcell}")
-        holder = layout.create_cell(name)
-        holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
-        holder.flatten(True)
+        layout = pya.Layout()
+        layout.technology_name = "sg13g2"
+        for name, (pcell, parameters) in devices.items():
+            variant = layout.create_cell(pcell, "SG13_dev", parameters)
+            if variant is None:
+                raise RuntimeError(f"the kit has no PCell {pcell}")
+            holder = layout.create_cell(name)
+            holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+            holder.flatten(True)
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "pcells.gds")
         layout.write(path)

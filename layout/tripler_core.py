@@ -1,4 +1,3 @@
-import contextlib
 import math
 import os
 import sys
@@ -10,7 +9,6 @@ import kit
 # diode of each instance, left to right; both diodes have their centroid in the middle of the row
 ORDER = (1, 2, 2, 1, 1, 2, 2, 1)
 
-GRID = 0.005
 WIDTH = 0.8
 LEVEL = 1.2
 TAP_PITCH = 1.5
@@ -18,12 +16,8 @@ SHARED_RING = 0.9
 PSD_OVER = 0.03
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+snap = kit.snap
+box = kit.box
 
 
 def turned(bounds):
@@ -114,22 +108,8 @@ def taps(cell, tap, x0, y0, x1, y1):
         cell.add(gdstk.Reference(tap, (x0 + offset, y0) if horizontal else (x0, y0 + offset)))
 
 
-@contextlib.contextmanager
-def warnings_to_stderr():
-    # KLayout's logger writes the kit's warnings to file descriptor 1, which carries the figures
-    sys.stdout.flush()
-    saved = os.dup(1)
-    os.dup2(2, 1)
-    try:
-        yield
-    finally:
-        os.dup2(saved, 1)
-        os.close(saved)
-
-
 def main(path):
-    with warnings_to_stderr():
-        device = kit.pcells({"tripler_npn": ("npn13G2", {"Nx": 2})})["tripler_npn"]
+    device = kit.pcells({"tripler_npn": ("npn13G2", {"Nx": 2})})["tripler_npn"]
     tap = kit.fixed_cell("ptap1")
     pins = terminals(device)
     (left, bottom), (right, top) = turned(device.bounding_box())
