@@ -17,8 +17,8 @@ xle emit ve ind_q l=30p ; degeneration sets the input resistance
 xq2 coll casc mid gnd npn13G2 Nx=5 m=2 ; same density as q1
 
 * cascode base at 0.7 vcc
-xrtop vcc casc gnd rppd w=2u l=5.5u ; 750 ohm, divider near 1 mA
-xrbot casc gnd gnd rppd w=2u l=13.19u ; 1.75k, holds q2 vce under 1.7 V at 2.7 V
+xrtop vcc casc gnd rppd w=0.8u l=5.5u ; 1.9k, 0.4 mA is enough for q2 base current this small, and pays for the driver divider
+xrbot casc gnd gnd rppd w=0.8u l=13.19u ; 4.4k, holds q2 vce under 1.7 V at 2.7 V
 xrdec casc cascdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the decoupling
 xcdec cascdec gnd cap_cmim w=25.82u l=25.82u ; 1 pF, low base impedance at 25 and 75 GHz
 
@@ -45,8 +45,8 @@ xle emit ve ind_q l=4.3p ; light degeneration, gain is needed at ss_hot
 xq2 coll casc mid gnd npn13G2 Nx=8 m=2 ; same density as q1
 
 * cascode base at 0.75 vcc
-xrtop vcc casc gnd rppd w=2u l=4.54u ; 620 ohm, divider near 1 mA
-xrbot casc gnd gnd rppd w=2u l=14.15u ; 1.86k, base high enough that q2's peak vcb stays under 3.8 V at ff_cold
+xrtop vcc casc gnd rppd w=1.6u l=4.54u ; 775 ohm, divider near 0.8 mA
+xrbot casc gnd gnd rppd w=1.6u l=14.15u ; 2.3k, base high enough that q2's peak vcb stays under 3.8 V at ff_cold
 xrdec casc cascdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the decoupling
 xcdec cascdec gnd cap_cmim w=25.82u l=25.82u ; 1 pF, low base impedance at 25 and 75 GHz
 
