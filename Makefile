@@ -22,9 +22,13 @@ bench:
 	  echo "$$run"; cat "$$run/post.log"; \
 	  grep -E '^(iq_.*_ma|pdc_mw) = ' "$$run/run.log"; done
 
+# the bench sweeps temperature itself; one corner of each process, each at three supplies
+iq_corners := tt,ss_cold,ff_cold
+iq_supplies := 2.3,2.5,2.7
+
 iq-sweep:
-	signoff sim $(CONFIG) iq_sweep --corner $(corner_name) $(at_options) --out build/iq_sweep
-	$(PYTHON) tools/iq_table.py build/iq_sweep
+	signoff sim $(CONFIG) iq_sweep --corner $(iq_corners) --at vdd=$(iq_supplies) -j 2 --out build/iq_sweep
+	$(PYTHON) tools/iq_table.py build/iq_sweep $(iq_corners) $(iq_supplies)
 
 stability:
 	signoff sim $(CONFIG) stab --corner $(corner_name) $(at_options) --out build/stability

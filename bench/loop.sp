@@ -63,6 +63,7 @@ foreach loop driver amp1 amp2
   let loopgain = (tv*ti - 1)/(tv + ti + 2)
   let gain_db = db(loopgain)
   let phase_deg = 180/pi*cph(loopgain)
+  wrdata loop_{$loop}.txt loopgain
   meas ac ugf_$loop when gain_db=0 fall=1
   meas ac phase_$loop find phase_deg at=ugf_$loop
   let margin = 180 + phase_$loop

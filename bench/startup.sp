@@ -25,6 +25,7 @@ tran 1n 3u 0 1n
 let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
 let emitter_amp1 = -1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ie]
 let emitter_amp2 = -1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
+wrdata startup.txt emitter_driver emitter_amp1 emitter_amp2
 let worst = 0
 foreach stage driver amp1 amp2
   meas tran early_$stage find emitter_$stage at=2u
