@@ -14,7 +14,7 @@ at_options = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VCC),--at vdd=$(VCC))
 
 crossing_corners := ff_hot_low,hbt_slow_rc_fast_cold,hbt_slow_rc_fast_hot,hbt_fast_rc_slow_cold,hbt_fast_rc_slow_hot,ss_cold
 
-.PHONY: bench iq-sweep stability char crossings layout extract test pytest signoff
+.PHONY: bench iq-sweep stability char crossings layout extract test pytest signoff datasheet
 
 bench:
 	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --samples 0 --out build/bench
@@ -29,6 +29,12 @@ iq_supplies := 2.3,2.5,2.7
 iq-sweep:
 	signoff sim $(CONFIG) iq_sweep --corner $(iq_corners) --at vdd=$(iq_supplies) -j 2 --out build/iq_sweep
 	$(PYTHON) tools/iq_table.py build/iq_sweep $(iq_corners) $(iq_supplies)
+
+# doc/datasheet.md and its plots, from the last whole sign-off run, the sweep above and the model
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUNS) build/iq_sweep doc
 
 stability:
 	signoff sim $(CONFIG) stab --corner $(corner_name) $(at_options) --out build/stability

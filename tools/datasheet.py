@@ -1,0 +1,766 @@
+"""python tools/datasheet.py SIGNOFF IQ_SWEEP DOC: the datasheet and its plots from the runs and the model."""
+
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+import iq_table
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+sys.path.append(ROOT)
+
+from wesmul import harmonics, stability  # noqa: E402
+
+GENERATOR = "tools/datasheet.py"
+CONFIG = "signoff/wesmul.toml"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+MODEL_CORNERS = ["tt", "ss", "ff"]
+STAGES = {"driver": "driver", "amp1": "amp75 stage 1", "amp2": "amp75 stage 2"}
+BIAS_DEVICES = ["q3", "q4", "qf", "qa", "qb"]
+SOURCES = {"stab": "extracted bias_cell, schematic driver and amp75", "model": "model"}
+TRANSISTORS = "extracted core, schematic driver and amp75"
+REFERENCE_TITLE = ("An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain "
+                   "With Wide Temperature Operating Range")
+
+# sg13g2 process specification, section 3.1, npn13g2 per 0.07 x 0.9 um emitter
+BVCEO = 1.4
+BVCBO = 3.8
+BVEBO = 1.0
+IC_MAX = 3.5
+
+# reference design, measured (table i) and simulated (section iii.c, fig. 10)
+REFERENCE = {
+    "pout_dbm": 10.9,
+    "rejection_db": 33.5,
+    "pdc_mw": 137.0,
+    "pae_pct": 8.25,
+    "band_ghz": (60.0, 90.0),
+    "iq_pa_ma": (18.2, 22.2),
+    "iq_pa_plain_ma": (4.73, 44.0),
+}
+
+# emitters of each device, and what its base sees at dc and in band
+AMPLIFIER_HBTS = [
+    ("driver", "q1", "driver Q1", 32, "500 ohm choke to the bias follower, and the 50 ohm input match"),
+    ("driver", "q2", "driver Q2", 40, "divider of 660 ohm and 1.54 kohm with 2 pF to ground, low at fin and 3 fin"),
+    ("amp1", "q1", "amp75 stage 1 Q1", 10, "1 kohm choke to the bias follower, and the input match"),
+    ("amp1", "q2", "amp75 stage 1 Q2", 10, "divider of 750 ohm and 1.75 kohm with 1 pF to ground"),
+    ("amp2", "q1", "amp75 stage 2 Q1", 16, "1 kohm choke to the bias follower, and the interstage"),
+    ("amp2", "q2", "amp75 stage 2 Q2", 16, "divider of 620 ohm and 1.86 kohm with 1 pF to ground"),
+]
+BIAS_HBTS = {
+    "q3": ("Q3", 1, "its base resistor to vb (16 kohm driver and stage 2, 10 kohm stage 1)"),
+    "q4": ("Q4", 2, "node x, the pmos mirror output with 2.4 pF to ve"),
+    "qf": ("Qf", 1, "node iref, the 100 uA reference held by the Qa and Qf loop"),
+    "qa": ("Qa", 1, "Qf's emitter at about 40 uA (about 0.6 kohm) with 19 kohm to ground"),
+    "qb": ("Qb", 5, "Qf's emitter, as Qa"),
+}
+
+
+class InputError(RuntimeError):
+    """An input of the datasheet is missing or unreadable."""
+
+
+def need(path, target):
+    if not os.path.exists(path):
+        raise InputError(f"{path} is missing; `{target}` makes it")
+    return path
+
+
+# reading the runs
+
+def read_figures(path, target="make signoff"):
+    """Every `name = number` line that a run printed."""
+    figures = {}
+    with open(need(path, target)) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, value = match.groups()
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise InputError(f"{path}: {name} is not a number: {value}") from None
+    return figures
+
+
+def read_values(path):
+    """values.csv of a sign-off run as {row: [(where, value, unit)]}."""
+    rows = {}
+    with open(need(path, "make signoff"), newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise InputError(f"{path}: not a values table of signoff")
+        for entry in reader:
+            try:
+                value = float(entry["value"])
+            except ValueError:
+                raise InputError(f"{path}: row {entry['row']} at {entry['where']} is not a number") from None
+            rows.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"]))
+    return rows
+
+
+def read_config(path):
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.pop("include", None)
+    if included:
+        with open(os.path.join(ROOT, included), "rb") as handle:
+            limits = tomllib.load(handle)
+        for key in ("spec", "corner", "bench"):
+            config[key] = limits.get(key, []) + config.get(key, [])
+    return config
+
+
+def run_folder(spec, bench, where):
+    """The run folder of one figure, from its `where` in values.csv."""
+    name = where.replace(" sample ", "_sample_").replace("=", "_").replace(" ", "_")
+    return need(os.path.join(spec, bench, name), "make signoff")
+
+
+def worst(entries, sense):
+    """The entry of the least value for a lower bound, of the greatest for an upper bound."""
+    if not entries:
+        raise ValueError("no values")
+    pick = min if sense == "min" else max
+    return pick(entries, key=lambda entry: entry[1])
+
+
+def pae_pct(pout_dbm, pin_dbm, pdc_mw):
+    """Power-added efficiency in %, (P_out - P_in)/P_DC."""
+    return 100.0 * (10 ** (pout_dbm / 10) - 10 ** (pin_dbm / 10)) / pdc_mw
+
+
+def spectrum_lines(time, values, fin):
+    """Frequency and power into 50 ohm of every bin of fin/N over the last whole periods."""
+    _, sampled, count = harmonics.window(time, values, fin)
+    peaks = 2.0 * np.abs(np.fft.rfft(sampled)) / len(sampled)
+    peaks[0] /= 2.0
+    frequencies = np.arange(len(peaks)) * fin / count
+    return frequencies, np.array([harmonics.dbm(peak, harmonics.LOAD_OHM) for peak in peaks])
+
+
+def read_columns(path, width, target="make signoff"):
+    """A wrdata file as an array of `width` columns."""
+    try:
+        data = np.loadtxt(need(path, target), ndmin=2)
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    if data.shape[1] != width or len(data) < 10:
+        raise InputError(f"{path}: {data.shape[1]} columns and {len(data)} lines, expected {width} columns")
+    return data
+
+
+def read_loop(path):
+    """Frequency and complex loop gain from the wrdata file of bench/loop.sp."""
+    data = read_columns(path, 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def phase_noise_points(noise, offsets=(1e5, 1e6, 1e7)):
+    """Added phase noise in dB at each offset, from the model's dict or single figure."""
+    if isinstance(noise, dict):
+        points = {}
+        for offset in offsets:
+            keys = [key for key in noise if math.isclose(float(key), offset, rel_tol=1e-6)]
+            if not keys:
+                raise InputError(f"the model gives no added phase noise at {offset:g} Hz")
+            points[offset] = float(noise[keys[0]])
+        return points
+    if isinstance(noise, (int, float)):
+        return {offset: float(noise) for offset in offsets}
+    raise InputError(f"the model's added_phase_noise is a {type(noise).__name__}")
+
+
+# the datasheet
+
+class Datasheet:
+    def __init__(self, signoff, sweep, doc):
+        self.signoff = signoff
+        self.spec = os.path.join(signoff, "wesmul", "spec")
+        self.sweep_folder = sweep
+        self.doc = doc
+        self.config = read_config(os.path.join(ROOT, CONFIG))
+        self.corners = {corner["name"]: corner for corner in self.config["corner"]}
+        self.values = read_values(os.path.join(self.spec, "values.csv"))
+        report = os.path.join(signoff, "wesmul", "report.json")
+        with open(need(report, "make signoff")) as handle:
+            self.report = json.load(handle)
+        self.chain = {corner: read_figures(os.path.join(self.spec, "chain", corner, "run.log"))
+                      for corner in CORNERS}
+        try:
+            self.sweep = iq_table.read_sweep(need(sweep, "make iq-sweep"))
+        except iq_table.SweepError as error:
+            raise InputError(f"{error}; `make iq-sweep` makes the sweep") from None
+        for picture in ("tripler_core.png", "bias_cell.png"):
+            need(os.path.join(doc, picture), "make layout")
+        try:
+            from wesmul import model
+        except ImportError as error:
+            raise InputError(f"wesmul.model cannot be imported ({error}); it is the package's model") from None
+        self.model = model
+        self.plots = []
+        self.sources = []
+
+    def fin(self, corner):
+        return float(self.corners[corner]["params"]["fin"])
+
+    def source(self, path):
+        relative = os.path.relpath(path, self.signoff)
+        if relative not in self.sources:
+            self.sources.append(relative)
+        return relative
+
+    # plots
+
+    def save(self, figure, name, caption):
+        import matplotlib
+
+        matplotlib.use("Agg")
+        path = os.path.join(self.doc, name)
+        figure.tight_layout()
+        figure.savefig(path, dpi=90, metadata={"Software": f"generated by {GENERATOR}"})
+        import matplotlib.pyplot as plt
+
+        plt.close(figure)
+        if os.path.getsize(path) > 60_000:
+            raise InputError(f"{path} is {os.path.getsize(path)} bytes, over 60 kB")
+        self.plots.append((name, caption))
+        return f"![{caption}]({name})\n\n*{caption}*\n"
+
+    def figure(self, panels=1, height=2.8):
+        import matplotlib
+
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+
+        figure, axes = plt.subplots(1, panels, figsize=(3.4 * panels if panels > 1 else 5.6, height))
+        return figure, np.atleast_1d(axes)
+
+    def plot_spectrum(self):
+        folder = os.path.join(self.spec, "chain", "tt")
+        path = os.path.join(folder, "chain_wave.txt")
+        try:
+            names, time, columns = harmonics.read_waveform(need(path, "make signoff"))
+        except harmonics.WaveformError as error:
+            raise InputError(str(error)) from None
+        fin = self.fin("tt")
+        frequencies, power = spectrum_lines(time, columns["v(rfout)"], fin)
+        shown = (frequencies > 0) & (frequencies <= 6.01 * fin)
+        figure, axes = self.figure()
+        axis = axes[0]
+        floor = -120.0
+        axis.vlines(frequencies[shown] / 1e9, floor, np.maximum(power[shown], floor), linewidth=0.8)
+        axis.set_ylim(floor, 20)
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_ylabel("power into 50 ohm (dBm)")
+        axis.grid(alpha=0.3)
+        caption = (f"Output spectrum at tt, 0 dBm at {fin / 1e9:g} GHz in, every bin of fin/N over the last "
+                   f"whole periods (chain, {self.source(folder)}, extracted core).")
+        return self.save(figure, "spectrum_tt.png", caption)
+
+    def plot_pout(self):
+        figure, axes = self.figure(2)
+        for corner in CORNERS:
+            value = dict((where, value) for where, value, _ in self.values["pout"])[corner]
+            axes[0].plot(self.corners[corner]["temp"], value, "o")
+            axes[0].annotate(corner, (self.corners[corner]["temp"], value), fontsize=7,
+                             textcoords="offset points", xytext=(4, 3))
+        axes[0].set_xlabel("temperature (C)")
+        axes[0].set_ylabel("output power at 3 fin (dBm)")
+        band = [(float(where.split("fin=")[1]), value) for where, value, _ in self.values["pout_band"]]
+        band.append((self.fin("tt"), dict((w, v) for w, v, _ in self.values["function_tt"])["tt"]))
+        band.sort()
+        axes[1].plot([3 * frequency / 1e9 for frequency, _ in band], [value for _, value in band], "o-")
+        axes[1].set_xlabel("output frequency (GHz)")
+        axes[1].set_ylabel("output power at tt (dBm)")
+        for axis in axes:
+            axis.axhline(0, color="grey", linewidth=0.8, linestyle="--")
+            axis.grid(alpha=0.3)
+        for corner in CORNERS:
+            self.source(os.path.join(self.spec, "chain", corner))
+        caption = ("Output power at 0 dBm in, against temperature at the five corners and against frequency at "
+                   "tt (chain, extracted core); the dashed line is the specification's 0 dBm.")
+        return self.save(figure, "pout_transistors.png", caption)
+
+    def plot_iq(self):
+        figure, axes = self.figure(3, height=2.6)
+        temperatures = iq_table.TEMPERATURES
+        for axis, stage in zip(axes, iq_table.STAGES):
+            for network, style in (("cell", "C0"), ("mirror", "C3")):
+                column = f"{network}_{stage}"
+                runs = np.array([[table[temperature][f"iq_{column}_ma"] for temperature in temperatures]
+                                 for table in self.sweep.values()])
+                nominal = [self.sweep[iq_table.REFERENCE[:2]][temperature][f"iq_{column}_ma"]
+                           for temperature in temperatures]
+                axis.fill_between(temperatures, runs.min(axis=0), runs.max(axis=0), color=style, alpha=0.2)
+                axis.plot(temperatures, nominal, color=style, label=iq_table.NETWORKS[network])
+            axis.set_title(STAGES[stage], fontsize=9)
+            axis.set_xlabel("temperature (C)")
+            axis.grid(alpha=0.3)
+        axes[0].set_ylabel("quiescent current (mA)")
+        axes[0].legend(fontsize=7)
+        caption = ("Quiescent current of each stage against temperature, compensated cell and resistor-fed mirror. "
+                   "Lines are at tt and 2.5 V, and bands cover tt, ss and ff at 2.3 to 2.7 V "
+                   "(iq_sweep, every run of the sweep, extracted bias_cell).")
+        return self.save(figure, "iq_sweep.png", caption)
+
+    def plot_mu(self):
+        figure, axes = self.figure(2)
+        for axis, block in zip(axes, ("driver", "amp75")):
+            for corner in CORNERS:
+                path = os.path.join(self.spec, "stab", corner, f"{block}.s2p")
+                try:
+                    network = stability.load(need(path, "make signoff"))
+                except stability.TouchstoneError as error:
+                    raise InputError(str(error)) from None
+                self.source(os.path.dirname(path))
+                axis.plot(network.f / 1e9, stability.mu(network.s), linewidth=0.9, label=corner)
+            axis.axhline(1.05, color="grey", linewidth=0.8, linestyle="--")
+            axis.set_title(block, fontsize=9)
+            axis.set_xlabel("frequency (GHz)")
+            axis.set_ylim(0.9, 3)
+            axis.grid(alpha=0.3)
+        axes[0].set_ylabel("mu")
+        axes[0].legend(fontsize=6)
+        caption = ("Edwards-Sinsky mu of the driver and of amp75 at the five corners, 1 to 150 GHz "
+                   "(stab, schematic amplifiers biased by the extracted bias_cell); the dashed line is 1.05.")
+        return self.save(figure, "mu.png", caption)
+
+    def plot_loop(self):
+        figure, axes = self.figure(2)
+        folder = os.path.join(self.spec, "loop", "tt")
+        for stage in STAGES:
+            frequency, gain = read_loop(os.path.join(folder, f"loop_{stage}.txt"))
+            axes[0].semilogx(frequency, 20 * np.log10(np.abs(gain)), label=STAGES[stage])
+            axes[1].semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=STAGES[stage])
+        axes[0].set_ylabel("loop gain (dB)")
+        axes[1].set_ylabel("loop phase (deg)")
+        for axis in axes:
+            axis.set_xlabel("frequency (Hz)")
+            axis.grid(alpha=0.3)
+        axes[0].legend(fontsize=7)
+        caption = (f"Return ratio of the three bias loops at tt, Tian probe at each Q3 base "
+                   f"(loop, {self.source(folder)}, extracted bias_cell).")
+        return self.save(figure, "bias_loop.png", caption)
+
+    def plot_startup(self):
+        folder = os.path.join(self.spec, "startup", "ss_cold")
+        data = read_columns(os.path.join(folder, "startup.txt"), 6)
+        figure, axes = self.figure()
+        for index, stage in enumerate(STAGES):
+            axes[0].plot(data[:, 2 * index] * 1e6, data[:, 2 * index + 1], label=STAGES[stage])
+        axes[0].axvline(2.0, color="grey", linewidth=0.8, linestyle="--")
+        axes[0].set_xlabel("time (us)")
+        axes[0].set_ylabel("stage current (mA)")
+        axes[0].legend(fontsize=7)
+        axes[0].grid(alpha=0.3)
+        caption = (f"Stage currents after a 1 us supply ramp at ss_cold; the row reads them at 2 us "
+                   f"(startup, {self.source(folder)}, extracted bias_cell).")
+        return self.save(figure, "startup.png", caption)
+
+    def model_records(self):
+        inputs = np.arange(-6.0, 6.01, 0.5)
+        frequencies = np.linspace(23e9, 27e9, 17)
+        temperatures = np.linspace(-40.0, 125.0, 34)
+        records = {}
+        for corner in MODEL_CORNERS:
+            try:
+                records[corner] = {
+                    "pin": [self.model.predict(pin, 25e9, corner, 27.0)["pout_dbm"] for pin in inputs],
+                    "fin": [self.model.predict(0.0, fin, corner, 27.0)["pout_dbm"] for fin in frequencies],
+                    "temp": [self.model.predict(0.0, 25e9, corner, temp)["pout_dbm"] for temp in temperatures],
+                }
+            except (ValueError, KeyError) as error:
+                raise InputError(f"the model fails at corner {corner}: {error}") from None
+        figure, axes = self.figure(3, height=2.6)
+        for corner in MODEL_CORNERS:
+            axes[0].plot(inputs, records[corner]["pin"], label=corner)
+            axes[1].plot(3 * frequencies / 1e9, records[corner]["fin"], label=corner)
+            axes[2].plot(temperatures, records[corner]["temp"], label=corner)
+        axes[0].set_xlabel("input power at 25 GHz (dBm)")
+        axes[1].set_xlabel("output frequency (GHz)")
+        axes[2].set_xlabel("temperature (C)")
+        axes[0].set_ylabel("model output power (dBm)")
+        for axis in axes:
+            axis.grid(alpha=0.3)
+        axes[0].legend(fontsize=7)
+        figure.suptitle("model (wesmul.model), not transistors", fontsize=9)
+        caption = ("Model: output power against input power at 25 GHz and 27 C, against output frequency at "
+                   "0 dBm and 27 C, and against temperature at 0 dBm and 25 GHz, for tt, ss and ff.")
+        return self.save(figure, "model_pout.png", caption)
+
+    # tables
+
+    def electrical(self):
+        specs = self.config["spec"]
+        items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
+        notes = self.report["checks"]["spec"].get("notes", [])
+        lines = ["| row | parameter | min | typ | max | limit | unit | status | source | worst run |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
+        for spec in specs:
+            name = spec["name"]
+            bench = spec["figure"].split(".")[0]
+            sense = "min" if "min" in spec else "max"
+            limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+            entries = self.values.get(name, [])
+            if name in items:
+                item = items[name]
+                status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+                if item.get("pending"):
+                    status = f"pending: {item['pending']}"
+            else:
+                stretch = [note for note in notes if note.startswith(f"stretch row {name},")]
+                if not stretch:
+                    raise InputError(f"the sign-off report has no verdict for row {name}; `make signoff` renews it")
+                status = "stretch, " + stretch[0].split(",", 1)[1].split()[0]
+            source = SOURCES.get(bench, TRANSISTORS)
+            if entries:
+                values = [value for _, value, _ in entries]
+                typical = [value for where, value, _ in entries if where in ("tt", "tt temp=27 vdd=2.5")]
+                where, _, _ = worst(entries, sense)
+                run = self.source(run_folder(self.spec, bench, where))
+                cells = [f"{min(values):.4g}", f"{typical[0]:.4g}" if typical else "",
+                         f"{max(values):.4g}"]
+            else:
+                run = "none"
+                cells = ["", "", ""]
+            lines.append(f"| {name} | {spec.get('about', '')} | " + " | ".join(cells) +
+                         f" | {limit} | {spec.get('unit', '')} | {status} | {source} | {run} |")
+        return "\n".join(lines) + "\n"
+
+    def power(self):
+        lines = ["| corner | process | supply (V) | temperature (C) | supply current (mA) | DC power (mW) | "
+                 "quiescent driver, stage 1, stage 2 (mA) | driven (mA) |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for corner in CORNERS:
+            figures = self.chain[corner]
+            setting = self.corners[corner]
+            quiescent = ", ".join(f"{figures[f'iq_{stage}_quiescent_ma']:.1f}" for stage in STAGES)
+            driven = ", ".join(f"{figures[f'iq_{stage}_driven_ma']:.1f}" for stage in STAGES)
+            lines.append(f"| {corner} | {setting['process']} | {setting['vdd']:g} | {setting['temp']:g} | "
+                         f"{figures['supply_driven_ma']:.1f} | {figures['pdc_mw']:.1f} | {quiescent} | {driven} |")
+        return "\n".join(lines) + "\n"
+
+    def chain_worst(self, name):
+        entries = []
+        for corner in CORNERS:
+            if name not in self.chain[corner]:
+                raise InputError(f"chain at {corner} printed no {name}; `make signoff` reruns it")
+            entries.append((corner, self.chain[corner][name], ""))
+        return worst(entries, "max")
+
+    def stress(self):
+        def mark(value, bound):
+            return f"**{value:.2f}**" if value > bound else f"{value:.2f}"
+
+        lines = ["| HBT | emitters | peak Vce (V) | peak Vcb (V) | reverse Veb (V) | peak current per emitter (mA) | "
+                 "base driven from | run |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for stage, device, label, emitters, base in AMPLIFIER_HBTS:
+            vce = self.chain_worst(f"vce_{stage}_{device}_peak_v")
+            vcb = self.chain_worst(f"vcb_{stage}_{device}_peak_v")
+            current = self.chain_worst(f"ic_{stage}_{device}_peak_ma_per_emitter")
+            lines.append(f"| {label} | {emitters} | {mark(vce[1], BVCEO)} ({vce[0]}) | {mark(vcb[1], BVCBO)} "
+                         f"({vcb[0]}) | | {mark(current[1], IC_MAX)} ({current[0]}) | {base} | chain, driven |")
+        vce = self.chain_worst("vce_tripler_peak_v")
+        for diode in ("diode1", "diode2"):
+            veb = self.chain_worst(f"veb_reverse_{diode}_peak_v")
+            current = self.chain_worst(f"ic_{diode}_peak_ma_per_emitter")
+            lines.append(f"| tripler {diode.replace('diode', 'diode ')} | 8 | {mark(vce[1], BVCEO)} ({vce[0]}) | 0 | "
+                         f"{mark(veb[1], BVEBO)} ({veb[0]}) | {mark(current[1], IC_MAX)} ({current[0]}) | "
+                         f"its own collector | chain, driven |")
+
+        driven = all(f"vce_bias_driver_q3_peak_v" in self.chain[corner] for corner in CORNERS)
+        for device in BIAS_DEVICES:
+            label, emitters, base = BIAS_HBTS[device]
+            if driven:
+                vce = max((self.chain_worst(f"vce_bias_{stage}_{device}_peak_v") + (stage,) for stage in STAGES),
+                          key=lambda entry: entry[1])
+                vcb = max((self.chain_worst(f"vcb_bias_{stage}_{device}_peak_v") + (stage,) for stage in STAGES),
+                          key=lambda entry: entry[1])
+                current_text = "not printed by the chain"
+                run = "chain, driven"
+            else:
+                vce = self.sweep_worst(f"vce_bias_{{}}_{device}_quiescent_v")
+                vcb = self.sweep_worst(f"vcb_bias_{{}}_{device}_quiescent_v")
+                if device == "qb":
+                    current_text = "not probed (unnamed extracted instances)"
+                else:
+                    current = self.sweep_worst(f"ic_bias_{{}}_{device}_quiescent_ma_per_emitter")
+                    current_text = f"{mark(current[1], IC_MAX)} ({current[0]}, {STAGES[current[3]]})"
+                run = "iq_sweep, quiescent"
+            lines.append(f"| bias cell {label} | {emitters} | {mark(vce[1], BVCEO)} ({vce[0]}, {STAGES[vce[3]]}) | "
+                         f"{mark(vcb[1], BVCBO)} ({vcb[0]}, {STAGES[vcb[3]]}) | | {current_text} | {base} | {run} |")
+        return "\n".join(lines) + "\n", driven
+
+    def sweep_worst(self, pattern):
+        entries = []
+        for (corner, vdd), table in self.sweep.items():
+            for temperature, row in table.items():
+                for stage in STAGES:
+                    name = pattern.format(stage)
+                    if name not in row:
+                        raise InputError(f"iq_sweep at {corner}, {vdd:g} V printed no {name}; "
+                                         "`make iq-sweep` reruns it")
+                    entries.append((f"{corner} {vdd:g} V {temperature:g} C", row[name], "", stage))
+        return max(entries, key=lambda entry: entry[1])
+
+    def noise(self):
+        lines = ["| corner | 100 kHz (dB) | 1 MHz (dB) | 10 MHz (dB) |", "|---|---|---|---|"]
+        for corner in MODEL_CORNERS:
+            try:
+                result = self.model.predict(0.0, 25e9, corner, 27.0)
+            except ValueError as error:
+                raise InputError(f"the model fails at corner {corner}: {error}") from None
+            points = phase_noise_points(result["added_phase_noise"])
+            lines.append(f"| {corner} | " + " | ".join(f"{points[offset]:.2f}" for offset in sorted(points)) + " |")
+        return "\n".join(lines) + "\n"
+
+    def comparison(self):
+        tt = self.chain["tt"]
+        post = read_figures(os.path.join(self.spec, "chain", "tt", "post.log"))
+        pout = {where: value for where, value, _ in self.values["pout"]}
+        rejection = min(value for row in ("rej_f1", "rej_f2") for _, value, _ in self.values[row])
+        rejection_where = worst([entry for row in ("rej_f1", "rej_f2") for entry in self.values[row]], "min")[0]
+        pae = pae_pct(pout["tt"], post["pin_avail_dbm"], tt["pdc_mw"])
+        band = sorted(3 * float(where.split("fin=")[1]) / 1e9 for where, _, _ in self.values["pout_band"])
+        stage2 = [row for row in iq_table.comparison(self.sweep) if row["stage"] == "amp2"][0]
+        low, high = stage2["cell"]["span"]
+        mirror_low, mirror_high = stage2["mirror"]["span"]
+        band_power = min(value for _, value, _ in self.values["pout_band"])
+        table = f"{REFERENCE_TITLE}, Table I"
+        lines = ["| figure | WESMUL | source | reference design | source |", "|---|---|---|---|---|",
+                 f"| output power | {pout['tt']:.1f} dBm at 75 GHz, tt ({min(pout.values()):.1f} dBm at "
+                 f"{min(pout, key=pout.get)}) | chain, simulated, extracted core | {REFERENCE['pout_dbm']:g} dBm "
+                 f"at 77 GHz | {table}, measured |",
+                 f"| output band | {band_power:.1f} dBm or more at {band[0]:g} and {band[-1]:g} GHz, tt (nothing "
+                 f"simulated beyond) | chain, simulated | {REFERENCE['band_ghz'][0]:g} to "
+                 f"{REFERENCE['band_ghz'][1]:g} GHz | {table}, measured |",
+                 f"| rejection of fin and 2 fin | {rejection:.1f} dB or more ({rejection_where}) | chain, "
+                 f"simulated, five corners | more than {REFERENCE['rejection_db']:g} dBc within the 3 dB band | "
+                 f"{table}, measured |",
+                 f"| DC power | {tt['pdc_mw']:.1f} mW at tt | chain, simulated | {REFERENCE['pdc_mw']:g} mW | "
+                 f"{table}, measured |",
+                 f"| PAE, (P_out - P_in)/P_DC | {pae:.2f} % at tt, 0 dBm in | chain, simulated | "
+                 f"{REFERENCE['pae_pct']:g} % | {table}, measured |",
+                 f"| quiescent current of the output stage, compensated, -40 to 125 C | {low:.2f} to {high:.2f} mA "
+                 f"({stage2['cell']['drift']:.1f} % off tt, over 2.3 to 2.7 V and process too) | iq_sweep, "
+                 f"simulated | {REFERENCE['iq_pa_ma'][0]:g} to {REFERENCE['iq_pa_ma'][1]:g} mA (Table I has no "
+                 f"entry) | {REFERENCE_TITLE}, section III.C, simulated |",
+                 f"| quiescent current of the output stage, uncompensated, -40 to 125 C | {mirror_low:.2f} to "
+                 f"{mirror_high:.2f} mA, resistor-fed mirror | iq_sweep, simulated | "
+                 f"{REFERENCE['iq_pa_plain_ma'][0]:g} to {REFERENCE['iq_pa_plain_ma'][1]:g} mA | "
+                 f"{REFERENCE_TITLE}, section III.C, simulated |"]
+        return "\n".join(lines) + "\n", pae
+
+    # document
+
+    def write(self):
+        spectrum = self.plot_spectrum()
+        pout = self.plot_pout()
+        iq = self.plot_iq()
+        mu = self.plot_mu()
+        loop = self.plot_loop()
+        startup = self.plot_startup()
+        model = self.model_records()
+        electrical = self.electrical()
+        power = self.power()
+        stress, driven = self.stress()
+        noise = self.noise()
+        comparison, _ = self.comparison()
+        rows = iq_table.comparison(self.sweep)
+        verdict = self.report.get("verdict", "unknown")
+
+        corners = ["| corner | process | supply (V) | temperature (C) | res, cap, hbt |", "|---|---|---|---|---|"]
+        for name in CORNERS:
+            corner = self.corners[name]
+            passives = ", ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+            corners.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
+
+        drift = ["| stage | cell at tt, 2.5 V, 27 C (mA) | cell range (mA) | cell drift (%) | "
+                 "mirror at tt, 2.5 V, 27 C (mA) | mirror range (mA) | mirror drift (%) |",
+                 "|---|---|---|---|---|---|---|"]
+        for row in rows:
+            cell, mirror = row["cell"], row["mirror"]
+            drift.append(f"| {STAGES[row['stage']]} | {cell['nominal']:.2f} | {cell['span'][0]:.2f} to "
+                         f"{cell['span'][1]:.2f} | {cell['drift']:.1f} | {mirror['nominal']:.2f} | "
+                         f"{mirror['span'][0]:.2f} to {mirror['span'][1]:.2f} | {mirror['drift']:.1f} |")
+
+        if driven:
+            bias_note = "The bias cells' voltages are the chain's driven peaks."
+        else:
+            bias_note = ("The bias cells' voltages and currents are quiescent, the largest of the iq_sweep runs "
+                         "over temperature, supply and process, because the chain of this sign-off run prints no "
+                         "driven peaks of the bias cells. Their driven peaks are not measured yet.")
+
+        text = f"""# WESMUL datasheet
+
+This file and its plots are written by `make datasheet` ({GENERATOR}) from the sign-off run in
+{self.signoff}, the quiescent-current sweep in {self.sweep_folder} and the model (wesmul.model).
+The runs are listed under Sources. Do not edit it by hand.
+
+WESMUL multiplies a 25 GHz local oscillator by three for an E-band transceiver on IHP SG13G2. A 25 GHz
+cascode driver feeds a passive tripler of anti-parallel diode-connected npn13G2, and a two-stage 75 GHz
+cascode amplifier restores the level into 50 ohm. Each amplifier stage is biased by a
+temperature-compensated cell, in which a bias HBT (Q3) shares the stage's emitter return and an emitter
+follower (Q4) supplies both base currents. Each cell takes a 100 uA reference that is flat in
+temperature.
+
+## Block diagram
+
+```
+           iref_drv            iref_amp1          iref_amp2          100 uA each
+              |                    |                  |
+         [bias_cell]          [bias_cell]        [bias_cell]
+              | vb                 | vb1              | vb2
+ rfin ---> [driver] ---> [tripler] -------------> [amp75] ---> rfout
+ 50 ohm     25 GHz     low-pass, diodes,          75 GHz       50 ohm
+                       high-pass T
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rfin | input | 25 GHz drive from 50 ohm, 0 dBm, AC-coupled |
+| rfout | output | 75 GHz into 50 ohm, AC-coupled |
+| vcc | supply | 2.3 to 2.7 V |
+| iref_drv | input | 100 uA reference current of the driver's bias cell, sunk into the cell |
+| iref_amp1 | input | 100 uA reference current of amp75 stage 1's bias cell |
+| iref_amp2 | input | 100 uA reference current of amp75 stage 2's bias cell |
+| gnd | ground | every emitter return and the substrate |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply | 2.3 | 2.5 | 2.7 | V |
+| ambient temperature | -40 | 27 | 125 | C |
+| input frequency | 23 | 25 | 27 | GHz |
+| input power, available from 50 ohm | | 0 | | dBm |
+| reference current, each | | 100 | | uA |
+| voltage across each reference source | 0.2 | | | V |
+| load | | 50 | | ohm |
+
+Each reference node sits two base-emitter drops above ground. The specification asks for at least
+0.3 V between it and the supply at 2.3 V and -40 C (row headroom below).
+
+Every figure below is simulated at these corners, each with the kit's process, resistor, capacitor
+and HBT corner:
+
+{chr(10).join(corners)}
+
+## Electrical characteristics
+
+Every transistor figure simulates the extracted netlists of the drawn core (tripler_core and
+bias_cell, capacitance only) with the schematics of driver, amp75, the tripler's networks and the top
+level (source "{TRANSISTORS}"). The model row compares the model with the transistors. Min and max are
+taken over every corner, supply, temperature and sample that the row names, typ is the tt value at
+2.5 V and 27 C, and the worst run is the folder of the figure nearest its limit. The status is that of
+the sign-off run, which ended SIGNOFF {verdict}.
+
+{electrical}
+## DC power
+
+The chain draws this from vcc while driven with 0 dBm, the three references included. The
+specification bounds DC power at tt alone.
+
+{power}
+## Device stress
+
+Each HBT's peaks while driven, the largest over the five corners (the corner in parentheses), against
+the SG13G2 Process Specification, section 3.1: BVCEO {BVCEO:g} V, BVCBO {BVCBO:g} V and BVEBO {BVEBO:g} V
+minimum, and {IC_MAX:g} mA per emitter. Bold figures exceed their bound. BVCEO holds with the base open,
+so a device above it is acceptable only with a low base impedance, which the last column gives. Each
+tripler diode's reverse emitter-base voltage is the forward drop of its twin. {bias_note}
+
+{stress}
+## Bias networks compared
+
+`make iq-sweep` simulates the chain on the compensated cells beside the same chain on the usual
+resistor-fed mirror (design/bias_mirror.sp), at tt, ss and ff, at 2.3, 2.5 and 2.7 V, from -40 to
+125 C. The drift is the largest departure from each network's own current at tt, 2.5 V and 27 C. The
+sign-off rows iq_driver, iq_amp1 and iq_amp2 instead take the same process at 27 C and 2.5 V as their
+reference.
+
+{chr(10).join(drift)}
+
+## Typical characteristics
+
+### Output spectrum
+
+{spectrum}
+### Output power
+
+{pout}
+### Quiescent current
+
+{iq}
+### Stability
+
+{mu}
+### Bias loops
+
+{loop}
+### Start-up
+
+{startup}
+## Drawn core
+
+![tripler_core](tripler_core.png)
+
+*tripler_core, the anti-parallel diode pair with its symmetric series connections (drawn by
+layout/tripler_core.py, pictured by `make layout`).*
+
+![bias_cell](bias_cell.png)
+
+*bias_cell, one compensated bias cell (drawn by layout/bias_cell.py, pictured by `make layout`).*
+
+## Model records
+
+These records are too long for the transistor benches and come from the model alone, which is fitted
+per corner from block simulations. The model row above gives its agreement with the transistors.
+
+{model}
+Added phase noise at 0 dBm and 25 GHz, 27 C, from the model. It is an estimate from .noise, because
+ngspice has no periodic noise analysis.
+
+{noise}
+## Comparison with the reference design
+
+The reference design is that of "{REFERENCE_TITLE}". Its figures are measured on silicon unless
+marked, and WESMUL's are simulated.
+
+{comparison}
+## Sources
+
+Runs of the sign-off run in {self.signoff} read for the figures above:
+
+{chr(10).join(f"- {source}" for source in sorted(self.sources))}
+
+The quiescent-current sweep: every run under {os.path.join(self.sweep_folder, "spec", "iq_sweep")}.
+"""
+        with open(os.path.join(self.doc, "datasheet.md"), "w") as handle:
+            handle.write(text)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: datasheet.py SIGNOFF IQ_SWEEP DOC")
+    try:
+        Datasheet(*argv).write()
+    except InputError as error:
+        raise SystemExit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
