@@ -536,6 +536,9 @@ class Datasheet:
         stage2 = [row for row in iq_table.comparison(self.sweep) if row["stage"] == "amp2"][0]
         low, high = stage2["cell"]["span"]
         mirror_low, mirror_high = stage2["mirror"]["span"]
+        nominal = self.sweep[iq_table.REFERENCE[:2]]
+        cell_tt = [row["iq_cell_amp2_ma"] for row in nominal.values()]
+        mirror_tt = [row["iq_mirror_amp2_ma"] for row in nominal.values()]
         band_power = min(value for _, value, _ in self.values["pout_band"])
         table = f"{REFERENCE_TITLE}, Table I"
         lines = ["| figure | WESMUL | source | reference design | source |", "|---|---|---|---|---|",
@@ -552,12 +555,13 @@ class Datasheet:
                  f"{table}, measured |",
                  f"| PAE, (P_out - P_in)/P_DC | {pae:.2f} % at tt, 0 dBm in | chain, simulated | "
                  f"{REFERENCE['pae_pct']:g} % | {table}, measured |",
-                 f"| quiescent current of the output stage, compensated, -40 to 125 C | {low:.2f} to {high:.2f} mA "
-                 f"({stage2['cell']['drift']:.1f} % off tt, over 2.3 to 2.7 V and process too) | iq_sweep, "
-                 f"simulated | {REFERENCE['iq_pa_ma'][0]:g} to {REFERENCE['iq_pa_ma'][1]:g} mA (Table I has no "
-                 f"entry) | {REFERENCE_TITLE}, section III.C, simulated |",
-                 f"| quiescent current of the output stage, uncompensated, -40 to 125 C | {mirror_low:.2f} to "
-                 f"{mirror_high:.2f} mA, resistor-fed mirror | iq_sweep, simulated | "
+                 f"| quiescent current of the output stage, compensated, -40 to 125 C | {min(cell_tt):.2f} to "
+                 f"{max(cell_tt):.2f} mA at tt and 2.5 V, {low:.2f} to {high:.2f} mA over 2.3 to 2.7 V and "
+                 f"process too | iq_sweep, simulated | {REFERENCE['iq_pa_ma'][0]:g} to {REFERENCE['iq_pa_ma'][1]:g} "
+                 f"mA (Table I has no entry) | {REFERENCE_TITLE}, section III.C, simulated |",
+                 f"| quiescent current of the output stage, uncompensated, -40 to 125 C | {min(mirror_tt):.2f} to "
+                 f"{max(mirror_tt):.2f} mA at tt and 2.5 V, {mirror_low:.2f} to {mirror_high:.2f} mA over 2.3 to "
+                 f"2.7 V and process too (resistor-fed mirror) | iq_sweep, simulated | "
                  f"{REFERENCE['iq_pa_plain_ma'][0]:g} to {REFERENCE['iq_pa_plain_ma'][1]:g} mA | "
                  f"{REFERENCE_TITLE}, section III.C, simulated |"]
         return "\n".join(lines) + "\n", pae
