@@ -479,7 +479,7 @@ class Datasheet:
                          f"{mark(veb[1], BVEBO)} ({veb[0]}) | {mark(current[1], IC_MAX)} ({current[0]}) | "
                          f"its own collector | chain, driven |")
 
-        driven = all(f"vce_bias_driver_q3_peak_v" in self.chain[corner] for corner in CORNERS)
+        driven = all("vce_bias_driver_q3_peak_v" in self.chain[corner] for corner in CORNERS)
         for device in BIAS_DEVICES:
             label, emitters, base = BIAS_HBTS[device]
             if driven:
@@ -487,17 +487,16 @@ class Datasheet:
                           key=lambda entry: entry[1])
                 vcb = max((self.chain_worst(f"vcb_bias_{stage}_{device}_peak_v") + (stage,) for stage in STAGES),
                           key=lambda entry: entry[1])
-                current_text = "not printed by the chain"
-                run = "chain, driven"
+                run = "chain, driven; current from iq_sweep, quiescent"
             else:
                 vce = self.sweep_worst(f"vce_bias_{{}}_{device}_quiescent_v")
                 vcb = self.sweep_worst(f"vcb_bias_{{}}_{device}_quiescent_v")
-                if device == "qb":
-                    current_text = "not probed (unnamed extracted instances)"
-                else:
-                    current = self.sweep_worst(f"ic_bias_{{}}_{device}_quiescent_ma_per_emitter")
-                    current_text = f"{mark(current[1], IC_MAX)} ({current[0]}, {STAGES[current[3]]})"
                 run = "iq_sweep, quiescent"
+            if device == "qb":
+                current_text = "not probed (unnamed extracted instances)"
+            else:
+                current = self.sweep_worst(f"ic_bias_{{}}_{device}_quiescent_ma_per_emitter")
+                current_text = f"{mark(current[1], IC_MAX)} ({current[0]}, {STAGES[current[3]]})"
             lines.append(f"| bias cell {label} | {emitters} | {mark(vce[1], BVCEO)} ({vce[0]}, {STAGES[vce[3]]}) | "
                          f"{mark(vcb[1], BVCBO)} ({vcb[0]}, {STAGES[vcb[3]]}) | | {current_text} | {base} | {run} |")
         return "\n".join(lines) + "\n", driven
@@ -600,7 +599,8 @@ class Datasheet:
                          f"{mirror['span'][0]:.2f} to {mirror['span'][1]:.2f} | {mirror['drift']:.1f} |")
 
         if driven:
-            bias_note = "The bias cells' voltages are the chain's driven peaks."
+            bias_note = ("The bias cells' voltages are the chain's driven peaks, and their currents the largest "
+                         "quiescent ones of the iq_sweep runs.")
         else:
             bias_note = ("The bias cells' voltages and currents are quiescent, the largest of the iq_sweep runs "
                          "over temperature, supply and process, because the chain of this sign-off run prints no "
