@@ -183,7 +183,7 @@ def phase_noise_points(noise, offsets=(1e5, 1e6, 1e7)):
 # the datasheet
 
 def pyplot():
-    # matplotlib is loaded only for plotting, so the tests of the readers run without a display
+    # loaded only to plot, on Agg because CI has no display
     import matplotlib
 
     matplotlib.use("Agg")
