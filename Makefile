@@ -14,7 +14,7 @@ at_options = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VCC),--at vdd=$(VCC))
 
 crossing_corners := ff_hot_low,hbt_slow_rc_fast_cold,hbt_slow_rc_fast_hot,hbt_fast_rc_slow_cold,hbt_fast_rc_slow_hot,ss_cold
 
-.PHONY: bench iq-sweep stability char crossings layout extract test pytest signoff
+.PHONY: bench iq-sweep stability char crossings model layout extract test pytest signoff
 
 bench:
 	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --samples 0 --out build/bench
@@ -41,6 +41,15 @@ char:
 crossings:
 	-signoff sim crossings/crossings.toml chain iq stab loop startup --corner $(crossing_corners) --samples 0 --out build/crossings
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
+
+# the model's tables, fitted at each corner and committed as wesmul/tables/CORNER.json
+# one corner at a time, because each model run keeps two ngspice busy; a missing or stale committed
+# table fails the bench but leaves its fresh fit, and a run that gave no fit stops the table script
+model_corners := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+model: layout
+	-signoff sim -j 1 $(CONFIG) model --corner $(model_corners) --samples 0 --out build/model
+	$(PYTHON) tools/model_tables.py build/model wesmul/tables
 
 # the drawn core, and its pictures for the README (doc/*.png are generated here)
 drawn_cells := tripler_core bias_cell

@@ -1,0 +1,55 @@
+"""Copy each corner's freshly fitted model table from a make model run into wesmul/tables."""
+
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from wesmul import model  # noqa: E402
+
+BENCH = "signoff sim signoff/wesmul.toml model --corner {corners} --samples 0 --out {out}"
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: model_tables.py RUN_FOLDER TABLE_FOLDER", file=sys.stderr)
+        return 2
+    out, tables = argv
+    corners = ",".join(model.CORNERS)
+    missing = []
+    fresh = {}
+    for corner in model.CORNERS:
+        run = os.path.join(out, "spec", "model", corner)
+        path = os.path.join(run, f"table_{corner}.json")
+        try:
+            with open(path, encoding="ascii") as handle:
+                table = json.load(handle)
+            model.check_table(table, corner)
+        except (OSError, ValueError) as error:
+            missing.append(f"{corner}: {error}")
+            continue
+        table.pop("source", None)
+        table["generated"] = {
+            "note": "generated file, do not edit",
+            "command": "make model",
+            "bench": BENCH.format(corners=corners, out=out),
+            "generator": "tools/model_tables.py",
+            "run": run,
+        }
+        fresh[corner] = table
+    if missing:
+        print("model_tables: no fresh table for " + "; ".join(missing), file=sys.stderr)
+        return 1
+
+    os.makedirs(tables, exist_ok=True)
+    for corner, table in fresh.items():
+        with open(os.path.join(tables, f"{corner}.json"), "w", encoding="ascii") as handle:
+            json.dump(table, handle, indent=1)
+            handle.write("\n")
+        print(f"{os.path.join(tables, corner)}.json from {table['generated']['run']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,370 @@
+"""Behavioural model of the WESMUL chain, fitted per corner from block simulations.
+
+    P_drv = AMAM_drv(P_in)            driver, loaded by the tripler
+    P_3   = P_drv + C_trip(P_drv)     tripler's conversion to 3 fin, into 50 ohm
+    P_out = AMAM_amp(P_3)             amp75 at 3 fin, from and into 50 ohm
+
+Away from a table's own temperature and supply each stage moves by its small-signal gain and its
+quiescent current, both simulated against temperature and supply:
+
+    AMAM(P; T, V) = AMAM_fit(P + dG - dS) + dS
+    dG = G(T, V) - G(T0, V0)            gain of the block at its operating point, in dB
+    dS = 20 log10(Iq(T, V) / Iq(T0, V0)) saturated power of the stage, which goes with Iq squared
+
+so the linear part follows the gain and the saturated part follows the current. The tripler's
+conversion moves by its own change at a fixed drive. The output at fin and 2 fin is the tripler's
+leak at that frequency times amp75's small-signal gain there.
+"""
+
+import argparse
+import json
+import math
+import os
+import sys
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+TABLE_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tables")
+TABLE_FINS = (23e9, 25e9, 27e9)
+OFFSETS = (1e5, 1e6, 1e7)
+
+CORNERS = {
+    "tt": {"process": "tt", "temp": 27.0, "vdd": 2.5},
+    "ss_cold": {"process": "ss", "temp": -40.0, "vdd": 2.3},
+    "ss_hot": {"process": "ss", "temp": 125.0, "vdd": 2.3},
+    "ff_cold": {"process": "ff", "temp": -40.0, "vdd": 2.7},
+    "ff_hot": {"process": "ff", "temp": 125.0, "vdd": 2.7},
+}
+PROCESS_SUPPLY = {"tt": 2.5, "ss": 2.3, "ff": 2.7}
+TEMP_RANGE = (-40.0, 125.0)
+SUPPLY_RANGE = (2.3, 2.7)
+
+CURVES = ("pin", "pdrv", "p3", "leak1", "leak2", "pamp_in", "pamp_out")
+GAINS = ("driver_f1_db", "amp_f1_db", "amp_f2_db", "amp_f3_db", "tripler_conversion_db")
+CURRENTS = ("iq_driver_ma", "iq_amp1_ma", "iq_amp2_ma")
+MULTIPLICATION_DB = 20 * math.log10(3)
+
+
+class TableError(ValueError):
+    """A model table is missing, damaged or does not fit its corner."""
+
+
+def _numbers(values, where, length=None):
+    if not isinstance(values, list) or not values:
+        raise TableError(f"{where}: not a list of numbers")
+    try:
+        array = np.array([float(value) for value in values])
+    except (TypeError, ValueError):
+        raise TableError(f"{where}: holds a value that is not a number") from None
+    if not np.all(np.isfinite(array)):
+        raise TableError(f"{where}: holds a value that is not finite")
+    if length is not None and len(array) != length:
+        raise TableError(f"{where}: {len(array)} points, the other curves have {length}")
+    return array
+
+
+def check_table(table, corner):
+    """The table as arrays, or TableError naming what is wrong with it."""
+    if not isinstance(table, dict):
+        raise TableError(f"{corner}: the table is not a JSON object")
+    for key in ("corner", "process", "temp", "vdd", "fin", "sense"):
+        if key not in table:
+            raise TableError(f"{corner}: the table has no {key!r}")
+    if table["corner"] != corner:
+        raise TableError(f"{corner}: the table is for corner {table['corner']!r}")
+    expected = CORNERS[corner]
+    if (table["process"] != expected["process"] or abs(float(table["temp"]) - expected["temp"]) > 1e-6
+            or abs(float(table["vdd"]) - expected["vdd"]) > 1e-6):
+        raise TableError(f"{corner}: fitted at {table['process']}, {table['temp']} C, {table['vdd']} V, "
+                         f"not at the corner's own conditions")
+
+    checked = {"corner": corner, "temp": float(table["temp"]), "vdd": float(table["vdd"]), "fin": {}}
+    for fin in TABLE_FINS:
+        key = f"{fin:g}"
+        curves = table["fin"].get(key) if isinstance(table["fin"], dict) else None
+        if not isinstance(curves, dict):
+            raise TableError(f"{corner}: no curves at {key} Hz")
+        arrays = {}
+        length = None
+        for name in CURVES:
+            arrays[name] = _numbers(curves.get(name), f"{corner} {key} Hz {name}", length)
+            length = len(arrays[name])
+        if length < 4:
+            raise TableError(f"{corner} {key} Hz: {length} steps, need 4 or more")
+        for name in ("pin", "pdrv", "pamp_in"):
+            if np.any(np.diff(arrays[name]) <= 0):
+                raise TableError(f"{corner} {key} Hz: {name} does not rise from step to step")
+        if "noise" in curves:
+            arrays["noise"] = curves["noise"]
+        checked["fin"][fin] = arrays
+
+    sense = table["sense"]
+    if not isinstance(sense, list) or len(sense) < 2:
+        raise TableError(f"{corner}: the sensitivity table needs two or more cases")
+    cases = []
+    for number, entry in enumerate(sense):
+        where = f"{corner} sensitivity case {number}"
+        if not isinstance(entry, dict):
+            raise TableError(f"{where}: not an object")
+        case = {}
+        for key in ("temp", "vdd") + CURRENTS:
+            case[key] = _numbers([entry.get(key)], f"{where} {key}")[0]
+        for key in CURRENTS:
+            if case[key] <= 0:
+                raise TableError(f"{where}: {key} is not positive")
+        case["fin"] = {}
+        for fin in TABLE_FINS:
+            gains = entry.get("fin", {}).get(f"{fin:g}") if isinstance(entry.get("fin"), dict) else None
+            if not isinstance(gains, dict):
+                raise TableError(f"{where}: no gains at {fin:g} Hz")
+            case["fin"][fin] = {key: _numbers([gains.get(key)], f"{where} {fin:g} Hz {key}")[0] for key in GAINS}
+        cases.append(case)
+    checked["sense"] = cases
+    return checked
+
+
+def load_table(corner, folder=TABLE_DIR):
+    path = os.path.join(folder, f"{corner}.json")
+    try:
+        with open(path, encoding="ascii") as handle:
+            table = json.load(handle)
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such table (make model writes it)") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TableError(f"{path}: not a readable JSON table ({error})") from None
+    if not isinstance(table, dict) or "generated" not in table:
+        raise TableError(f"{path}: does not say how it was generated")
+    return check_table(table, corner)
+
+
+class Sensitivity:
+    """A quantity against temperature at the table's supply and against supply at its temperature."""
+
+    def __init__(self, cases, temp0, vdd0, value):
+        at_supply = sorted((c["temp"], value(c)) for c in cases if abs(c["vdd"] - vdd0) < 1e-6)
+        at_temp = sorted((c["vdd"], value(c)) for c in cases if abs(c["temp"] - temp0) < 1e-6)
+        if len(at_supply) < 2 or len(at_temp) < 2:
+            raise TableError("the sensitivity table needs two temperatures and two supplies")
+        self.temps, self.by_temp = map(np.array, zip(*at_supply))
+        self.supplies, self.by_supply = map(np.array, zip(*at_temp))
+        self.temp0, self.vdd0 = temp0, vdd0
+        self.reference = self.at_temp(temp0)
+
+    def at_temp(self, temp):
+        return float(np.interp(temp, self.temps, self.by_temp))
+
+    def shift(self, temp, vdd):
+        """Change from the table's own conditions, temperature and supply taken apart."""
+        by_supply = float(np.interp(vdd, self.supplies, self.by_supply)) - float(
+            np.interp(self.vdd0, self.supplies, self.by_supply))
+        return self.at_temp(temp) - self.reference + by_supply
+
+    def value(self, temp, vdd):
+        return self.reference + self.shift(temp, vdd)
+
+
+def _curve(x, y, where):
+    function = PchipInterpolator(x, y, extrapolate=False)
+
+    def evaluate(point):
+        if point < x[0] - 1e-9 or point > x[-1] + 1e-9:
+            raise ValueError(f"{where}: {point:.2f} dBm is outside the fitted {x[0]:.2f} to {x[-1]:.2f} dBm")
+        return float(function(min(max(point, x[0]), x[-1])))
+
+    return evaluate
+
+
+class TableAtFin:
+    """One corner's fit at one of the table frequencies."""
+
+    def __init__(self, checked, fin):
+        curves = checked["fin"][fin]
+        where = f"{checked['corner']} at {fin / 1e9:g} GHz"
+        self.fin = fin
+        self.pin_range = (curves["pin"][0], curves["pin"][-1])
+        self.driver = _curve(curves["pin"], curves["pdrv"], f"{where}, driver input")
+        self.conversion = _curve(curves["pdrv"], curves["p3"] - curves["pdrv"], f"{where}, tripler drive")
+        self.leak1 = _curve(curves["pdrv"], curves["leak1"], f"{where}, tripler drive")
+        self.leak2 = _curve(curves["pdrv"], curves["leak2"], f"{where}, tripler drive")
+        self.amp = _curve(curves["pamp_in"], curves["pamp_out"], f"{where}, amp75 input")
+        self.noise = curves.get("noise")
+
+        cases, temp0, vdd0 = checked["sense"], checked["temp"], checked["vdd"]
+
+        def sens(key):
+            return Sensitivity(cases, temp0, vdd0, lambda c: c["fin"][fin][key])
+
+        def current(key):
+            return Sensitivity(cases, temp0, vdd0, lambda c: 20 * math.log10(c[key]))
+
+        self.gain_driver = sens("driver_f1_db")
+        self.gain_amp = sens("amp_f3_db")
+        self.gain_amp_f1 = sens("amp_f1_db")
+        self.gain_amp_f2 = sens("amp_f2_db")
+        self.conversion_shift = sens("tripler_conversion_db")
+        self.current_driver = current("iq_driver_ma")
+        self.current_amp = current("iq_amp2_ma")
+
+    def evaluate(self, pin, temp, vdd):
+        gain_driver = self.gain_driver.shift(temp, vdd)
+        saturation_driver = self.current_driver.shift(temp, vdd)
+        p_drv = self.driver(pin + gain_driver - saturation_driver) + saturation_driver
+
+        p_third = p_drv + self.conversion(p_drv) + self.conversion_shift.shift(temp, vdd)
+
+        gain_amp = self.gain_amp.shift(temp, vdd)
+        saturation_amp = self.current_amp.shift(temp, vdd)
+        p_out = self.amp(p_third + gain_amp - saturation_amp) + saturation_amp
+
+        out_f1 = self.leak1(p_drv) + self.gain_amp_f1.value(temp, vdd)
+        out_f2 = self.leak2(p_drv) + self.gain_amp_f2.value(temp, vdd)
+        return {"pout_dbm": p_out, "rej_f1_db": p_out - out_f1, "rej_f2_db": p_out - out_f2,
+                "p_drv_dbm": p_drv, "p_third_dbm": p_third}
+
+
+def _phase_noise(table, figures):
+    """Additive floor at each offset from the .noise results in the table, or None if it holds none."""
+    if table.noise is None:
+        return None
+    from wesmul import phase_noise
+
+    floor = phase_noise.added_floor_dbc_hz(table.noise, 1e-3 * 10 ** (figures["p_drv_dbm"] / 10),
+                                           1e-3 * 10 ** (figures["pout_dbm"] / 10))
+    return {float(offset): float(value) for offset, value in floor.items()}
+
+
+class Model:
+    def __init__(self, checked_tables):
+        self.tables = {corner: {fin: TableAtFin(checked, fin) for fin in TABLE_FINS}
+                       for corner, checked in checked_tables.items()}
+        self.conditions = {corner: checked_tables[corner] for corner in checked_tables}
+
+    @classmethod
+    def from_tables(cls, folder=TABLE_DIR, corners=None):
+        return cls({corner: load_table(corner, folder) for corner in (corners or CORNERS)})
+
+    def _at_corner(self, corner, pin, fin, temp, vdd):
+        tables = self.tables[corner]
+        low = max(f for f in TABLE_FINS if f <= fin + 1e-3)
+        high = min(f for f in TABLE_FINS if f >= fin - 1e-3)
+        for f in {low, high}:
+            first, last = tables[f].pin_range
+            if pin < first - 1e-9 or pin > last + 1e-9:
+                raise ValueError(f"input power {pin:g} dBm is outside the table's {first:.1f} to {last:.1f} dBm")
+        results = {f: tables[f].evaluate(pin, temp, vdd) for f in {low, high}}
+        for f in results:
+            results[f]["floor"] = _phase_noise(tables[f], results[f])
+        if low == high:
+            return results[low]
+        weight = (fin - low) / (high - low)
+        blend = {key: (1 - weight) * results[low][key] + weight * results[high][key]
+                 for key in results[low] if key != "floor"}
+        floors = [results[low]["floor"], results[high]["floor"]]
+        blend["floor"] = None if None in floors else {
+            offset: (1 - weight) * floors[0][offset] + weight * floors[1][offset] for offset in floors[0]}
+        return blend
+
+    def predict(self, pin_dbm, fin, process, temp, vdd=None, tables=None):
+        """Model figures at one point; ValueError for a point that the tables do not cover."""
+        if process not in PROCESS_SUPPLY:
+            raise ValueError(f"unknown corner {process!r} (tt, ss or ff)")
+        vdd = PROCESS_SUPPLY[process] if vdd is None else vdd
+        for name, value in (("input power", pin_dbm), ("frequency", fin), ("temperature", temp),
+                            ("supply", vdd)):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{name} must be a finite number")
+        if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+            raise ValueError(f"temperature {temp:g} C is outside -40 to 125 C")
+        if not SUPPLY_RANGE[0] - 1e-9 <= vdd <= SUPPLY_RANGE[1] + 1e-9:
+            raise ValueError(f"supply {vdd:g} V is outside 2.3 to 2.7 V")
+        if not TABLE_FINS[0] - 1e-3 <= fin <= TABLE_FINS[-1] + 1e-3:
+            raise ValueError(f"frequency {fin:g} Hz is outside the tables' 23 to 27 GHz")
+
+        names = tables or [c for c in CORNERS if CORNERS[c]["process"] == process]
+        names = [c for c in names if c in self.tables]
+        if not names:
+            raise ValueError(f"no table of process {process}")
+        names.sort(key=lambda c: CORNERS[c]["temp"])
+        if len(names) == 1:
+            result = self._at_corner(names[0], pin_dbm, fin, temp, vdd)
+        else:
+            # two tables of one process: each is moved to the temperature, then weighted by distance
+            cold, hot = names[0], names[-1]
+            t_cold, t_hot = CORNERS[cold]["temp"], CORNERS[hot]["temp"]
+            weight = min(max((temp - t_cold) / (t_hot - t_cold), 0.0), 1.0)
+            first = self._at_corner(cold, pin_dbm, fin, temp, vdd)
+            second = self._at_corner(hot, pin_dbm, fin, temp, vdd)
+            result = {key: (1 - weight) * first[key] + weight * second[key] for key in first if key != "floor"}
+            floors = [first["floor"], second["floor"]]
+            result["floor"] = None if None in floors else {
+                offset: (1 - weight) * floors[0][offset] + weight * floors[1][offset] for offset in floors[0]}
+
+        floor = result.pop("floor")
+        result["added_phase_noise"] = {
+            "multiplication_db": MULTIPLICATION_DB,
+            "floor_dbc_hz": floor,
+            "floor_source": "estimate from .noise at the operating points (ngspice has no periodic noise)",
+        }
+        return result
+
+
+_CACHE = {}
+
+
+def predict(pin_dbm, fin, corner, temp, vcc=None):
+    """Model output power, rejections, stage powers and added phase noise at one point."""
+    if corner not in PROCESS_SUPPLY:
+        raise ValueError(f"unknown corner {corner!r} (tt, ss or ff)")
+    if "model" not in _CACHE:
+        _CACHE["model"] = Model.from_tables()
+    return _CACHE["model"].predict(pin_dbm, fin, corner, temp, vcc)
+
+
+def report(figures, pin, fin, corner, temp, vdd):
+    lines = [
+        f"WESMUL model at {pin:g} dBm in, {fin / 1e9:g} GHz, corner {corner}, {temp:g} C, {vdd:g} V",
+        "every figure below is the model's (wesmul/tables), not a simulation",
+        f"output power at 3 fin   {figures['pout_dbm']:7.2f} dBm (model)",
+        f"rejection of fin        {figures['rej_f1_db']:7.2f} dB (model)",
+        f"rejection of 2 fin      {figures['rej_f2_db']:7.2f} dB (model)",
+        f"driver output at fin    {figures['p_drv_dbm']:7.2f} dBm (model)",
+        f"tripler output at 3 fin {figures['p_third_dbm']:7.2f} dBm (model)",
+        f"added phase noise: the input's plus {MULTIPLICATION_DB:.2f} dB (multiplication by 3, model)",
+    ]
+    floor = figures["added_phase_noise"]["floor_dbc_hz"]
+    if floor is None:
+        lines.append("additive floor: not in the tables, which hold no .noise results")
+    else:
+        lines.append("additive floor, an estimate from .noise (ngspice has no periodic noise analysis), model:")
+        for offset in OFFSETS:
+            lines.append(f"  at {offset:g} Hz offset  {floor[offset]:7.1f} dBc/Hz")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wesmul.model",
+                                     description="WESMUL behavioural model, per-corner tables from block simulations")
+    parser.add_argument("--pin", type=float, default=0.0, help="available input power in dBm (default 0)")
+    parser.add_argument("--fin", type=float, default=25e9, help="input frequency in Hz (default 25e9)")
+    parser.add_argument("--corner", default="tt", help="process corner: tt, ss or ff (default tt)")
+    parser.add_argument("--temp", type=float, help="temperature in C (default 27)")
+    parser.add_argument("--vcc", type=float, help="supply in V (default tt 2.5, ss 2.3, ff 2.7)")
+    args = parser.parse_args(argv)
+
+    if args.corner not in PROCESS_SUPPLY:
+        parser.exit(2, f"{parser.prog}: error: unknown corner {args.corner!r} (tt, ss or ff)\n")
+    temp = 27.0 if args.temp is None else args.temp
+    vdd = PROCESS_SUPPLY[args.corner] if args.vcc is None else args.vcc
+    try:
+        figures = predict(args.pin, args.fin, args.corner, temp, vdd)
+    except TableError as error:
+        parser.exit(1, f"{parser.prog}: table error: {error}\n")
+    except ValueError as error:
+        parser.exit(2, f"{parser.prog}: error: {error}\n")
+    print(report(figures, args.pin, args.fin, args.corner, temp, vdd))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,426 @@
+"""Model bench: block simulations at one corner, the fit, and one chain transient to compare."""
+
+import concurrent.futures
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from wesmul import harmonics, model
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+# source amplitude of chain.sp for 0 dBm available
+SOURCE_VOLTS = 0.601
+
+# stepped drive, levels in dBm available
+DRIVER_LEVELS = np.arange(-10.0, 10.5, 2.0)
+AMP_LEVELS = np.arange(-24.0, 6.5, 3.0)
+FIRST_PERIODS = 24
+STEP_PERIODS = 12
+RAMP_PERIODS = 1
+MEASURE_PERIODS = 4
+
+# chain window: pout moves under 0.01 dB between a 6 ns and a 25 ns start
+CHAIN_START = 6e-9
+CHAIN_PERIODS = 16
+
+SENSE_TEMPS = (-40.0, 0.0, 40.0, 85.0, 125.0)
+SENSE_SUPPLIES = (2.3, 2.5, 2.7)
+AC_POINTS = 63
+AC_START = 23e9
+AC_STOP = 85e9
+TRIPLER_DRIVE_DBM = 12.0
+TRIPLER_PERIODS = 10
+
+CIRCUIT_DRIVER = """\
+xref_driver vcc iref_drv ref100u
+xbias_driver vcc iref_drv vb_driver base_driver emitter_driver 0 0 bias_cell
+xtrim_driver vb_driver base_driver emitter_driver 0 0 bias_trim_driver
+cwire_driver vb_driver 0 {cwire_bias}
+"""
+
+CIRCUIT_AMP = """\
+xref_amp1 vcc iref_amp1 ref100u
+xref_amp2 vcc iref_amp2 ref100u
+xbias_amp1 vcc iref_amp1 vb_amp1 base_amp1 emitter_amp1 0 0 bias_cell
+xtrim_amp1 vb_amp1 base_amp1 emitter_amp1 0 0 bias_trim_amp1
+xbias_amp2 vcc iref_amp2 vb_amp2 base_amp2 emitter_amp2 0 0 bias_cell
+xtrim_amp2 vb_amp2 base_amp2 emitter_amp2 0 0 bias_trim_amp2
+cwire_amp1 vb_amp1 0 {cwire_bias}
+cwire_amp2 vb_amp2 0 {cwire_bias}
+"""
+
+TRAPEZOID = "max(-1, min(1, 1.5*(4*abs(time*{f:.6e} - 0.25 - floor(time*{f:.6e} + 0.25)) - 1)))"
+
+
+class BenchError(RuntimeError):
+    """A simulation of the model bench failed or gave no figure."""
+
+
+def includes(header, netlist, temp, vdd):
+    lines = [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'bench', 'ref100u.sp')}",
+        f".include {os.path.join(ROOT, 'design', 'tripler.sp')}",
+        f".include {os.path.join(ROOT, 'design', 'wesmul.sp')}",
+        f".temp {temp:g}",
+        f"vcc vcc 0 {vdd:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def stepped_pwl(levels, volts_0dbm, period):
+    """Envelope of a stepped drive: the first level holds FIRST_PERIODS, then each one STEP_PERIODS."""
+    points = [(0.0, volts_0dbm * 10 ** (levels[0] / 20))]
+    time = FIRST_PERIODS * period
+    ends = [time]
+    for level in levels[1:]:
+        points.append((time, points[-1][1]))
+        points.append((time + RAMP_PERIODS * period, volts_0dbm * 10 ** (level / 20)))
+        time += STEP_PERIODS * period
+        ends.append(time)
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points), ends
+
+
+def blocks_deck(header, netlist, fin, temp, vdd):
+    """Driver into the tripler into 50 ohm, and amp75 at 3 fin into 50 ohm, both stepped together."""
+    period = 1.0 / fin
+    sine_0dbm = 2.0 * math.sqrt(2.0 * 50.0 * 1e-3)
+    driver_pwl, ends = stepped_pwl(DRIVER_LEVELS, SOURCE_VOLTS, period)
+    amp_pwl, _ = stepped_pwl(AMP_LEVELS, sine_0dbm, period)
+    stop = ends[-1]
+    vectors = "v(src_drv) v(drive) i(vdrive) v(third) v(src_amp) v(amp_out)"
+    deck = f"""wesmul model blocks, stepped drive at {fin:g} Hz
+{includes(header, netlist, temp, vdd)}
+venv_drv env_drv 0 pwl({driver_pwl})
+bdrv src_drv 0 v = v(env_drv)*{TRAPEZOID.format(f=fin)}
+rsrc_drv src_drv rfin 50
+{CIRCUIT_DRIVER}
+xdriver rfin drive vcc vb_driver 0 0 driver
+vdrive drive trip_in 0
+xtripler trip_in third 0 tripler
+rthird third 0 50
+
+venv_amp env_amp 0 pwl({amp_pwl})
+bamp src_amp 0 v = v(env_amp)*sin({2 * math.pi * 3 * fin:.9e}*time)
+rsrc_amp src_amp amp_in 50
+{CIRCUIT_AMP}
+xamp amp_in amp_out vcc vb_amp1 0 vb_amp2 0 0 amp75
+rout amp_out 0 50
+
+.control
+save {vectors}
+tran {period / 120:.6e} {stop:.6e} 0 {period / 60:.6e}
+linearize {vectors}
+set wr_singlescale
+set wr_vecnames
+wrdata blocks.txt {vectors}
+.endc
+.end
+"""
+    return deck, ends
+
+
+def sense_cases(temp, vdd):
+    temps = sorted(set(SENSE_TEMPS) | {temp})
+    return [(t, vdd) for t in temps] + [(temp, v) for v in SENSE_SUPPLIES if abs(v - vdd) > 1e-6]
+
+
+def sense_deck(header, netlist, temp, vdd):
+    """Quiescent currents from a transient, then small-signal gains, at each temperature and supply."""
+    cases = sense_cases(temp, vdd)
+    emitters = {"driver": "xdriver.xq1", "amp1": "xamp.xstage1.xq1", "amp2": "xamp.xstage2.xq1"}
+    lines = ["wesmul model sensitivities",
+             includes(header, netlist, temp, vdd).replace(f"vcc vcc 0 {vdd:g}", "vcc vcc 0 {vsupply}"),
+             f".param vsupply = {vdd:g}",
+             "vport_drv port_drv 0 dc 0 ac 1", "rport_drv port_drv drv_in 50", CIRCUIT_DRIVER,
+             "xdriver drv_in drv_out vcc vb_driver 0 0 driver", "rdrv_out drv_out 0 50",
+             "vport_amp port_amp 0 dc 0 ac 1", "rport_amp port_amp amp_in 50", CIRCUIT_AMP,
+             "xamp amp_in amp_out vcc vb_amp1 0 vb_amp2 0 0 amp75", "ramp_out amp_out 0 50",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (case_temp, case_vdd) in enumerate(cases):
+        lines += [f"alterparam vsupply = {case_vdd:g}", "reset", f"option temp={case_temp:g}",
+                  "save " + " ".join(f"@q.{name}.qnpn13g2[ie]" for name in emitters.values()) + " v(drv_out) v(amp_out)",
+                  "tran 20p 2n"]
+        for stage, name in emitters.items():
+            lines += [f"let emitter = -1000*@q.{name}.qnpn13g2[ie]",
+                      f"meas tran iq_{stage}_{index} avg emitter from=1n to=2n",
+                      f"echo \"case{index}.iq_{stage}_ma = $&iq_{stage}_{index}\""]
+        lines += [f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}", f"wrdata ac{index}.txt v(drv_out) v(amp_out)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), cases
+
+
+def tripler_deck(header, netlist, temp, vdd, fins):
+    """The tripler alone from 50 ohm at a fixed drive, at each temperature of the sensitivity table."""
+    temps = sorted(set(SENSE_TEMPS) | {temp})
+    sine_volts = 2.0 * math.sqrt(2.0 * 50.0 * 10 ** (TRIPLER_DRIVE_DBM / 10) * 1e-3)
+    lines = ["wesmul model tripler conversion against temperature", includes(header, netlist, temp, vdd)]
+    for n, fin in enumerate(fins):
+        lines += [f"btrip{n} trip_src{n} 0 v = {sine_volts:.6e}*sin({2 * math.pi * fin:.9e}*time)",
+                  f"rtrip_src{n} trip_src{n} trip_in{n} 50",
+                  f"xtripler{n} trip_in{n} trip_out{n} 0 tripler",
+                  f"rtrip_out{n} trip_out{n} 0 50"]
+    vectors = " ".join(f"v(trip_src{n}) v(trip_in{n}) v(trip_out{n})" for n in range(len(fins)))
+    stop = TRIPLER_PERIODS / min(fins)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, case_temp in enumerate(temps):
+        lines += ["reset", f"option temp={case_temp:g}", f"save {vectors}",
+                  f"tran {1 / (3 * max(fins)) / 80:.6e} {stop:.6e} 0 {1 / (3 * max(fins)) / 40:.6e}",
+                  f"linearize {vectors}", f"wrdata tripler{index}.txt {vectors}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), temps
+
+
+def chain_deck(header, netlist, fin, temp, vdd):
+    """chain.sp's circuit and source at 0 dBm, a short window for output power alone."""
+    period = 1.0 / fin
+    stop = CHAIN_START + (CHAIN_PERIODS + 0.1) * period
+    return f"""wesmul model chain at {fin:g} Hz
+{includes(header, netlist, temp, vdd)}
+bsrc src 0 v = {SOURCE_VOLTS}*{TRAPEZOID.format(f=fin)}
+rsrc src rfin 50
+rload rfout 0 50
+xref_driver vcc iref_drv ref100u
+xref_amp1 vcc iref_amp1 ref100u
+xref_amp2 vcc iref_amp2 ref100u
+xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
+
+.control
+* chain.sp's driven run is trapezoidal at reltol 1e-3, because its gear option is lost at the reset
+* before it, so this run uses the same defaults
+save v(src) v(rfout)
+tran {period / 120:.6e} {stop:.6e} {CHAIN_START:.6e} {period / 60:.6e}
+linearize v(src) v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_wave.txt v(src) v(rfout)
+.endc
+.end
+"""
+
+
+def write_spiceinit(folder):
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {os.path.join(kit, name)}.osdi" for name in OSDI]
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text, temps):
+    """Run one deck in its own folder; any ngspice error, or an analysis at another temperature, fails."""
+    os.makedirs(folder, exist_ok=True)
+    write_spiceinit(folder)
+    with open(os.path.join(folder, f"{name}.sp"), "w", encoding="ascii") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w", encoding="ascii") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    with open(os.path.join(folder, f"{name}.log"), encoding="ascii", errors="replace") as handle:
+        text = handle.read()
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "timestep too small" in line or "simulation(s) aborted" in line]
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {result.returncode}"
+        raise BenchError(f"{folder}/{name}.sp: {reason}")
+    seen = {float(line.split("TEMP =")[1].split()[0]) for line in text.splitlines()
+            if line.startswith("Doing analysis at TEMP =")}
+    if not seen or any(min(abs(t - s) for s in temps) > 1e-6 for t in seen):
+        raise BenchError(f"{folder}/{name}.sp: analyses at {sorted(seen)} C, expected {sorted(temps)} C")
+    return text
+
+
+def read_columns(path):
+    names, time, columns = harmonics.read_waveform(path)
+    return time, columns
+
+
+def phasor(time, values, frequency, start, stop):
+    inside = (time >= start - 1e-16) & (time < stop - 1e-16)
+    if np.count_nonzero(inside) < 40:
+        raise BenchError(f"{np.count_nonzero(inside)} samples between {start:g} and {stop:g} s")
+    return 2.0 * np.mean(values[inside] * np.exp(-2j * np.pi * frequency * time[inside]))
+
+
+def dbm(watts):
+    return 10.0 * math.log10(max(watts, 1e-30) / 1e-3)
+
+
+def step_figures(time, columns, fin, start, stop):
+    def tone(name, k):
+        return phasor(time, columns[name], k * fin, start, stop)
+
+    drive = 0.5 * np.real(tone("v(drive)", 1) * np.conj(tone("i(vdrive)", 1)))
+    return {
+        "pin": dbm(abs(tone("v(src_drv)", 1) / 2) ** 2 / 100),
+        "pdrv": dbm(drive),
+        "p3": dbm(abs(tone("v(third)", 3)) ** 2 / 100),
+        "leak1": dbm(abs(tone("v(third)", 1)) ** 2 / 100),
+        "leak2": dbm(abs(tone("v(third)", 2)) ** 2 / 100),
+        "pamp_in": dbm(abs(tone("v(src_amp)", 3) / 2) ** 2 / 100),
+        "pamp_out": dbm(abs(tone("v(amp_out)", 3)) ** 2 / 100),
+    }
+
+
+def fit_blocks(path, fin, ends):
+    """AM-AM and tripler curves from the last periods of each step, and how far each step still moved."""
+    time, columns = read_columns(path)
+    period = 1.0 / fin
+    steps = []
+    settle = 0.0
+    for end in ends:
+        last = step_figures(time, columns, fin, end - MEASURE_PERIODS * period, end)
+        before = step_figures(time, columns, fin, end - 2 * MEASURE_PERIODS * period,
+                              end - MEASURE_PERIODS * period)
+        settle = max(settle, max(abs(last[k] - before[k]) for k in ("pdrv", "p3", "pamp_out")))
+        steps.append(last)
+    curves = {key: [round(step[key], 4) for step in steps] for key in steps[0]}
+    return curves, settle
+
+
+def tripler_conversion(path, fins):
+    time, columns = read_columns(path)
+    stop = TRIPLER_PERIODS / min(fins)
+    result = {}
+    for n, fin in enumerate(fins):
+        start = stop - MEASURE_PERIODS / fin
+        source = phasor(time, columns[f"v(trip_src{n})"], fin, start, stop)
+        node = phasor(time, columns[f"v(trip_in{n})"], fin, start, stop)
+        delivered = 0.5 * np.real(node * np.conj((source - node) / 50.0))
+        third = phasor(time, columns[f"v(trip_out{n})"], 3 * fin, start, stop)
+        result[fin] = dbm(abs(third) ** 2 / 100) - dbm(delivered)
+    return result
+
+
+def fit_sense(folder, cases, log_text, tripler_folder, tripler_temps, fins):
+    """Currents and gains for each case of the sensitivity deck, with the tripler's conversion."""
+    figures = {}
+    for line in log_text.splitlines():
+        if line.startswith("case") and " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    conversion = {temp: tripler_conversion(os.path.join(tripler_folder, f"tripler{index}.txt"), fins)
+                  for index, temp in enumerate(tripler_temps)}
+    result = []
+    for index, (temp, vdd) in enumerate(cases):
+        entry = {"temp": temp, "vdd": vdd}
+        for stage in ("driver", "amp1", "amp2"):
+            key = f"case{index}.iq_{stage}_ma"
+            if key not in figures or not math.isfinite(figures[key]) or figures[key] <= 0:
+                raise BenchError(f"no quiescent current of {stage} at {temp:g} C, {vdd:g} V")
+            entry[f"iq_{stage}_ma"] = round(figures[key], 4)
+
+        ac = np.loadtxt(os.path.join(folder, f"ac{index}.txt"), skiprows=1)
+        if ac.ndim != 2 or ac.shape != (AC_POINTS, 5):
+            raise BenchError(f"ac{index}.txt: {ac.shape} values, expected {AC_POINTS} rows of 5")
+        frequency = ac[:, 0]
+        driver_gain = 20 * np.log10(2 * np.hypot(ac[:, 1], ac[:, 2]))
+        amp_gain = 20 * np.log10(2 * np.hypot(ac[:, 3], ac[:, 4]))
+        entry["fin"] = {}
+        for fin in fins:
+            entry["fin"][f"{fin:g}"] = {
+                "driver_f1_db": round(float(np.interp(fin, frequency, driver_gain)), 4),
+                "amp_f1_db": round(float(np.interp(fin, frequency, amp_gain)), 4),
+                "amp_f2_db": round(float(np.interp(2 * fin, frequency, amp_gain)), 4),
+                "amp_f3_db": round(float(np.interp(3 * fin, frequency, amp_gain)), 4),
+                "tripler_conversion_db": round(conversion[temp][fin], 4),
+            }
+        result.append(entry)
+    return result
+
+
+def corner_of(name):
+    if name not in model.CORNERS:
+        raise BenchError(f"corner {name!r} has no table (known: {', '.join(model.CORNERS)})")
+    return model.CORNERS[name]
+
+
+def fit_corner(folder, header, netlist, corner, chain_job=None):
+    """Every block simulation of one corner at its table's temperature and supply, and the fitted table."""
+    conditions = corner_of(corner)
+    temp, vdd = conditions["temp"], conditions["vdd"]
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        if chain_job is not None:
+            jobs["chain"] = pool.submit(*chain_job)
+        ends = {}
+        for fin in model.TABLE_FINS:
+            deck, ends[fin] = blocks_deck(header, netlist, fin, temp, vdd)
+            jobs[fin] = pool.submit(run_deck, os.path.join(folder, f"blocks_{fin / 1e9:g}ghz"), "blocks", deck,
+                                   [temp])
+        deck, cases = sense_deck(header, netlist, temp, vdd)
+        jobs["sense"] = pool.submit(run_deck, os.path.join(folder, "sense"), "sense", deck,
+                                    [case[0] for case in cases])
+        deck, tripler_temps = tripler_deck(header, netlist, temp, vdd, model.TABLE_FINS)
+        jobs["tripler"] = pool.submit(run_deck, os.path.join(folder, "tripler"), "tripler", deck, tripler_temps)
+        done = {key: job.result() for key, job in jobs.items()}
+
+    table = {"corner": corner, "process": conditions["process"], "temp": temp, "vdd": vdd, "fin": {}}
+    settle = 0.0
+    for fin in model.TABLE_FINS:
+        curves, moved = fit_blocks(os.path.join(folder, f"blocks_{fin / 1e9:g}ghz", "blocks.txt"), fin, ends[fin])
+        settle = max(settle, moved)
+        table["fin"][f"{fin:g}"] = curves
+    table["sense"] = fit_sense(os.path.join(folder, "sense"), cases, done["sense"],
+                               os.path.join(folder, "tripler"), tripler_temps, model.TABLE_FINS)
+    return table, settle, done.get("chain")
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        fin = float(os.environ["SIGNOFF_FIN"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"model_bench: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        chain_folder = os.path.join(folder, "chain")
+        chain_job = (run_deck, chain_folder, "chain", chain_deck(header, netlist, fin, temp, vdd), [temp])
+        table, settle, _ = fit_corner(folder, header, netlist, corner, chain_job)
+        with open(os.path.join(folder, f"table_{corner}.json"), "w", encoding="ascii") as handle:
+            json.dump(table, handle, indent=1)
+        process = model.CORNERS[corner]["process"]
+        fresh = model.Model({corner: model.check_table(table, corner)})
+        figures = fresh.predict(0.0, fin, process, temp, vdd, tables=[corner])
+        chain = harmonics.measure(os.path.join(chain_folder, "chain_wave.txt"), fin, periods=CHAIN_PERIODS)
+    except (BenchError, harmonics.WaveformError, ValueError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"pout_model_dbm = {figures['pout_dbm']:.4f}")
+    print(f"pout_transistor_dbm = {chain['pout_dbm']:.4f}")
+    print(f"err_db = {abs(figures['pout_dbm'] - chain['pout_dbm']):.4f}")
+    print(f"rej_f1_model_db = {figures['rej_f1_db']:.4f}")
+    print(f"rej_f1_transistor_db = {chain['rej_f1_db']:.4f}")
+    print(f"rej_f2_model_db = {figures['rej_f2_db']:.4f}")
+    print(f"rej_f2_transistor_db = {chain['rej_f2_db']:.4f}")
+    print(f"p_drv_model_dbm = {figures['p_drv_dbm']:.4f}")
+    print(f"p_third_model_dbm = {figures['p_third_dbm']:.4f}")
+    print(f"step_settle_db = {settle:.4f}")
+
+    # the committed table last, so that a missing one still leaves the fresh figures printed
+    try:
+        committed = model.Model.from_tables(corners=[corner]).predict(0.0, fin, process, temp, vdd,
+                                                                      tables=[corner])
+    except ValueError as error:
+        print(f"model_bench: committed table: {error}", file=sys.stderr)
+        return 1
+    print(f"pout_committed_dbm = {committed['pout_dbm']:.4f}")
+    print(f"table_shift_db = {abs(committed['pout_dbm'] - figures['pout_dbm']):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
