@@ -1,0 +1,99 @@
+wesmul noise of the driver and amp75 at their operating points, and the kit resistors' thermal noise
+
+* a template: wesmul/phase_noise.py fills in the placeholders and runs the result in its own folder
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/bench/ref100u.sp
+.include @ROOT@/design/tripler.sp
+.include @ROOT@/design/wesmul.sp
+
+vcc vcc 0 {vdd}
+
+* driver from 50 ohm into the tripler and its 50 ohm load
+* the loads are noiseless so that each block's density holds its own noise and its source's alone
+vsource_driver source_driver 0 dc 0 ac 1
+rsource_driver source_driver rfin_driver 50
+xref_driver vcc iref_drv ref100u
+xbias_driver vcc iref_drv vb_driver base_driver emitter_driver 0 0 bias_cell
+xtrim_driver vb_driver base_driver emitter_driver 0 0 bias_trim_driver
+cwire_driver vb_driver 0 {cwire_bias}
+xdriver rfin_driver drive vcc vb_driver 0 0 driver
+vprobe_driver drive tripler_in dc 0
+xtripler tripler_in third 0 tripler
+rload_driver third 0 50 noisy=0
+
+* amp75 from 50 ohm into 50 ohm
+vsource_amp source_amp 0 dc 0 ac 1
+rsource_amp source_amp rfin_amp 50
+xref_amp1 vcc iref_amp1 ref100u
+xref_amp2 vcc iref_amp2 ref100u
+xbias_amp1 vcc iref_amp1 vb_amp1 base_amp1 emitter_amp1 0 0 bias_cell
+xtrim_amp1 vb_amp1 base_amp1 emitter_amp1 0 0 bias_trim_amp1
+xbias_amp2 vcc iref_amp2 vb_amp2 base_amp2 emitter_amp2 0 0 bias_cell
+xtrim_amp2 vb_amp2 base_amp2 emitter_amp2 0 0 bias_trim_amp2
+cwire_amp1 vb_amp1 0 {cwire_bias}
+cwire_amp2 vb_amp2 0 {cwire_bias}
+xamp rfin_amp rfout vcc vb_amp1 0 vb_amp2 0 0 amp75
+vprobe_amp rfout load_amp dc 0
+rload_amp load_amp 0 50 noisy=0
+
+* kit resistors, each with a plain resistor of its nominal value beside it
+isource_rppd 0 node_rppd dc 0 ac 1
+xrppd node_rppd 0 0 rppd w=1u l=1.65u
+isource_plain_rppd 0 node_plain_rppd dc 0 ac 1
+rplain_rppd node_plain_rppd 0 500
+isource_rsil 0 node_rsil dc 0 ac 1
+xrsil node_rsil 0 0 rsil w=1u l=10u
+isource_plain_rsil 0 node_plain_rsil dc 0 ac 1
+rplain_rsil node_plain_rsil 0 77
+
+.control
+* sparse on purpose: ngspice's klu solver gives no noise output
+option sparse
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let supply_a = -i(vcc)
+let iq_driver_a = @q.xdriver.xq1.qnpn13g2[ic]
+let iq_amp1_a = @q.xamp.xstage1.xq1.qnpn13g2[ic]
+let iq_amp2_a = @q.xamp.xstage2.xq1.qnpn13g2[ic]
+print supply_a iq_driver_a iq_amp1_a iq_amp2_a
+destroy all
+
+* conductance of each block's load at its carrier, and each resistor's resistance
+ac lin 1 @DRIVER_CARRIER@ @DRIVER_CARRIER@
+let driver_load_s = real(i(vprobe_driver)/v(drive))
+let rppd_ohm = real(v(node_rppd))
+let plain_rppd_ohm = real(v(node_plain_rppd))
+let rsil_ohm = real(v(node_rsil))
+let plain_rsil_ohm = real(v(node_plain_rsil))
+print driver_load_s rppd_ohm plain_rppd_ohm rsil_ohm plain_rsil_ohm
+destroy all
+ac lin 1 @AMP_CARRIER@ @AMP_CARRIER@
+let amp75_load_s = real(i(vprobe_amp)/v(rfout))
+print amp75_load_s
+destroy all
+
+* output noise around each carrier, 100 kHz steps
+noise v(drive) vsource_driver lin @POINTS@ @DRIVER_START@ @DRIVER_STOP@
+setplot previous
+wrdata noise_driver.txt onoise_spectrum
+destroy all
+noise v(rfout) vsource_amp lin @POINTS@ @AMP_START@ @AMP_STOP@
+setplot previous
+wrdata noise_amp75.txt onoise_spectrum
+destroy all
+
+* open-circuit noise of each resistor at the driver's carrier
+foreach part rppd plain_rppd rsil plain_rsil
+  noise v(node_$part) isource_$part lin 2 @DRIVER_CARRIER@ @CHECK_STOP@
+  setplot previous
+  let density = onoise_spectrum^2
+  let {$part}_v2_hz = density[0]
+  print {$part}_v2_hz
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,346 @@
+"""Added phase noise of WESMUL from the small-signal noise of its amplifiers.
+
+ngspice has no periodic noise analysis, so the estimate is the input's
+phase noise raised by 20 log10(3), power-summed with an additive floor.
+The floor comes from .noise of the driver and of amp75 at their quiescent
+operating points, each run from a 50 ohm source into its own load.
+
+The output noise voltage at a block's output port becomes a one-sided
+density into its load as v^2 Re(Y), where Y is the admittance that the
+load presents at the carrier, taken from an .ac of the same deck through a
+0 V probe. For amp75 that is the 50 ohm load. For the driver it is the
+tripler's input at its quiescent point (diodes unbiased), a complex load
+whose real part alone takes power.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TEMPLATE = os.path.join(ROOT, "bench", "noise.sp")
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+OFFSETS = (100e3, 1e6, 10e6)
+SPAN = 10e6
+STEP = 100e3
+MATCH_HZ = 1e3
+MULTIPLE = {"driver": 1, "amp75": 3}
+RESISTORS = ("rppd", "plain_rppd", "rsil", "plain_rsil")
+RATIO_TOLERANCE = 0.05
+LEAST_STAGE_A = 1e-3
+TIMEOUT_S = 600
+
+
+class NoiseError(RuntimeError):
+    """A noise run failed or its output cannot be used."""
+
+
+def spiceinit():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise NoiseError("PDK_ROOT is not set, so the kit's OSDI models cannot be loaded")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        path = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi", name + ".osdi")
+        if not os.path.isfile(path):
+            raise NoiseError(f"{path}: no such OSDI model")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def header_temperature(header):
+    """The corner's temperature in C from the .temp line of the header file."""
+    try:
+        with open(header, encoding="ascii") as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise NoiseError(f"{header}: no such header file") from None
+    found = re.findall(r"^\s*\.temp\s+(\S+)", text, flags=re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise NoiseError(f"{header}: needs one .temp line, has {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise NoiseError(f"{header}: .temp {found[0]} is not a number") from None
+
+
+def fill(template, values):
+    text = template
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise NoiseError(f"{TEMPLATE}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
+    return text
+
+
+def deck_text(header, netlist, fin):
+    with open(TEMPLATE, encoding="ascii") as handle:
+        template = handle.read()
+    values = {
+        "HEADER": os.path.abspath(header),
+        "NETLIST": os.path.abspath(netlist),
+        "ROOT": ROOT,
+        "POINTS": str(int(round(2 * SPAN / STEP)) + 1),
+        "DRIVER_CARRIER": f"{fin:.9e}",
+        "AMP_CARRIER": f"{3 * fin:.9e}",
+        "CHECK_STOP": f"{fin + STEP:.9e}",
+    }
+    for block, tag in (("driver", "DRIVER"), ("amp75", "AMP")):
+        carrier = MULTIPLE[block] * fin
+        values[f"{tag}_START"] = f"{carrier - SPAN:.9e}"
+        values[f"{tag}_STOP"] = f"{carrier + SPAN:.9e}"
+    return fill(template, values)
+
+
+def read_figures(text, names):
+    """The named figures that ngspice's print wrote as 'name = number', each once."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, field = match.groups()
+        if name in figures:
+            raise NoiseError(f"ngspice printed {name} twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise NoiseError(f"ngspice printed {name} = {field}, which is not a number") from None
+        if not math.isfinite(value):
+            raise NoiseError(f"ngspice printed {name} = {field}, which is not finite")
+        figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise NoiseError(f"ngspice printed no {', '.join(missing)} (analysis missing or failed)")
+    return figures
+
+
+def read_spectrum(path):
+    """Frequency and output noise in V/sqrt(Hz) from a wrdata file of onoise_spectrum."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
+    except FileNotFoundError:
+        raise NoiseError(f"{path}: no such noise spectrum (noise analysis missing or failed)") from None
+    except UnicodeDecodeError:
+        raise NoiseError(f"{path}: not a text noise spectrum") from None
+    if len(lines) < 3:
+        raise NoiseError(f"{path}: {len(lines)} lines, too short for a noise spectrum")
+    if lines[0][1] != ["frequency", "onoise_spectrum"]:
+        raise NoiseError(f"{path}: header is '{' '.join(lines[0][1])}', not 'frequency onoise_spectrum'")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != 2:
+            raise NoiseError(f"{path}: line {number} has {len(fields)} fields, need 2 (truncated file?)")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise NoiseError(f"{path}: line {number} is not numeric: {' '.join(fields)[:60]}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise NoiseError(f"{path}: frequencies do not increase")
+    if np.any(data[:, 1] < 0):
+        raise NoiseError(f"{path}: holds a negative noise density")
+    return data[:, 0], data[:, 1]
+
+
+def sidebands(frequency, voltage, carrier, path):
+    """Squared output noise in V^2/Hz at the carrier plus and minus each offset."""
+    densities = {}
+    for offset in OFFSETS:
+        for signed in (-offset, offset):
+            nearest = int(np.argmin(np.abs(frequency - (carrier + signed))))
+            if abs(frequency[nearest] - (carrier + signed)) > MATCH_HZ:
+                raise NoiseError(f"{path}: no point at {carrier + signed:.6e} Hz")
+            densities[signed] = float(voltage[nearest]) ** 2
+    return densities
+
+
+def run_noise(workdir, header, netlist, fin):
+    """Output noise of the driver and of amp75 into their loads around fin, and the resistor check.
+
+    Returns a dict:
+      driver_w_hz, amp75_w_hz: {signed offset in Hz: one-sided density in W/Hz into the block's
+        load at carrier plus offset}, the carrier being fin for the driver and 3 fin for amp75
+      driver_load_s, amp75_load_s: real part of each load's admittance at its carrier
+      resistor_ratio: {rppd, plain_rppd, rsil, plain_rsil: open-circuit noise over 4kTR}
+      stage_a: quiescent collector current of each Q1, supply_a: quiescent supply current
+      temp_c, fin_hz
+    """
+    os.makedirs(workdir, exist_ok=True)
+    temp_c = header_temperature(header)
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise NoiseError(f"{path}: no such file")
+
+    deck = os.path.join(workdir, "noise.sp")
+    with open(deck, "w", encoding="ascii") as handle:
+        handle.write(deck_text(header, netlist, fin))
+    with open(os.path.join(workdir, ".spiceinit"), "w", encoding="ascii") as handle:
+        handle.write(spiceinit())
+    for name in ("noise_driver.txt", "noise_amp75.txt"):
+        path = os.path.join(workdir, name)
+        if os.path.exists(path):
+            os.remove(path)
+
+    # run
+    try:
+        result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=workdir, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise NoiseError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NoiseError(f"{deck}: ngspice ran over {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    with open(os.path.join(workdir, "noise.log"), "w", encoding="utf-8") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise NoiseError(f"{deck}: ngspice exited with {result.returncode}, see noise.log")
+    errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, flags=re.IGNORECASE)]
+    if errors:
+        raise NoiseError(f"{deck}: ngspice reported '{errors[0].strip()}', see noise.log")
+    if "Using KLU" in log:
+        raise NoiseError(f"{deck}: ngspice used KLU, whose noise analysis is broken")
+
+    return measure(workdir, log, fin, temp_c)
+
+
+def measure(workdir, log, fin, temp_c):
+    names = ["supply_a", "iq_driver_a", "iq_amp1_a", "iq_amp2_a", "driver_load_s", "amp75_load_s"]
+    names += [f"{part}_ohm" for part in RESISTORS] + [f"{part}_v2_hz" for part in RESISTORS]
+    figures = read_figures(log, names)
+
+    # a collapsed operating point makes a quiet but meaningless floor
+    stage_a = {stage: figures[f"iq_{stage}_a"] for stage in ("driver", "amp1", "amp2")}
+    for stage, current in stage_a.items():
+        if current < LEAST_STAGE_A:
+            raise NoiseError(f"{stage} Q1 draws {current * 1e3:.3f} mA at the operating point, which is dead")
+
+    noise = {"fin_hz": fin, "temp_c": temp_c, "stage_a": stage_a, "supply_a": figures["supply_a"]}
+    for block in ("driver", "amp75"):
+        conductance = figures[f"{block}_load_s"]
+        if conductance <= 0:
+            raise NoiseError(f"{block}'s load has a real admittance of {conductance:g} S, which takes no power")
+        path = os.path.join(workdir, f"noise_{block}.txt")
+        frequency, voltage = read_spectrum(path)
+        squared = sidebands(frequency, voltage, MULTIPLE[block] * fin, path)
+        noise[f"{block}_load_s"] = conductance
+        noise[f"{block}_w_hz"] = {offset: value * conductance for offset, value in squared.items()}
+
+    noise["resistor_ratio"] = resistor_ratio(figures, temp_c)
+    return noise
+
+
+def resistor_ratio(figures, temp_c):
+    """Open-circuit noise of each resistor over 4kT Re(Z), which is 1 for a resistor that is not silent."""
+    kelvin = temp_c + KELVIN
+    ratios = {}
+    for part in RESISTORS:
+        resistance = figures[f"{part}_ohm"]
+        density = figures[f"{part}_v2_hz"]
+        if resistance <= 0:
+            raise NoiseError(f"{part} shows {resistance:g} ohm, so its thermal noise cannot be judged")
+        if density < 0:
+            raise NoiseError(f"{part} shows a negative noise density of {density:g} V^2/Hz")
+        ratios[part] = density / (4 * BOLTZMANN * kelvin * resistance)
+
+    # the floor leans on every resistor of both blocks, so a silent kit resistor stops it
+    for part, ratio in ratios.items():
+        if abs(ratio - 1) > RATIO_TOLERANCE:
+            raise NoiseError(f"{part} makes {ratio:.3f} of its thermal noise 4kTR at {temp_c:g} C, "
+                             "so the floor would leave out its noise")
+    return ratios
+
+
+def sideband_mean(densities, offset):
+    if offset not in densities or -offset not in densities:
+        raise NoiseError(f"no density at both sidebands of {offset:g} Hz")
+    lower, upper = densities[-offset], densities[offset]
+    for value in (lower, upper):
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"density {value!r} W/Hz at {offset:g} Hz is not a density")
+    return (lower + upper) / 2
+
+
+def added_floor_dbc_hz(noise, p_drv_w, p_out_w):
+    """Additive phase-noise floor at WESMUL's output in dBc/Hz at each offset.
+
+    The driver's additive noise is multiplied by 9 (20 log10(3)) in the tripler, and only half of
+    any additive noise is phase modulation.
+    """
+    for name, power in (("p_drv_w", p_drv_w), ("p_out_w", p_out_w)):
+        if not (math.isfinite(power) and power > 0):
+            raise NoiseError(f"{name} = {power!r} is not a positive power")
+    floor = {}
+    for offset in OFFSETS:
+        driver = sideband_mean(noise["driver_w_hz"], offset)
+        amplifier = sideband_mean(noise["amp75_w_hz"], offset)
+        total = 9 * driver / (2 * p_drv_w) + amplifier / (2 * p_out_w)
+        if total <= 0:
+            raise NoiseError(f"the floor at {offset:g} Hz is {total:g}, so both blocks are silent")
+        floor[offset] = 10 * math.log10(total)
+    return floor
+
+
+def output_phase_noise_dbc_hz(input_dbc_hz, floor):
+    """Input phase noise raised by 20 log10(3) and power-summed with the floor, offset by offset."""
+    if set(input_dbc_hz) != set(floor):
+        raise NoiseError(f"input offsets {sorted(input_dbc_hz)} differ from floor offsets {sorted(floor)}")
+    output = {}
+    for offset in sorted(floor):
+        multiplied = input_dbc_hz[offset] + 20 * math.log10(3)
+        output[offset] = 10 * math.log10(10 ** (multiplied / 10) + 10 ** (floor[offset] / 10))
+    return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase-noise floor of WESMUL at one corner")
+    parser.add_argument("--fin", type=float, default=None, help="input frequency in Hz (default SIGNOFF_FIN)")
+    parser.add_argument("--p-drv-dbm", type=float, default=9.0)
+    parser.add_argument("--p-out-dbm", type=float, default=10.0)
+    args = parser.parse_args(argv)
+
+    try:
+        workdir = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        fin = args.fin if args.fin is not None else float(os.environ["SIGNOFF_FIN"])
+    except KeyError as missing:
+        print(f"phase_noise: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        noise = run_noise(workdir, header, netlist, fin)
+        floor = added_floor_dbc_hz(noise, 1e-3 * 10 ** (args.p_drv_dbm / 10), 1e-3 * 10 ** (args.p_out_dbm / 10))
+    except NoiseError as error:
+        print(f"phase_noise: {error}", file=sys.stderr)
+        return 1
+
+    # figures
+    for part, ratio in noise["resistor_ratio"].items():
+        print(f"noise_ratio_{part} = {ratio:.4f}")
+    for block in ("driver", "amp75"):
+        print(f"{block}_load_ms = {1e3 * noise[f'{block}_load_s']:.4f}")
+        for offset in OFFSETS:
+            for side, signed in (("lower", -offset), ("upper", offset)):
+                density = noise[f"{block}_w_hz"][signed]
+                print(f"{block}_{side}_{offset:.0e}_dbm_hz = {10 * math.log10(density / 1e-3):.3f}".replace("+0", ""))
+    for offset, value in floor.items():
+        print(f"floor_{offset:.0e}_dbc_hz = {value:.3f}".replace("+0", ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
