@@ -1,4 +1,4 @@
-wesmul noise of the driver and amp75 at their operating points, and the kit resistors' thermal noise
+wesmul noise of the driver and amp75 at their operating points
 
 * a template: wesmul/phase_noise.py fills in the placeholders and runs the result in its own folder
 .include @HEADER@
@@ -37,43 +37,25 @@ xamp rfin_amp rfout vcc vb_amp1 0 vb_amp2 0 0 amp75
 vprobe_amp rfout load_amp dc 0
 rload_amp load_amp 0 50 noisy=0
 
-* kit resistors, each with a plain resistor of its nominal value beside it
-isource_rppd 0 node_rppd dc 0 ac 1
-xrppd node_rppd 0 0 rppd w=1u l=1.65u
-isource_plain_rppd 0 node_plain_rppd dc 0 ac 1
-rplain_rppd node_plain_rppd 0 500
-isource_rsil 0 node_rsil dc 0 ac 1
-xrsil node_rsil 0 0 rsil w=1u l=10u
-isource_plain_rsil 0 node_plain_rsil dc 0 ac 1
-rplain_rsil node_plain_rsil 0 77
-
 .control
 * sparse on purpose: ngspice's klu solver gives no noise output
 option sparse
 set wr_singlescale
 set wr_vecnames
 
-* operating point
-op
-let supply_a = -i(vcc)
+* conductance of each block's load at its carrier (fin and 3 fin), and the quiescent stage currents
+ac lin 3 @DRIVER_CARRIER@ @AMP_CARRIER@
+let driver_carrier_hz = real(frequency[0])
+let amp75_carrier_hz = real(frequency[2])
+let conductance = real(i(vprobe_driver)/v(drive))
+let driver_load_s = conductance[0]
+let conductance = real(i(vprobe_amp)/v(rfout))
+let amp75_load_s = conductance[2]
 let iq_driver_a = @q.xdriver.xq1.qnpn13g2[ic]
 let iq_amp1_a = @q.xamp.xstage1.xq1.qnpn13g2[ic]
 let iq_amp2_a = @q.xamp.xstage2.xq1.qnpn13g2[ic]
-print supply_a iq_driver_a iq_amp1_a iq_amp2_a
-destroy all
-
-* conductance of each block's load at its carrier, and each resistor's resistance
-ac lin 1 @DRIVER_CARRIER@ @DRIVER_CARRIER@
-let driver_load_s = real(i(vprobe_driver)/v(drive))
-let rppd_ohm = real(v(node_rppd))
-let plain_rppd_ohm = real(v(node_plain_rppd))
-let rsil_ohm = real(v(node_rsil))
-let plain_rsil_ohm = real(v(node_plain_rsil))
-print driver_load_s rppd_ohm plain_rppd_ohm rsil_ohm plain_rsil_ohm
-destroy all
-ac lin 1 @AMP_CARRIER@ @AMP_CARRIER@
-let amp75_load_s = real(i(vprobe_amp)/v(rfout))
-print amp75_load_s
+print driver_carrier_hz amp75_carrier_hz driver_load_s amp75_load_s
+print iq_driver_a iq_amp1_a iq_amp2_a
 destroy all
 
 * output noise around each carrier, 100 kHz steps
@@ -85,15 +67,5 @@ noise v(rfout) vsource_amp lin @POINTS@ @AMP_START@ @AMP_STOP@
 setplot previous
 wrdata noise_amp75.txt onoise_spectrum
 destroy all
-
-* open-circuit noise of each resistor at the driver's carrier
-foreach part rppd plain_rppd rsil plain_rsil
-  noise v(node_$part) isource_$part lin 2 @DRIVER_CARRIER@ @CHECK_STOP@
-  setplot previous
-  let density = onoise_spectrum^2
-  let {$part}_v2_hz = density[0]
-  print {$part}_v2_hz
-  destroy all
-end
 .endc
 .end

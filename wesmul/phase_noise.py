@@ -23,7 +23,7 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TEMPLATE = os.path.join(ROOT, "bench", "noise.sp")
+TEMPLATES = {name: os.path.join(ROOT, "bench", name) for name in ("noise.sp", "noise_resistors.sp")}
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -72,19 +72,18 @@ def header_temperature(header):
         raise NoiseError(f"{header}: .temp {found[0]} is not a number") from None
 
 
-def fill(template, values):
-    text = template
-    for name, value in values.items():
-        text = text.replace(f"@{name}@", value)
+def fill(name, values):
+    with open(TEMPLATES[name], encoding="ascii") as handle:
+        text = handle.read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
-        raise NoiseError(f"{TEMPLATE}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
+        raise NoiseError(f"{TEMPLATES[name]}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
     return text
 
 
-def deck_text(header, netlist, fin):
-    with open(TEMPLATE, encoding="ascii") as handle:
-        template = handle.read()
+def placeholders(header, netlist, fin):
     values = {
         "HEADER": os.path.abspath(header),
         "NETLIST": os.path.abspath(netlist),
@@ -98,7 +97,33 @@ def deck_text(header, netlist, fin):
         carrier = MULTIPLE[block] * fin
         values[f"{tag}_START"] = f"{carrier - SPAN:.9e}"
         values[f"{tag}_STOP"] = f"{carrier + SPAN:.9e}"
-    return fill(template, values)
+    return values
+
+
+def run_deck(workdir, name, text):
+    """Run one filled deck in workdir and return its log, or raise on any sign of failure."""
+    deck = os.path.join(workdir, name)
+    with open(deck, "w", encoding="ascii") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise NoiseError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NoiseError(f"{deck}: ngspice ran over {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    logname = os.path.splitext(deck)[0] + ".log"
+    with open(logname, "w", encoding="utf-8") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise NoiseError(f"{deck}: ngspice exited with {result.returncode}, see {logname}")
+    errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, flags=re.IGNORECASE)]
+    if errors:
+        raise NoiseError(f"{deck}: ngspice reported '{errors[0].strip()}', see {logname}")
+    if "Using KLU" in log:
+        raise NoiseError(f"{deck}: ngspice used KLU, whose noise analysis is broken")
+    return log
 
 
 def read_figures(text, names):
@@ -128,7 +153,8 @@ def read_spectrum(path):
     """Frequency and output noise in V/sqrt(Hz) from a wrdata file of onoise_spectrum."""
     try:
         with open(path, encoding="ascii") as handle:
-            lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
+            lines = [(number, line.split()) for number, line in enumerate(handle, start=1)
+                     if line.strip() and not line.startswith("#")]
     except FileNotFoundError:
         raise NoiseError(f"{path}: no such noise spectrum (noise analysis missing or failed)") from None
     except UnicodeDecodeError:
@@ -176,18 +202,18 @@ def run_noise(workdir, header, netlist, fin):
         load at carrier plus offset}, the carrier being fin for the driver and 3 fin for amp75
       driver_load_s, amp75_load_s: real part of each load's admittance at its carrier
       resistor_ratio: {rppd, plain_rppd, rsil, plain_rsil: open-circuit noise over 4kTR}
-      stage_a: quiescent collector current of each Q1, supply_a: quiescent supply current
+      stage_a: quiescent collector current of each Q1
       temp_c, fin_hz
     """
+    if not (math.isfinite(fin) and fin > 2 * SPAN):
+        raise NoiseError(f"fin = {fin!r} Hz cannot carry sidebands {SPAN:g} Hz either side")
     os.makedirs(workdir, exist_ok=True)
-    temp_c = header_temperature(header)
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise NoiseError(f"{path}: no such file")
+    temp_c = header_temperature(header)
+    values = placeholders(header, netlist, fin)
 
-    deck = os.path.join(workdir, "noise.sp")
-    with open(deck, "w", encoding="ascii") as handle:
-        handle.write(deck_text(header, netlist, fin))
     with open(os.path.join(workdir, ".spiceinit"), "w", encoding="ascii") as handle:
         handle.write(spiceinit())
     for name in ("noise_driver.txt", "noise_amp75.txt"):
@@ -195,32 +221,27 @@ def run_noise(workdir, header, netlist, fin):
         if os.path.exists(path):
             os.remove(path)
 
-    # run
-    try:
-        result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=workdir, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise NoiseError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NoiseError(f"{deck}: ngspice ran over {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(workdir, "noise.log"), "w", encoding="utf-8") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise NoiseError(f"{deck}: ngspice exited with {result.returncode}, see noise.log")
-    errors = [line for line in log.splitlines() if re.match(r"^\s*error", line, flags=re.IGNORECASE)]
-    if errors:
-        raise NoiseError(f"{deck}: ngspice reported '{errors[0].strip()}', see noise.log")
-    if "Using KLU" in log:
-        raise NoiseError(f"{deck}: ngspice used KLU, whose noise analysis is broken")
+    # resistor check first, because the floor means nothing with a silent resistor
+    log = run_deck(workdir, "noise_resistors.sp", fill("noise_resistors.sp", values))
+    names = [f"{part}_ohm" for part in RESISTORS] + [f"{part}_v2_hz" for part in RESISTORS]
+    ratios = resistor_ratio(read_figures(log, names), temp_c)
 
-    return measure(workdir, log, fin, temp_c)
+    log = run_deck(workdir, "noise.sp", fill("noise.sp", values))
+    noise = measure(workdir, log, fin)
+    noise.update({"temp_c": temp_c, "resistor_ratio": ratios})
+    return noise
 
 
-def measure(workdir, log, fin, temp_c):
-    names = ["supply_a", "iq_driver_a", "iq_amp1_a", "iq_amp2_a", "driver_load_s", "amp75_load_s"]
-    names += [f"{part}_ohm" for part in RESISTORS] + [f"{part}_v2_hz" for part in RESISTORS]
+def measure(workdir, log, fin):
+    """Densities into each block's load from the log and the two spectra of the block deck."""
+    names = ["iq_driver_a", "iq_amp1_a", "iq_amp2_a", "driver_load_s", "amp75_load_s",
+             "driver_carrier_hz", "amp75_carrier_hz"]
     figures = read_figures(log, names)
+    for block in ("driver", "amp75"):
+        carrier = MULTIPLE[block] * fin
+        if abs(figures[f"{block}_carrier_hz"] - carrier) > MATCH_HZ:
+            raise NoiseError(f"the .ac took {block}'s load at {figures[f'{block}_carrier_hz']:.6e} Hz, "
+                             f"not at its carrier {carrier:.6e} Hz")
 
     # a collapsed operating point makes a quiet but meaningless floor
     stage_a = {stage: figures[f"iq_{stage}_a"] for stage in ("driver", "amp1", "amp2")}
@@ -228,7 +249,7 @@ def measure(workdir, log, fin, temp_c):
         if current < LEAST_STAGE_A:
             raise NoiseError(f"{stage} Q1 draws {current * 1e3:.3f} mA at the operating point, which is dead")
 
-    noise = {"fin_hz": fin, "temp_c": temp_c, "stage_a": stage_a, "supply_a": figures["supply_a"]}
+    noise = {"fin_hz": fin, "stage_a": stage_a}
     for block in ("driver", "amp75"):
         conductance = figures[f"{block}_load_s"]
         if conductance <= 0:
@@ -238,8 +259,6 @@ def measure(workdir, log, fin, temp_c):
         squared = sidebands(frequency, voltage, MULTIPLE[block] * fin, path)
         noise[f"{block}_load_s"] = conductance
         noise[f"{block}_w_hz"] = {offset: value * conductance for offset, value in squared.items()}
-
-    noise["resistor_ratio"] = resistor_ratio(figures, temp_c)
     return noise
 
 
