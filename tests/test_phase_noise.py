@@ -223,3 +223,12 @@ def test_header_temperature(tmp_path):
     header.write_text(".lib models.lib hbt_wcs\n.param vdd=2.3\n")
     with pytest.raises(NoiseError):
         phase_noise.header_temperature(str(header))
+
+
+def test_silent_output_fails(tmp_path):
+    log = run_folder(tmp_path)
+    lines = (tmp_path / "noise_amp75.txt").read_text().splitlines()
+    silent = lines[:2] + [f" {line.split()[0]}  0.0000000000e+00 " for line in lines[2:]]
+    (tmp_path / "noise_amp75.txt").write_text("\n".join(silent) + "\n")
+    with pytest.raises(NoiseError):
+        phase_noise.measure(str(tmp_path), log, FIN)

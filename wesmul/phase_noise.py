@@ -1,15 +1,16 @@
-"""Added phase noise of WESMUL from the small-signal noise of its amplifiers.
+"""Added phase noise of WESMUL, estimated from the small-signal noise of its amplifiers.
 
-ngspice has no periodic noise analysis, so the estimate is the input's
-phase noise raised by 20 log10(3), power-summed with an additive floor.
-The floor comes from .noise of the driver and of amp75 at their quiescent
-operating points, each run from a 50 ohm source into its own load.
+ngspice has no periodic noise analysis, so the output's phase noise is the
+input's raised by 20 log10(3), power-summed with an additive floor. The
+floor comes from .noise of the driver and of amp75 at their quiescent
+operating points. Each block is fed from a noisy 50 ohm source, so its
+density is that of its noise figure, and drives a noiseless load.
 
-The output noise voltage at a block's output port becomes a one-sided
-density into its load as v^2 Re(Y), where Y is the admittance that the
-load presents at the carrier, taken from an .ac of the same deck through a
-0 V probe. For amp75 that is the 50 ohm load. For the driver it is the
-tripler's input at its quiescent point (diodes unbiased), a complex load
+A block's output noise voltage v (V/sqrt(Hz), one-sided) becomes the
+density it delivers into its load as v^2 Re(Y), with Y the load's
+admittance at the carrier, taken from an .ac of the same deck through a
+0 V probe at the block's output. For amp75 the load is 50 ohm. For the
+driver it is the tripler's input with its diodes unbiased, a complex load
 whose real part alone takes power.
 """
 
@@ -22,6 +23,8 @@ import sys
 
 import numpy as np
 
+from wesmul import harmonics
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATES = {name: os.path.join(ROOT, "bench", name) for name in ("noise.sp", "noise_resistors.sp")}
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
@@ -29,6 +32,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 OFFSETS = (100e3, 1e6, 10e6)
+OFFSET_NAMES = {100e3: "100k", 1e6: "1meg", 10e6: "10meg"}
 SPAN = 10e6
 STEP = 100e3
 MATCH_HZ = 1e3
@@ -151,35 +155,17 @@ def read_figures(text, names):
 
 def read_spectrum(path):
     """Frequency and output noise in V/sqrt(Hz) from a wrdata file of onoise_spectrum."""
+    # wrdata writes a lin sweep as it writes the chain's waveform, so that reader serves
     try:
-        with open(path, encoding="ascii") as handle:
-            lines = [(number, line.split()) for number, line in enumerate(handle, start=1)
-                     if line.strip() and not line.startswith("#")]
-    except FileNotFoundError:
-        raise NoiseError(f"{path}: no such noise spectrum (noise analysis missing or failed)") from None
-    except UnicodeDecodeError:
-        raise NoiseError(f"{path}: not a text noise spectrum") from None
-    if len(lines) < 3:
-        raise NoiseError(f"{path}: {len(lines)} lines, too short for a noise spectrum")
-    if lines[0][1] != ["frequency", "onoise_spectrum"]:
-        raise NoiseError(f"{path}: header is '{' '.join(lines[0][1])}', not 'frequency onoise_spectrum'")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != 2:
-            raise NoiseError(f"{path}: line {number} has {len(fields)} fields, need 2 (truncated file?)")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise NoiseError(f"{path}: line {number} is not numeric: {' '.join(fields)[:60]}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise NoiseError(f"{path}: frequencies do not increase")
-    if np.any(data[:, 1] < 0):
+        names, frequency, columns = harmonics.read_waveform(path)
+    except harmonics.WaveformError as error:
+        raise NoiseError(f"noise spectrum, {error}") from None
+    if names != ["frequency", "onoise_spectrum"]:
+        raise NoiseError(f"{path}: header is '{' '.join(names)}', not 'frequency onoise_spectrum'")
+    voltage = columns["onoise_spectrum"]
+    if np.any(voltage < 0):
         raise NoiseError(f"{path}: holds a negative noise density")
-    return data[:, 0], data[:, 1]
+    return frequency, voltage
 
 
 def sidebands(frequency, voltage, carrier, path):
@@ -257,6 +243,8 @@ def measure(workdir, log, fin):
         path = os.path.join(workdir, f"noise_{block}.txt")
         frequency, voltage = read_spectrum(path)
         squared = sidebands(frequency, voltage, MULTIPLE[block] * fin, path)
+        if min(squared.values()) <= 0:
+            raise NoiseError(f"{path}: the output is silent at a sideband")
         noise[f"{block}_load_s"] = conductance
         noise[f"{block}_w_hz"] = {offset: value * conductance for offset, value in squared.items()}
     return noise
@@ -349,15 +337,15 @@ def main(argv=None):
 
     # figures
     for part, ratio in noise["resistor_ratio"].items():
-        print(f"noise_ratio_{part} = {ratio:.4f}")
+        print(f"noise_ratio_{part} = {ratio:.5f}")
     for block in ("driver", "amp75"):
         print(f"{block}_load_ms = {1e3 * noise[f'{block}_load_s']:.4f}")
         for offset in OFFSETS:
             for side, signed in (("lower", -offset), ("upper", offset)):
                 density = noise[f"{block}_w_hz"][signed]
-                print(f"{block}_{side}_{offset:.0e}_dbm_hz = {10 * math.log10(density / 1e-3):.3f}".replace("+0", ""))
+                print(f"{block}_{side}_{OFFSET_NAMES[offset]}_dbm_hz = {10 * math.log10(density / 1e-3):.3f}")
     for offset, value in floor.items():
-        print(f"floor_{offset:.0e}_dbc_hz = {value:.3f}".replace("+0", ""))
+        print(f"floor_{OFFSET_NAMES[offset]}_dbc_hz = {value:.3f}")
     return 0
 
 

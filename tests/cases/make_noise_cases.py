@@ -65,19 +65,15 @@ def main():
 
     # damaged spectra: cut inside a row, a garbled number, a nan, a negative density
     good = open(os.path.join(HERE, "noise_driver_good.txt")).read().splitlines()
-    with open(os.path.join(HERE, "noise_spectrum_truncated.txt"), "w") as handle:
-        handle.write("\n".join(good[:120]) + "\n" + good[120][:18] + "\n")
-    garbled = list(good)
-    garbled[60] = garbled[60].replace("e-09", "#-09", 1)
-    with open(os.path.join(HERE, "noise_spectrum_garbled.txt"), "w") as handle:
-        handle.write("\n".join(garbled) + "\n")
-    for name, word in (("noise_spectrum_nan.txt", "nan"), ("noise_spectrum_negative.txt", "-2.0000000000e-09")):
-        damaged = list(good)
-        fields = damaged[90].split()
-        damaged[90] = f" {fields[0]}  {word} "
+    damaged = {
+        "noise_spectrum_truncated.txt": good[:120] + [good[120][:18]],
+        "noise_spectrum_garbled.txt": good[:60] + [good[60].replace("e-09", "#-09", 1)] + good[61:],
+        "noise_spectrum_nan.txt": good[:90] + [f" {good[90].split()[0]}  nan "] + good[91:],
+        "noise_spectrum_negative.txt": good[:90] + [f" {good[90].split()[0]}  -2.0000000000e-09 "] + good[91:],
+    }
+    for name, lines in damaged.items():
         with open(os.path.join(HERE, name), "w") as handle:
-            handle.write("\n".join(damaged) + "\n")
-
+            handle.write("\n".join(lines) + "\n")
 
 if __name__ == "__main__":
     main()
