@@ -43,12 +43,14 @@ def test_spectrum_of_known_tones():
 
 
 def test_phase_noise_points():
-    assert datasheet.phase_noise_points({1e5: 9.6, 1e6: 9.7, 1e7: 9.8}) == {1e5: 9.6, 1e6: 9.7, 1e7: 9.8}
-    assert datasheet.phase_noise_points(9.54) == {1e5: 9.54, 1e6: 9.54, 1e7: 9.54}
+    noise = {"multiplication_db": 9.54, "floor_dbc_hz": {1e5: -150.0, 1e6: -155.0, 1e7: -160.0}}
+    assert datasheet.phase_noise_points(noise) == (9.54, {1e5: -150.0, 1e6: -155.0, 1e7: -160.0})
     with pytest.raises(datasheet.InputError, match="1e\\+07"):
-        datasheet.phase_noise_points({1e5: 9.6, 1e6: 9.7})
+        datasheet.phase_noise_points({"multiplication_db": 9.54, "floor_dbc_hz": {1e5: -150.0, 1e6: -155.0}})
+    with pytest.raises(datasheet.InputError, match="make model"):
+        datasheet.phase_noise_points({"multiplication_db": 9.54, "floor_dbc_hz": None})
     with pytest.raises(datasheet.InputError):
-        datasheet.phase_noise_points("9.54")
+        datasheet.phase_noise_points(9.54)
 
 
 def test_run_folder_of_a_sweep_point(tmp_path):

@@ -167,18 +167,19 @@ def read_loop(path):
 
 
 def phase_noise_points(noise, offsets=(1e5, 1e6, 1e7)):
-    """Added phase noise in dB at each offset, from the model's dict or single figure."""
-    if isinstance(noise, dict):
-        points = {}
-        for offset in offsets:
-            keys = [key for key in noise if math.isclose(float(key), offset, rel_tol=1e-6)]
-            if not keys:
-                raise InputError(f"the model gives no added phase noise at {offset:g} Hz")
-            points[offset] = float(noise[keys[0]])
-        return points
-    if isinstance(noise, (int, float)):
-        return {offset: float(noise) for offset in offsets}
-    raise InputError(f"the model's added_phase_noise is a {type(noise).__name__}")
+    """Multiplication in dB and the additive floor in dBc/Hz at each offset, from the model's figures."""
+    if not isinstance(noise, dict) or "multiplication_db" not in noise or "floor_dbc_hz" not in noise:
+        raise InputError("the model's added_phase_noise has no multiplication_db and floor_dbc_hz")
+    floor = noise["floor_dbc_hz"]
+    if floor is None:
+        raise InputError("the model's tables hold no .noise results; `make model` fits them")
+    points = {}
+    for offset in offsets:
+        keys = [key for key in floor if math.isclose(float(key), offset, rel_tol=1e-6)]
+        if not keys:
+            raise InputError(f"the model gives no additive floor at {offset:g} Hz")
+        points[offset] = float(floor[keys[0]])
+    return float(noise["multiplication_db"]), points
 
 
 # the datasheet
@@ -216,7 +217,8 @@ class Datasheet:
         try:
             from wesmul import model
         except ImportError as error:
-            raise InputError(f"wesmul.model cannot be imported ({error}); it is the package's model") from None
+            raise InputError(f"wesmul.model cannot be imported ({error}); it is the package's model, "
+                             "whose tables `make model` fits") from None
         self.model = model
         self.sources = []
 
@@ -372,14 +374,11 @@ class Datasheet:
         temperatures = np.linspace(-40.0, 125.0, 34)
         records = {}
         for corner in MODEL_CORNERS:
-            try:
-                records[corner] = {
-                    "pin": [self.model.predict(pin, 25e9, corner, 27.0)["pout_dbm"] for pin in inputs],
-                    "fin": [self.model.predict(0.0, fin, corner, 27.0)["pout_dbm"] for fin in frequencies],
-                    "temp": [self.model.predict(0.0, 25e9, corner, temp)["pout_dbm"] for temp in temperatures],
-                }
-            except (ValueError, KeyError) as error:
-                raise InputError(f"the model fails at corner {corner}: {error}") from None
+            records[corner] = {
+                "pin": [self.predict(pin, 25e9, corner, 27.0)["pout_dbm"] for pin in inputs],
+                "fin": [self.predict(0.0, fin, corner, 27.0)["pout_dbm"] for fin in frequencies],
+                "temp": [self.predict(0.0, 25e9, corner, temp)["pout_dbm"] for temp in temperatures],
+            }
         figure, axes = self.figure(3, height=2.6)
         for corner in MODEL_CORNERS:
             axes[0].plot(inputs, records[corner]["pin"], label=corner)
@@ -512,15 +511,20 @@ class Datasheet:
                     entries.append((f"{corner} {vdd:g} V {temperature:g} C", row[name], "", stage))
         return max(entries, key=lambda entry: entry[1])
 
+    def predict(self, pin, fin, corner, temp):
+        try:
+            return self.model.predict(float(pin), float(fin), corner, float(temp))
+        except ValueError as error:
+            raise InputError(f"the model fails at {pin:g} dBm, {fin / 1e9:g} GHz, {corner}, {temp:g} C: "
+                             f"{error}") from None
+
     def noise(self):
-        lines = ["| corner | 100 kHz (dB) | 1 MHz (dB) | 10 MHz (dB) |", "|---|---|---|---|"]
+        lines = ["| corner | multiplication (dB) | floor at 100 kHz (dBc/Hz) | floor at 1 MHz (dBc/Hz) | "
+                 "floor at 10 MHz (dBc/Hz) |", "|---|---|---|---|---|"]
         for corner in MODEL_CORNERS:
-            try:
-                result = self.model.predict(0.0, 25e9, corner, 27.0)
-            except ValueError as error:
-                raise InputError(f"the model fails at corner {corner}: {error}") from None
-            points = phase_noise_points(result["added_phase_noise"])
-            lines.append(f"| {corner} | " + " | ".join(f"{points[offset]:.2f}" for offset in sorted(points)) + " |")
+            multiplication, floor = phase_noise_points(self.predict(0.0, 25e9, corner, 27.0)["added_phase_noise"])
+            lines.append(f"| {corner} | {multiplication:.2f} | " +
+                         " | ".join(f"{floor[offset]:.1f}" for offset in sorted(floor)) + " |")
         return "\n".join(lines) + "\n"
 
     def comparison(self):
@@ -742,8 +746,9 @@ These records are too long for the transistor benches and come from the model al
 per corner from block simulations. The model row above gives its agreement with the transistors.
 
 {model}
-Added phase noise at 0 dBm and 25 GHz, 27 C, from the model. It is an estimate from .noise, because
-ngspice has no periodic noise analysis.
+Added phase noise at 0 dBm and 25 GHz, 27 C, from the model. The output carries the input's phase
+noise raised by the multiplication by three, plus the chain's additive floor. The floor is an
+estimate from .noise at the operating points, because ngspice has no periodic noise analysis.
 
 {noise}
 ## Comparison with the reference design
