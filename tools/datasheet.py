@@ -1,6 +1,7 @@
 """python tools/datasheet.py SIGNOFF IQ_SWEEP DOC: the datasheet and its plots from the runs and the model."""
 
 import csv
+import hashlib
 import json
 import math
 import os
@@ -511,6 +512,20 @@ class Datasheet:
                     entries.append((f"{corner} {vdd:g} V {temperature:g} C", row[name], "", stage))
         return max(entries, key=lambda entry: entry[1])
 
+    def model_tables(self):
+        folder = getattr(self.model, "TABLE_DIR", None)
+        if folder is None or not os.path.isdir(folder):
+            raise InputError("the model names no folder of tables; `make model` fits them")
+        lines = []
+        for name in sorted(os.listdir(folder)):
+            if name.endswith(".json"):
+                with open(os.path.join(folder, name), "rb") as handle:
+                    digest = hashlib.sha256(handle.read()).hexdigest()[:12]
+                lines.append(f"- {os.path.relpath(os.path.join(folder, name), ROOT)} ({digest})")
+        if not lines:
+            raise InputError(f"{folder} holds no table; `make model` fits them")
+        return lines
+
     def predict(self, pin, fin, corner, temp):
         try:
             return self.model.predict(float(pin), float(fin), corner, float(temp))
@@ -764,6 +779,10 @@ Runs of the sign-off run in {self.signoff} read for the figures above:
 {chr(10).join(f"- {source}" for source in sorted(self.sources))}
 
 The quiescent-current sweep: every run under {os.path.join(self.sweep_folder, "spec", "iq_sweep")}.
+
+The model's tables, with the first 12 digits of each file's SHA-256:
+
+{chr(10).join(self.model_tables())}
 """
         with open(os.path.join(self.staging, "datasheet.md"), "w") as handle:
             handle.write(text)
