@@ -61,7 +61,7 @@ BIAS_HBTS = {
     "q3": ("Q3", 1, "its base resistor to vb (16 kohm driver and stage 2, 10 kohm stage 1)"),
     "q4": ("Q4", 2, "node x, the pmos mirror output with 2.4 pF to ve"),
     "qf": ("Qf", 1, "node iref, the 100 uA reference held by the Qa and Qf loop"),
-    "qa": ("Qa", 1, "Qf's emitter at about 40 uA (about 0.6 kohm) with 19 kohm to ground"),
+    "qa": ("Qa", 1, "Qf's emitter at about 45 uA (about 0.6 kohm), with 19 kohm to ground"),
     "qb": ("Qb", 5, "Qf's emitter, as Qa"),
 }
 
