@@ -47,9 +47,11 @@ crossings:
 # table fails the bench but leaves its fresh fit, and a run that gave no fit stops the table script
 model_corners := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
+model_run = signoff sim -j 1 $(CONFIG) model --corner $(model_corners) --samples 0 --out build/model
+
 model: layout
-	-signoff sim -j 1 $(CONFIG) model --corner $(model_corners) --samples 0 --out build/model
-	$(PYTHON) tools/model_tables.py build/model wesmul/tables
+	-$(model_run)
+	$(PYTHON) tools/model_tables.py build/model wesmul/tables "$(model_run)"
 
 # the drawn core, and its pictures for the README (doc/*.png are generated here)
 drawn_cells := tripler_core bias_cell

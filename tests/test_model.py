@@ -3,7 +3,6 @@ import math
 import os
 import subprocess
 import sys
-import types
 
 import numpy as np
 import pytest
@@ -178,24 +177,29 @@ def test_missing_table_fails(tmp_path):
         model.Model.from_tables(str(tmp_path), corners=["tt"])
 
 
-def test_floor_from_noise_entries(tmp_path, monkeypatch):
-    seen = {}
-
-    def added_floor_dbc_hz(noise, p_drv_w, p_out_w):
-        seen.update(noise=noise, p_drv_w=p_drv_w, p_out_w=p_out_w)
-        return {1e5: -150.0, 1e6: -152.0, 1e7: -153.0}
-
-    monkeypatch.setitem(sys.modules, "wesmul.phase_noise",
-                        types.SimpleNamespace(added_floor_dbc_hz=added_floor_dbc_hz))
+def test_floor_from_noise_entries(tmp_path):
+    # driver 1e-18 W/Hz and amp75 4e-18 W/Hz at every sideband, offsets written as JSON keys
     table = hand_table("tt")
     for curves in table["fin"].values():
-        curves["noise"] = {"marker": 1}
+        curves["noise"] = {
+            "driver_w_hz": {f"{sign * offset:g}": 1e-18 for offset in model.OFFSETS for sign in (1, -1)},
+            "amp75_w_hz": {f"{sign * offset:g}": 4e-18 for offset in model.OFFSETS for sign in (1, -1)},
+        }
     figures = write_tables(tmp_path, {"tt": table}).predict(0.0, 25e9, "tt", 27.0)
-    assert seen["p_drv_w"] == pytest.approx(10 ** (12.0 / 10) * 1e-3)
-    assert seen["p_out_w"] == pytest.approx(10 ** (9.0 / 10) * 1e-3)
+    p_drv = 1e-3 * 10 ** (12.0 / 10)
+    p_out = 1e-3 * 10 ** (9.0 / 10)
+    expected = 10 * math.log10(9 * 1e-18 / (2 * p_drv) + 4e-18 / (2 * p_out))
     noise = figures["added_phase_noise"]
     assert noise["multiplication_db"] == pytest.approx(9.542, abs=1e-3)
-    assert noise["floor_dbc_hz"] == {1e5: -150.0, 1e6: -152.0, 1e7: -153.0}
+    for offset in model.OFFSETS:
+        assert noise["floor_dbc_hz"][offset] == pytest.approx(expected, abs=1e-6)
+
+
+def test_noise_entries_without_a_block_fail(tmp_path):
+    table = hand_table("tt")
+    table["fin"]["2.5e+10"]["noise"] = {"driver_w_hz": {"1e+05": 1e-18}}
+    with pytest.raises(model.TableError, match="amp75_w_hz"):
+        write_tables(tmp_path, {"tt": table})
 
 
 def test_cli_on_committed_tables():
@@ -216,3 +220,101 @@ def test_api_on_committed_tables():
     for key in ("pout_dbm", "rej_f1_db", "rej_f2_db", "p_drv_dbm", "p_third_dbm", "added_phase_noise"):
         assert key in figures
     assert figures["p_drv_dbm"] > figures["p_third_dbm"]
+
+
+def synthetic_blocks(path, fin, ends, drift_db=0.0, top_drive_db=12.0):
+    """A blocks.txt of pure tones whose powers step with the levels, each into a known resistance."""
+    from wesmul import model_bench
+
+    period = 1.0 / fin
+    time = np.arange(0.0, ends[-1] + period / 240, period / 120)
+    columns = {name: np.zeros_like(time) for name in
+               ("v(src_drv)", "v(drive)", "i(vdrive)", "v(third)", "i(vthird)", "v(src_amp)", "v(amp_in)",
+                "i(vamp_in)", "v(amp_out)")}
+    starts = [0.0] + ends[:-1]
+    levels = list(zip(starts, ends, model_bench.DRIVER_LEVELS, model_bench.AMP_LEVELS))
+    for step, (start, end, level, amp_level) in enumerate(levels):
+        inside = (time >= start) & (time < end)
+        gain = top_drive_db if step == len(levels) - 1 else 12.0
+        t = time[inside]
+        # each power drifts linearly over the step, drift_db from its start to its end
+        grow = 10 ** (drift_db * (t - end) / (end - start) / 20)
+
+        def tone(watts, ohms, k):
+            return grow * math.sqrt(2 * ohms * watts) * np.cos(2 * np.pi * k * fin * t)
+
+        def watts(dbm):
+            return 1e-3 * 10 ** (dbm / 10)
+
+        columns["v(src_drv)"][inside] = 2 * tone(watts(level), 50, 1)
+        columns["v(drive)"][inside] = tone(watts(level + gain), 20, 1)
+        columns["i(vdrive)"][inside] = tone(watts(level + gain), 20, 1) / 20
+        third = tone(watts(level - 3), 50, 3) + tone(watts(level - 20), 50, 1) + tone(watts(level - 10), 50, 2)
+        columns["v(third)"][inside] = third
+        columns["i(vthird)"][inside] = third / 50
+        columns["v(src_amp)"][inside] = 2 * tone(watts(amp_level), 50, 3)
+        columns["v(amp_in)"][inside] = tone(watts(amp_level - 1), 30, 3)
+        columns["i(vamp_in)"][inside] = tone(watts(amp_level - 1), 30, 3) / 30
+        columns["v(amp_out)"][inside] = tone(watts(amp_level + 15), 50, 3)
+    names = ["time"] + list(columns)
+    np.savetxt(path, np.column_stack([time] + list(columns.values())), header=" ".join(names), comments="")
+
+
+def test_block_curves_from_known_tones(tmp_path):
+    from wesmul import model_bench
+
+    fin = 25e9
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    synthetic_blocks(tmp_path / "blocks.txt", fin, ends)
+    curves, settle = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
+    levels = model_bench.DRIVER_LEVELS
+    amp_levels = model_bench.AMP_LEVELS
+    assert curves["pin"] == pytest.approx(list(levels), abs=0.01)
+    assert curves["pdrv"] == pytest.approx(list(levels + 12), abs=0.01)
+    assert curves["p3"] == pytest.approx(list(levels - 3), abs=0.01)
+    assert curves["leak1"] == pytest.approx(list(levels - 20), abs=0.01)
+    assert curves["leak2"] == pytest.approx(list(levels - 10), abs=0.01)
+    assert curves["pamp_in"] == pytest.approx(list(amp_levels - 1), abs=0.01)
+    assert curves["pamp_out"] == pytest.approx(list(amp_levels + 15), abs=0.01)
+    assert settle["driver"] < 0.01 and settle["amp"] < 0.01
+
+
+def test_drifting_steps_are_reported(tmp_path):
+    from wesmul import model_bench
+
+    fin = 25e9
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    synthetic_blocks(tmp_path / "blocks.txt", fin, ends, drift_db=1.0)
+    _, settle = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
+    # 1 dB over a step of STEP_PERIODS, seen between windows whose centres lie 3.5 periods apart
+    expected = 1.0 * (model_bench.MEASURE_PERIODS + model_bench.SETTLE_PERIODS) / 2 / model_bench.STEP_PERIODS
+    assert settle["driver"] == pytest.approx(expected, rel=0.1)
+    assert settle["amp"] == pytest.approx(expected, rel=0.1)
+
+
+def test_table_ends_where_the_drive_stops_rising(tmp_path):
+    from wesmul import model_bench
+
+    fin = 25e9
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    step = model_bench.DRIVER_LEVELS[-1] - model_bench.DRIVER_LEVELS[-2]
+    synthetic_blocks(tmp_path / "blocks.txt", fin, ends, top_drive_db=12.0 - step - 0.5)
+    curves, _ = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
+    count = len(model_bench.DRIVER_LEVELS)
+    for key in model_bench.DRIVER_KEYS:
+        assert len(curves[key]) == count - 1
+    for key in model_bench.AMP_KEYS:
+        assert len(curves[key]) == count
+    assert curves["pdrv"][-1] == pytest.approx(model_bench.DRIVER_LEVELS[-2] + 12.0, abs=0.01)
+
+
+def test_truncated_block_run_fails(tmp_path):
+    from wesmul import harmonics, model_bench
+
+    fin = 25e9
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    synthetic_blocks(tmp_path / "blocks.txt", fin, ends)
+    lines = (tmp_path / "blocks.txt").read_text().splitlines()
+    (tmp_path / "blocks.txt").write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
+    with pytest.raises(harmonics.WaveformError):
+        model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)

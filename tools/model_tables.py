@@ -8,15 +8,12 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from wesmul import model  # noqa: E402
 
-BENCH = "signoff sim signoff/wesmul.toml model --corner {corners} --samples 0 --out {out}"
-
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: model_tables.py RUN_FOLDER TABLE_FOLDER", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: model_tables.py RUN_FOLDER TABLE_FOLDER 'COMMAND THAT MADE THE RUNS'", file=sys.stderr)
         return 2
-    out, tables = argv
-    corners = ",".join(model.CORNERS)
+    out, tables, bench = argv
     missing = []
     fresh = {}
     for corner in model.CORNERS:
@@ -33,7 +30,7 @@ def main(argv):
         table["generated"] = {
             "note": "generated file, do not edit",
             "command": "make model",
-            "bench": BENCH.format(corners=corners, out=out),
+            "bench": bench,
             "generator": "tools/model_tables.py",
             "run": run,
         }

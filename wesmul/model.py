@@ -1,11 +1,13 @@
 """Behavioural model of the WESMUL chain, fitted per corner from block simulations.
 
-    P_drv = AMAM_drv(P_in)            driver, loaded by the tripler
-    P_3   = P_drv + C_trip(P_drv)     tripler's conversion to 3 fin, into 50 ohm
-    P_out = AMAM_amp(P_3)             amp75 at 3 fin, from and into 50 ohm
+    P_drv = AMAM_drv(P_in)            driver, into the tripler
+    P_3   = P_drv + C_trip(P_drv)     tripler's conversion to 3 fin, into amp75
+    P_out = AMAM_amp(P_3)             amp75 at 3 fin, into 50 ohm
 
-Away from a table's own temperature and supply each stage moves by its small-signal gain and its
-quiescent current, both simulated against temperature and supply:
+P_in is the available power of the 50 ohm source, and P_drv and P_3 are the powers that the next
+stage takes, which is what its own curve is drawn against. Away from a table's own temperature and
+supply each stage moves by its small-signal gain and its quiescent current, both simulated against
+temperature and supply:
 
     AMAM(P; T, V) = AMAM_fit(P + dG - dS) + dS
     dG = G(T, V) - G(T0, V0)            gain of the block at its operating point, in dB
@@ -13,7 +15,7 @@ quiescent current, both simulated against temperature and supply:
 
 so the linear part follows the gain and the saturated part follows the current. The tripler's
 conversion moves by its own change at a fixed drive. The output at fin and 2 fin is the tripler's
-leak at that frequency times amp75's small-signal gain there.
+leak, the voltage at amp75's input at that frequency, times amp75's small-signal voltage gain there.
 """
 
 import argparse
@@ -25,9 +27,12 @@ import sys
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
+from wesmul import phase_noise
+
 TABLE_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tables")
 TABLE_FINS = (23e9, 25e9, 27e9)
 OFFSETS = (1e5, 1e6, 1e7)
+OFFSET_NAMES = {1e5: "100 kHz", 1e6: "1 MHz", 1e7: "10 MHz"}
 
 CORNERS = {
     "tt": {"process": "tt", "temp": 27.0, "vdd": 2.5},
@@ -64,6 +69,22 @@ def _numbers(values, where, length=None):
     return array
 
 
+def noise_entries(noise, where):
+    """The .noise results with their offsets as numbers again."""
+    if not isinstance(noise, dict):
+        raise TableError(f"{where}: not an object")
+    result = dict(noise)
+    for key in ("driver_w_hz", "amp75_w_hz"):
+        entry = noise.get(key)
+        if not isinstance(entry, dict) or not entry:
+            raise TableError(f"{where}: no {key}")
+        try:
+            result[key] = {float(offset): float(value) for offset, value in entry.items()}
+        except (TypeError, ValueError):
+            raise TableError(f"{where}: {key} holds a value that is not a number") from None
+    return result
+
+
 def check_table(table, corner):
     """The table as arrays, or TableError naming what is wrong with it."""
     if not isinstance(table, dict):
@@ -86,17 +107,18 @@ def check_table(table, corner):
         if not isinstance(curves, dict):
             raise TableError(f"{corner}: no curves at {key} Hz")
         arrays = {}
-        length = None
-        for name in CURVES:
-            arrays[name] = _numbers(curves.get(name), f"{corner} {key} Hz {name}", length)
-            length = len(arrays[name])
-        if length < 4:
-            raise TableError(f"{corner} {key} Hz: {length} steps, need 4 or more")
+        for group in (CURVES[:5], CURVES[5:]):
+            length = None
+            for name in group:
+                arrays[name] = _numbers(curves.get(name), f"{corner} {key} Hz {name}", length)
+                length = len(arrays[name])
+            if length < 4:
+                raise TableError(f"{corner} {key} Hz: {length} steps, need 4 or more")
         for name in ("pin", "pdrv", "pamp_in"):
             if np.any(np.diff(arrays[name]) <= 0):
                 raise TableError(f"{corner} {key} Hz: {name} does not rise from step to step")
         if "noise" in curves:
-            arrays["noise"] = curves["noise"]
+            arrays["noise"] = noise_entries(curves["noise"], f"{corner} {key} Hz noise")
         checked["fin"][fin] = arrays
 
     sense = table["sense"]
@@ -227,11 +249,29 @@ def _phase_noise(table, figures):
     """Additive floor at each offset from the .noise results in the table, or None if it holds none."""
     if table.noise is None:
         return None
-    from wesmul import phase_noise
-
-    floor = phase_noise.added_floor_dbc_hz(table.noise, 1e-3 * 10 ** (figures["p_drv_dbm"] / 10),
-                                           1e-3 * 10 ** (figures["pout_dbm"] / 10))
+    try:
+        floor = phase_noise.added_floor_dbc_hz(table.noise, 1e-3 * 10 ** (figures["p_drv_dbm"] / 10),
+                                               1e-3 * 10 ** (figures["pout_dbm"] / 10))
+    except phase_noise.NoiseError as error:
+        raise TableError(f"noise entries at {table.fin / 1e9:g} GHz: {error}") from None
     return {float(offset): float(value) for offset, value in floor.items()}
+
+
+def check_point(pin_dbm, fin, process, temp, vdd):
+    """The supply to use, or ValueError for a point outside the model's ranges."""
+    if process not in PROCESS_SUPPLY:
+        raise ValueError(f"unknown corner {process!r} (tt, ss or ff)")
+    vdd = PROCESS_SUPPLY[process] if vdd is None else vdd
+    for name, value in (("input power", pin_dbm), ("frequency", fin), ("temperature", temp), ("supply", vdd)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number")
+    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        raise ValueError(f"temperature {temp:g} C is outside -40 to 125 C")
+    if not SUPPLY_RANGE[0] - 1e-9 <= vdd <= SUPPLY_RANGE[1] + 1e-9:
+        raise ValueError(f"supply {vdd:g} V is outside 2.3 to 2.7 V")
+    if not TABLE_FINS[0] - 1e-3 <= fin <= TABLE_FINS[-1] + 1e-3:
+        raise ValueError(f"frequency {fin:g} Hz is outside the tables' 23 to 27 GHz")
+    return vdd
 
 
 class Model:
@@ -267,20 +307,7 @@ class Model:
 
     def predict(self, pin_dbm, fin, process, temp, vdd=None, tables=None):
         """Model figures at one point; ValueError for a point that the tables do not cover."""
-        if process not in PROCESS_SUPPLY:
-            raise ValueError(f"unknown corner {process!r} (tt, ss or ff)")
-        vdd = PROCESS_SUPPLY[process] if vdd is None else vdd
-        for name, value in (("input power", pin_dbm), ("frequency", fin), ("temperature", temp),
-                            ("supply", vdd)):
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"{name} must be a finite number")
-        if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
-            raise ValueError(f"temperature {temp:g} C is outside -40 to 125 C")
-        if not SUPPLY_RANGE[0] - 1e-9 <= vdd <= SUPPLY_RANGE[1] + 1e-9:
-            raise ValueError(f"supply {vdd:g} V is outside 2.3 to 2.7 V")
-        if not TABLE_FINS[0] - 1e-3 <= fin <= TABLE_FINS[-1] + 1e-3:
-            raise ValueError(f"frequency {fin:g} Hz is outside the tables' 23 to 27 GHz")
-
+        vdd = check_point(pin_dbm, fin, process, temp, vdd)
         names = tables or [c for c in CORNERS if CORNERS[c]["process"] == process]
         names = [c for c in names if c in self.tables]
         if not names:
@@ -314,8 +341,7 @@ _CACHE = {}
 
 def predict(pin_dbm, fin, corner, temp, vcc=None):
     """Model output power, rejections, stage powers and added phase noise at one point."""
-    if corner not in PROCESS_SUPPLY:
-        raise ValueError(f"unknown corner {corner!r} (tt, ss or ff)")
+    check_point(pin_dbm, fin, corner, temp, vcc)
     if "model" not in _CACHE:
         _CACHE["model"] = Model.from_tables()
     return _CACHE["model"].predict(pin_dbm, fin, corner, temp, vcc)
@@ -338,7 +364,7 @@ def report(figures, pin, fin, corner, temp, vdd):
     else:
         lines.append("additive floor, an estimate from .noise (ngspice has no periodic noise analysis), model:")
         for offset in OFFSETS:
-            lines.append(f"  at {offset:g} Hz offset  {floor[offset]:7.1f} dBc/Hz")
+            lines.append(f"  {OFFSET_NAMES[offset]:>7} offset  {floor[offset]:7.1f} dBc/Hz")
     return "\n".join(lines)
 
 
@@ -352,11 +378,9 @@ def main(argv=None):
     parser.add_argument("--vcc", type=float, help="supply in V (default tt 2.5, ss 2.3, ff 2.7)")
     args = parser.parse_args(argv)
 
-    if args.corner not in PROCESS_SUPPLY:
-        parser.exit(2, f"{parser.prog}: error: unknown corner {args.corner!r} (tt, ss or ff)\n")
     temp = 27.0 if args.temp is None else args.temp
-    vdd = PROCESS_SUPPLY[args.corner] if args.vcc is None else args.vcc
     try:
+        vdd = check_point(args.pin, args.fin, args.corner, temp, args.vcc)
         figures = predict(args.pin, args.fin, args.corner, temp, vdd)
     except TableError as error:
         parser.exit(1, f"{parser.prog}: table error: {error}\n")
