@@ -86,3 +86,16 @@ def test_garbled_values_fail(tmp_path):
     path.write_text("row,where,value,unit,netlist\npout,tt,n/a,dBm,schematic\n")
     with pytest.raises(datasheet.InputError, match="not a number"):
         datasheet.read_values(str(path))
+
+
+def test_model_curve_keeps_refusals():
+    def predict(pin):
+        if pin > 4:
+            raise ValueError("outside the fitted drive")
+        return {"pout_dbm": 10 + pin}
+
+    values, refused = datasheet.model_curve(predict, np.array([0.0, 2.0, 5.0, 6.0]))
+    assert list(values[:2]) == [10.0, 12.0]
+    assert np.all(np.isnan(values[2:]))
+    assert [x for x, _ in refused] == [5.0, 6.0]
+    assert "fitted" in refused[0][1]

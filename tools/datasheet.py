@@ -183,6 +183,18 @@ def phase_noise_points(noise, offsets=(1e5, 1e6, 1e7)):
     return float(noise["multiplication_db"]), points
 
 
+def model_curve(predict, points):
+    """Output power at each point, NaN where the model refuses one, and the refusals with their reasons."""
+    values, refused = [], []
+    for x in points:
+        try:
+            values.append(predict(x)["pout_dbm"])
+        except ValueError as error:
+            values.append(math.nan)
+            refused.append((float(x), str(error)))
+    return np.array(values), refused
+
+
 # the datasheet
 
 def pyplot():
@@ -370,21 +382,24 @@ class Datasheet:
         return self.save(figure, "startup.png", caption)
 
     def model_records(self):
-        inputs = np.arange(-6.0, 6.01, 0.5)
-        frequencies = np.linspace(23e9, 27e9, 17)
-        temperatures = np.linspace(-40.0, 125.0, 34)
-        records = {}
-        for corner in MODEL_CORNERS:
-            records[corner] = {
-                "pin": [self.predict(pin, 25e9, corner, 27.0)["pout_dbm"] for pin in inputs],
-                "fin": [self.predict(0.0, fin, corner, 27.0)["pout_dbm"] for fin in frequencies],
-                "temp": [self.predict(0.0, 25e9, corner, temp)["pout_dbm"] for temp in temperatures],
-            }
+        sweeps = {
+            "pin": (np.arange(-6.0, 6.01, 0.5), lambda pin, corner: (pin, 25e9, corner, 27.0), "input powers", "dBm"),
+            "fin": (np.linspace(23e9, 27e9, 17), lambda fin, corner: (0.0, fin, corner, 27.0), "input frequencies", "GHz"),
+            "temp": (np.linspace(-40.0, 125.0, 34), lambda temp, corner: (0.0, 25e9, corner, temp), "temperatures", "C"),
+        }
         figure, axes = self.figure(3, height=2.6)
-        for corner in MODEL_CORNERS:
-            axes[0].plot(inputs, records[corner]["pin"], label=corner)
-            axes[1].plot(3 * frequencies / 1e9, records[corner]["fin"], label=corner)
-            axes[2].plot(temperatures, records[corner]["temp"], label=corner)
+        gaps = []
+        for axis, (kind, (points, point, quantity, unit)) in zip(axes, sweeps.items()):
+            for corner in MODEL_CORNERS:
+                values, refused = model_curve(lambda x: self.model.predict(*point(float(x), corner)), points)
+                if not np.any(np.isfinite(values)):
+                    raise InputError(f"the model refuses every point of its {kind} sweep at {corner}: {refused[0][1]}")
+                scale = 3e-9 if kind == "fin" else 1.0
+                axis.plot(points * scale, values, label=corner)
+                if refused:
+                    shown = [x * 1e-9 if kind == "fin" else x for x, _ in refused]
+                    gaps.append(f"At {corner} the model refuses {quantity} of {min(shown):g} to {max(shown):g} "
+                                f"{unit} ({refused[0][1]}), so those points are missing from the plot.")
         axes[0].set_xlabel("input power at 25 GHz (dBm)")
         axes[1].set_xlabel("output frequency (GHz)")
         axes[2].set_xlabel("temperature (C)")
@@ -395,7 +410,7 @@ class Datasheet:
         figure.suptitle("model (wesmul.model), not transistors", fontsize=9)
         caption = ("Model: output power against input power at 25 GHz and 27 C, against output frequency at "
                    "0 dBm and 27 C, and against temperature at 0 dBm and 25 GHz, for tt, ss and ff.")
-        return self.save(figure, "model_pout.png", caption)
+        return self.save(figure, "model_pout.png", caption) + "".join(f"\n{gap}\n" for gap in gaps)
 
     # tables
 
@@ -512,6 +527,22 @@ class Datasheet:
                     entries.append((f"{corner} {vdd:g} V {temperature:g} C", row[name], "", stage))
         return max(entries, key=lambda entry: entry[1])
 
+    def changed_inputs(self):
+        """Committed files that the sign-off run read and that differ from this version's."""
+        changed = []
+        for name, digest in sorted(self.report.get("inputs", {}).items()):
+            relative = os.path.normpath(name)
+            if relative.startswith("build" + os.sep):
+                continue
+            path = os.path.join(ROOT, relative)
+            if not os.path.isfile(path):
+                changed.append(f"{relative} (no longer present)")
+                continue
+            with open(path, "rb") as handle:
+                if hashlib.sha256(handle.read()).hexdigest() != digest:
+                    changed.append(relative)
+        return sorted(set(changed))
+
     def model_tables(self):
         folder = getattr(self.model, "TABLE_DIR", None)
         if folder is None or not os.path.isdir(folder):
@@ -608,6 +639,13 @@ class Datasheet:
         comparison, _ = self.comparison()
         rows = iq_table.comparison(self.sweep)
         verdict = self.report.get("verdict", "unknown")
+        changed = self.changed_inputs()
+        if changed:
+            inputs = ("These files read by the sign-off run differ from the ones of this version, so its figures "
+                      "may be stale: " + ", ".join(changed) + ".")
+        else:
+            inputs = ("Every design file, bench and fault patch that the sign-off run read equals the one of this "
+                      "version (the drawn cells' GDS is rebuilt by `make layout` and not compared).")
 
         corners = ["| corner | process | supply (V) | temperature (C) | res, cap, hbt |", "|---|---|---|---|---|"]
         for name in CORNERS:
@@ -777,6 +815,8 @@ marked, and WESMUL's are simulated.
 Runs of the sign-off run in {self.signoff} read for the figures above:
 
 {chr(10).join(f"- {source}" for source in sorted(self.sources))}
+
+{inputs}
 
 The quiescent-current sweep: every run under {os.path.join(self.sweep_folder, "spec", "iq_sweep")}.
 
