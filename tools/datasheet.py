@@ -746,7 +746,7 @@ specification bounds DC power at tt alone.
 ## Device stress
 
 Each HBT's peaks while driven, the largest over the five corners (the corner in parentheses), against
-the SG13G2 Process Specification, section 3.1: BVCEO {BVCEO:g} V, BVCBO {BVCBO:g} V and BVEBO {BVEBO:g} V
+the SG13G2 Process Specification, section 3.1: BVCEO {BVCEO:g} V, BVCBO {BVCBO:g} V and BVEBO {BVEBO:.1f} V
 minimum, and {IC_MAX:g} mA per emitter. Bold figures exceed their bound. BVCEO holds with the base open,
 so a device above it is acceptable only with a low base impedance, which the last column gives. Each
 tripler diode's reverse emitter-base voltage is the forward drop of its twin. {bias_note}

@@ -111,7 +111,7 @@ specification bounds DC power at tt alone.
 ## Device stress
 
 Each HBT's peaks while driven, the largest over the five corners (the corner in parentheses), against
-the SG13G2 Process Specification, section 3.1: BVCEO 1.4 V, BVCBO 3.8 V and BVEBO 1 V
+the SG13G2 Process Specification, section 3.1: BVCEO 1.4 V, BVCBO 3.8 V and BVEBO 1.0 V
 minimum, and 3.5 mA per emitter. Bold figures exceed their bound. BVCEO holds with the base open,
 so a device above it is acceptable only with a low base impedance, which the last column gives. Each
 tripler diode's reverse emitter-base voltage is the forward drop of its twin. The bias cells' voltages and currents are quiescent, the largest of the iq_sweep runs over temperature, supply and process, because the chain of this sign-off run prints no driven peaks of the bias cells. Their driven peaks are not measured yet.
