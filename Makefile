@@ -14,7 +14,7 @@ at_options = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VCC),--at vdd=$(VCC))
 
 crossing_corners := ff_hot_low,hbt_slow_rc_fast_cold,hbt_slow_rc_fast_hot,hbt_fast_rc_slow_cold,hbt_fast_rc_slow_hot,ss_cold
 
-.PHONY: bench iq-sweep stability char crossings layout extract test pytest signoff
+.PHONY: bench iq-sweep stability char crossings model layout extract test pytest signoff datasheet
 
 bench:
 	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --samples 0 --out build/bench
@@ -22,9 +22,19 @@ bench:
 	  echo "$$run"; cat "$$run/post.log"; \
 	  grep -E '^(iq_.*_ma|pdc_mw) = ' "$$run/run.log"; done
 
+# the bench sweeps temperature itself; one corner of each process, each at three supplies
+iq_corners := tt,ss_cold,ff_cold
+iq_supplies := 2.3,2.5,2.7
+
 iq-sweep:
-	signoff sim $(CONFIG) iq_sweep --corner $(corner_name) $(at_options) --out build/iq_sweep
-	$(PYTHON) tools/iq_table.py build/iq_sweep
+	signoff sim $(CONFIG) iq_sweep --corner $(iq_corners) --at vdd=$(iq_supplies) -j 2 --out build/iq_sweep
+	$(PYTHON) tools/iq_table.py build/iq_sweep $(iq_corners) $(iq_supplies)
+
+# doc/datasheet.md and its plots, from the last whole sign-off run, the sweep above and the model
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUNS) build/iq_sweep doc
 
 stability:
 	signoff sim $(CONFIG) stab --corner $(corner_name) $(at_options) --out build/stability
@@ -41,6 +51,17 @@ char:
 crossings:
 	-signoff sim crossings/crossings.toml chain iq stab loop startup --corner $(crossing_corners) --samples 0 --out build/crossings
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
+
+# the model's tables, fitted at each corner and committed as wesmul/tables/CORNER.json
+# one corner at a time, because each model run keeps two ngspice busy; a missing or stale committed
+# table fails the bench but leaves its fresh fit, and a run that gave no fit stops the table script
+model_corners := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+model_run = signoff sim -j 1 $(CONFIG) model --corner $(model_corners) --samples 0 --out build/model
+
+model: layout
+	-$(model_run)
+	$(PYTHON) tools/model_tables.py build/model wesmul/tables "$(model_run)"
 
 # the drawn core, and its pictures for the README (doc/*.png are generated here)
 drawn_cells := tripler_core bias_cell
