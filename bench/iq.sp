@@ -17,9 +17,11 @@ xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
 xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
 
+* a card, because the reset before the reference run drops options set in .control
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 save v(param_vdd) v(iref_drv) v(iref_amp1) v(iref_amp2) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
 
 * at the corner's own temperature and supply

@@ -149,3 +149,16 @@ chain's figures at tt moved by under 0.02 dB, and one run now takes 122 to 135 C
 runs of bench/chain.sp at tt, ngspice alone), still just over the 2 CPU-minute budget. A larger time
 step does not help, because the step is set by the truncation error, and a step twice as long moved
 both rejections by over 1 dB.
+
+## Cascode base current read low under saturation
+
+chain.sp judged each cascode base's move from the device probe of its Q2, the divider's Thevenin
+resistance times the change of Q2's base current. A 0 V source in series with the driver's Q2 base
+at tt (25 GHz) read 175 uA of mean driven current where the probe read 72 uA, because Q2 saturates
+at the bottom of its swing and the forward collector-base junction's current, which leaves by the
+substrate, is not in the probe. Through the former 1.1 mA divider (459 ohm) that current moves
+the base by about 70 mV, where the probe suggested 24 mV. chain.sp now prints each cascode base's move directly (q2_base_shift_STAGE_mv, the mean
+base voltage of the driven window against the quiescent one), and the driver's divider went from
+660/1540 ohm (1.1 mA) to 259/607 ohm (2.9 mA): 28.6 mV at tt, 18 to 20 mV at ff_cold. amp75's
+dividers went to 0.4 and 0.8 mA to pay for it (moves of 14 mV or less), and the chain draws 139.7
+mW at tt. The driver's base still moves 34.7 mV at 23 GHz (tt), and that stays on signoff/pending.
