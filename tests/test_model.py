@@ -96,6 +96,15 @@ def test_current_moves_the_saturated_output(tmp_path):
         SATURATED_DBM + 20 * math.log10(2.0), abs=1e-6)
 
 
+def test_gain_moves_the_saturated_output_by_the_output_stage_share(tmp_path):
+    # amp75 deep in its flat top loses half of its 4 dB, the driver in the linear part all of its 1 dB
+    table = hand_table("tt", driver_gain=21.0, amp_saturates=True, hot={"driver": 13.0, "amp": 13.0})
+    tested = write_tables(tmp_path, {"tt": table})
+    figures = tested.predict(0.0, 25e9, "tt", 125.0)
+    assert figures["p_drv_dbm"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["pout_dbm"] == pytest.approx(SATURATED_DBM - 2.0, abs=1e-6)
+
+
 def test_two_tables_of_one_process(tmp_path):
     cold = hand_table("ss_cold")
     hot = hand_table("ss_hot", driver_gain=8.0)

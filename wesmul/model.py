@@ -11,9 +11,11 @@ temperature and supply:
 
     AMAM(P; T, V) = AMAM_fit(P + dG - dS) + dS
     dG = G(T, V) - G(T0, V0)            gain of the block at its operating point, in dB
-    dS = 20 log10(Iq(T, V) / Iq(T0, V0)) saturated power of the stage, which goes with Iq squared
+    dS = 20 log10(Iq(T, V) / Iq(T0, V0)) + k dG
 
-so the linear part follows the gain and the saturated part follows the current. The tripler's
+so the linear part follows the gain and the saturated level follows the output stage, whose power
+goes with the square of its quiescent current and with its own share k of the gain. k is 1 for the
+one-stage driver and 1/2 for amp75, whose two stages lose about equal gain as fT falls. The tripler's
 conversion moves by its own change at a fixed drive. The output at fin and 2 fin is the tripler's
 leak, the voltage at amp75's input at that frequency, times amp75's small-signal voltage gain there.
 """
@@ -48,6 +50,7 @@ SUPPLY_RANGE = (2.3, 2.7)
 CURVES = ("pin", "pdrv", "p3", "leak1", "leak2", "pamp_in", "pamp_out")
 GAINS = ("driver_f1_db", "amp_f1_db", "amp_f2_db", "amp_f3_db", "tripler_conversion_db")
 CURRENTS = ("iq_driver_ma", "iq_amp1_ma", "iq_amp2_ma")
+OUTPUT_SHARE = {"driver": 1.0, "amp75": 0.5}
 MULTIPLICATION_DB = 20 * math.log10(3)
 
 
@@ -230,13 +233,13 @@ class TableAtFin:
 
     def evaluate(self, pin, temp, vdd):
         gain_driver = self.gain_driver.shift(temp, vdd)
-        saturation_driver = self.current_driver.shift(temp, vdd)
+        saturation_driver = self.current_driver.shift(temp, vdd) + OUTPUT_SHARE["driver"] * gain_driver
         p_drv = self.driver(pin + gain_driver - saturation_driver) + saturation_driver
 
         p_third = p_drv + self.conversion(p_drv) + self.conversion_shift.shift(temp, vdd)
 
         gain_amp = self.gain_amp.shift(temp, vdd)
-        saturation_amp = self.current_amp.shift(temp, vdd)
+        saturation_amp = self.current_amp.shift(temp, vdd) + OUTPUT_SHARE["amp75"] * gain_amp
         p_out = self.amp(p_third + gain_amp - saturation_amp) + saturation_amp
 
         out_f1 = self.leak1(p_drv) + self.gain_amp_f1.value(temp, vdd)
