@@ -273,7 +273,7 @@ def test_block_curves_from_known_tones(tmp_path):
     from wesmul import model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends)
     curves, settle = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
     levels = model_bench.DRIVER_LEVELS
@@ -292,7 +292,7 @@ def test_drifting_steps_are_reported(tmp_path):
     from wesmul import model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends, drift_db=1.0)
     _, settle = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
     # 1 dB over a step of STEP_PERIODS, seen between windows whose centres lie 3.5 periods apart
@@ -305,7 +305,7 @@ def test_table_ends_where_the_drive_stops_rising(tmp_path):
     from wesmul import model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     step = model_bench.DRIVER_LEVELS[-1] - model_bench.DRIVER_LEVELS[-2]
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends, top_drive_db=12.0 - step - 0.5)
     curves, _ = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
@@ -321,7 +321,7 @@ def test_truncated_block_run_fails(tmp_path):
     from wesmul import harmonics, model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends)
     lines = (tmp_path / "blocks.txt").read_text().splitlines()
     (tmp_path / "blocks.txt").write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")

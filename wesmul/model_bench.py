@@ -1,4 +1,4 @@
-"""Model bench: block simulations at one corner, the fit, and one chain transient to compare."""
+"""Command bench of the WESMUL model at one corner."""
 
 import concurrent.futures
 import json
@@ -89,7 +89,7 @@ def table_header(header, folder, temp, vdd):
     return path
 
 
-def includes(header, netlist, temp, vdd):
+def includes(header, netlist, vdd):
     lines = [
         f".include {header}",
         f".include {netlist}",
@@ -114,7 +114,7 @@ def stepped_pwl(levels, volts_0dbm, period):
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in points), ends
 
 
-def blocks_deck(header, netlist, fin, temp, vdd):
+def blocks_deck(header, netlist, fin, vdd):
     """Driver into the tripler into amp75, and amp75 alone at 3 fin from 50 ohm, both stepped together.
 
     The tripler's load is amp75's first stage into 50 ohm, because the cascode keeps its input
@@ -127,7 +127,7 @@ def blocks_deck(header, netlist, fin, temp, vdd):
     stop = ends[-1]
     vectors = "v(src_drv) v(drive) i(vdrive) v(third) i(vthird) v(src_amp) v(amp_in) i(vamp_in) v(amp_out)"
     deck = f"""wesmul model blocks, stepped drive at {fin:g} Hz
-{includes(header, netlist, temp, vdd)}
+{includes(header, netlist, vdd)}
 venv_drv env_drv 0 pwl({driver_pwl})
 bdrv src_drv 0 v = v(env_drv)*{TRAPEZOID.format(f=fin)}
 rsrc_drv src_drv rfin 50
@@ -176,7 +176,7 @@ def sense_deck(header, netlist, temp, vdd):
     cases = sense_cases(temp, vdd)
     emitters = {"driver": "xdriver.xq1", "amp1": "xamp.xstage1.xq1", "amp2": "xamp.xstage2.xq1"}
     lines = ["wesmul model sensitivities",
-             includes(header, netlist, temp, vdd).replace(f"vcc vcc 0 {vdd:g}", "vcc vcc 0 {vsupply}"),
+             includes(header, netlist, vdd).replace(f"vcc vcc 0 {vdd:g}", "vcc vcc 0 {vsupply}"),
              f".param vsupply = {vdd:g}",
              "vport_drv port_drv 0 dc 0 ac 1", "rport_drv port_drv drv_in 50", CIRCUIT_DRIVER,
              "xdriver drv_in drv_out vcc vb_driver 0 0 driver", "rdrv_out drv_out 0 50",
@@ -200,7 +200,7 @@ def tripler_deck(header, netlist, temp, vdd, fins):
     """The tripler alone from 50 ohm at a fixed drive, at each temperature of the sensitivity table."""
     temps = sorted(set(SENSE_TEMPS) | {temp})
     sine_volts = 2.0 * math.sqrt(2.0 * 50.0 * 10 ** (TRIPLER_DRIVE_DBM / 10) * 1e-3)
-    lines = ["wesmul model tripler conversion against temperature", includes(header, netlist, temp, vdd)]
+    lines = ["wesmul model tripler conversion against temperature", includes(header, netlist, vdd)]
     for n, fin in enumerate(fins):
         lines += [f"btrip{n} trip_src{n} 0 v = {sine_volts:.6e}*sin({2 * math.pi * fin:.9e}*time)",
                   f"rtrip_src{n} trip_src{n} trip_in{n} 50",
@@ -217,12 +217,12 @@ def tripler_deck(header, netlist, temp, vdd, fins):
     return "\n".join(lines), temps
 
 
-def chain_deck(header, netlist, fin, temp, vdd):
+def chain_deck(header, netlist, fin, vdd):
     """chain.sp's circuit and source at 0 dBm, a short window for output power alone."""
     period = 1.0 / fin
     stop = CHAIN_START + (CHAIN_PERIODS + 0.1) * period
     return f"""wesmul model chain at {fin:g} Hz
-{includes(header, netlist, temp, vdd)}
+{includes(header, netlist, vdd)}
 bsrc src 0 v = {SOURCE_VOLTS}*{TRAPEZOID.format(f=fin)}
 rsrc src rfin 50
 rload rfout 0 50
@@ -420,7 +420,7 @@ def fit_corner(folder, header, netlist, corner, chain_job=None):
             jobs["chain"] = pool.submit(*chain_job)
         ends = {}
         for fin in model.TABLE_FINS:
-            deck, ends[fin] = blocks_deck(header, netlist, fin, temp, vdd)
+            deck, ends[fin] = blocks_deck(header, netlist, fin, vdd)
             jobs[fin] = pool.submit(run_deck, os.path.join(folder, f"blocks_{fin / 1e9:g}ghz"), "blocks", deck,
                                    [temp])
         deck, cases = sense_deck(header, netlist, temp, vdd)
@@ -460,7 +460,7 @@ def main():
 
     try:
         chain_folder = os.path.join(folder, "chain")
-        chain_job = (run_deck, chain_folder, "chain", chain_deck(header, netlist, fin, temp, vdd), [temp])
+        chain_job = (run_deck, chain_folder, "chain", chain_deck(header, netlist, fin, vdd), [temp])
         table, settle, _ = fit_corner(folder, header, netlist, corner, chain_job)
         with open(os.path.join(folder, f"table_{corner}.json"), "w", encoding="ascii") as handle:
             json.dump(table, handle, indent=1)
