@@ -105,6 +105,23 @@ def test_gain_moves_the_saturated_output_by_the_output_stage_share(tmp_path):
     assert figures["pout_dbm"] == pytest.approx(SATURATED_DBM - 2.0, abs=1e-6)
 
 
+def test_curves_go_on_by_their_end_slope_for_a_bounded_reach(tmp_path):
+    # amp75's steps end at 6 dBm; 24 dB of driver gain puts 9 dBm on it at 0 dBm in
+    tested = write_tables(tmp_path, {"tt": hand_table("tt", driver_gain=24.0)})
+    assert tested.predict(0.0, 25e9, "tt", 27.0)["pout_dbm"] == pytest.approx(21.0, abs=1e-6)
+    with pytest.raises(ValueError, match="amp75 input"):
+        tested.predict(0.5, 25e9, "tt", 27.0)
+
+
+def test_input_power_a_hair_past_the_last_step(tmp_path):
+    table = hand_table("tt")
+    table["fin"]["2.5e+10"]["pin"][-1] = 9.995
+    tested = write_tables(tmp_path, {"tt": table})
+    assert tested.predict(10.0, 25e9, "tt", 27.0)["pout_dbm"] == pytest.approx(19.0, abs=0.01)
+    with pytest.raises(ValueError, match="input power"):
+        tested.predict(10.02, 25e9, "tt", 27.0)
+
+
 def test_two_tables_of_one_process(tmp_path):
     cold = hand_table("ss_cold")
     hot = hand_table("ss_hot", driver_gain=8.0)

@@ -45,6 +45,12 @@ CORNERS = {
 }
 PROCESS_SUPPLY = {"tt": 2.5, "ss": 2.3, "ff": 2.7}
 TEMP_RANGE = (-40.0, 125.0)
+
+# a table's steps land within a few thousandths of a dB of their nominal levels
+EDGE_DB = 0.01
+# temperature and supply move each stage off its fitted steps, so its curve goes on with its end
+# slope this far, and no further; the input power itself must lie within the table
+REACH_DB = 3.0
 SUPPLY_RANGE = (2.3, 2.7)
 
 CURVES = ("pin", "pdrv", "p3", "leak1", "leak2", "pamp_in", "pamp_out")
@@ -189,13 +195,20 @@ class Sensitivity:
         return self.reference + self.shift(temp, vdd)
 
 
-def _curve(x, y, where):
+def _curve(x, y, where, reach=0.0):
+    """Monotone cubic through the steps, extended by its end slope for up to reach dB."""
     function = PchipInterpolator(x, y, extrapolate=False)
+    low_slope = (y[1] - y[0]) / (x[1] - x[0])
+    high_slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
 
     def evaluate(point):
-        if point < x[0] - 1e-9 or point > x[-1] + 1e-9:
+        if point < x[0] - reach - EDGE_DB or point > x[-1] + reach + EDGE_DB:
             raise ValueError(f"{where}: {point:.2f} dBm is outside the fitted {x[0]:.2f} to {x[-1]:.2f} dBm")
-        return float(function(min(max(point, x[0]), x[-1])))
+        if point < x[0]:
+            return float(y[0] + low_slope * (point - x[0]))
+        if point > x[-1]:
+            return float(y[-1] + high_slope * (point - x[-1]))
+        return float(function(point))
 
     return evaluate
 
@@ -208,11 +221,11 @@ class TableAtFin:
         where = f"{checked['corner']} at {fin / 1e9:g} GHz"
         self.fin = fin
         self.pin_range = (curves["pin"][0], curves["pin"][-1])
-        self.driver = _curve(curves["pin"], curves["pdrv"], f"{where}, driver input")
-        self.conversion = _curve(curves["pdrv"], curves["p3"] - curves["pdrv"], f"{where}, tripler drive")
-        self.leak1 = _curve(curves["pdrv"], curves["leak1"], f"{where}, tripler drive")
-        self.leak2 = _curve(curves["pdrv"], curves["leak2"], f"{where}, tripler drive")
-        self.amp = _curve(curves["pamp_in"], curves["pamp_out"], f"{where}, amp75 input")
+        self.driver = _curve(curves["pin"], curves["pdrv"], f"{where}, driver input", REACH_DB)
+        self.conversion = _curve(curves["pdrv"], curves["p3"] - curves["pdrv"], f"{where}, tripler drive", REACH_DB)
+        self.leak1 = _curve(curves["pdrv"], curves["leak1"], f"{where}, tripler drive", REACH_DB)
+        self.leak2 = _curve(curves["pdrv"], curves["leak2"], f"{where}, tripler drive", REACH_DB)
+        self.amp = _curve(curves["pamp_in"], curves["pamp_out"], f"{where}, amp75 input", REACH_DB)
         self.noise = curves.get("noise")
 
         cases, temp0, vdd0 = checked["sense"], checked["temp"], checked["vdd"]
@@ -277,6 +290,15 @@ def check_point(pin_dbm, fin, process, temp, vdd):
     return vdd
 
 
+def _blend(first, second, weight):
+    """Figures, and the floor where both have one, weighted in dB."""
+    result = {key: (1 - weight) * first[key] + weight * second[key] for key in first if key != "floor"}
+    floors = [first["floor"], second["floor"]]
+    result["floor"] = None if None in floors else {
+        offset: (1 - weight) * floors[0][offset] + weight * floors[1][offset] for offset in floors[0]}
+    return result
+
+
 class Model:
     def __init__(self, checked_tables):
         self.tables = {corner: {fin: TableAtFin(checked, fin) for fin in TABLE_FINS}
@@ -293,20 +315,14 @@ class Model:
         high = min(f for f in TABLE_FINS if f >= fin - 1e-3)
         for f in {low, high}:
             first, last = tables[f].pin_range
-            if pin < first - 1e-9 or pin > last + 1e-9:
+            if pin < first - EDGE_DB or pin > last + EDGE_DB:
                 raise ValueError(f"input power {pin:g} dBm is outside the table's {first:.1f} to {last:.1f} dBm")
         results = {f: tables[f].evaluate(pin, temp, vdd) for f in {low, high}}
         for f in results:
             results[f]["floor"] = _phase_noise(tables[f], results[f])
         if low == high:
             return results[low]
-        weight = (fin - low) / (high - low)
-        blend = {key: (1 - weight) * results[low][key] + weight * results[high][key]
-                 for key in results[low] if key != "floor"}
-        floors = [results[low]["floor"], results[high]["floor"]]
-        blend["floor"] = None if None in floors else {
-            offset: (1 - weight) * floors[0][offset] + weight * floors[1][offset] for offset in floors[0]}
-        return blend
+        return _blend(results[low], results[high], (fin - low) / (high - low))
 
     def predict(self, pin_dbm, fin, process, temp, vdd=None, tables=None):
         """Model figures at one point; ValueError for a point that the tables do not cover."""
@@ -323,13 +339,16 @@ class Model:
             cold, hot = names[0], names[-1]
             t_cold, t_hot = CORNERS[cold]["temp"], CORNERS[hot]["temp"]
             weight = min(max((temp - t_cold) / (t_hot - t_cold), 0.0), 1.0)
-            first = self._at_corner(cold, pin_dbm, fin, temp, vdd)
-            second = self._at_corner(hot, pin_dbm, fin, temp, vdd)
-            result = {key: (1 - weight) * first[key] + weight * second[key] for key in first if key != "floor"}
-            floors = [first["floor"], second["floor"]]
-            result["floor"] = None if None in floors else {
-                offset: (1 - weight) * floors[0][offset] + weight * floors[1][offset] for offset in floors[0]}
+            if weight == 0.0:
+                return self._finish(self._at_corner(cold, pin_dbm, fin, temp, vdd))
+            if weight == 1.0:
+                return self._finish(self._at_corner(hot, pin_dbm, fin, temp, vdd))
+            result = _blend(self._at_corner(cold, pin_dbm, fin, temp, vdd),
+                            self._at_corner(hot, pin_dbm, fin, temp, vdd), weight)
+        return self._finish(result)
 
+    @staticmethod
+    def _finish(result):
         floor = result.pop("floor")
         result["added_phase_noise"] = {
             "multiplication_db": MULTIPLICATION_DB,
