@@ -177,13 +177,15 @@ def damage(table, how):
         table["corner"] = "ff_hot"
     elif how == "no current":
         table["sense"][1]["iq_amp2_ma"] = 0.0
+    elif how == "text temperature":
+        table["temp"] = "warm"
     elif how == "no provenance":
         del table["generated"]
     return table
 
 
 @pytest.mark.parametrize("how", ["short curve", "text in a curve", "missing frequency", "falling drive",
-                                 "other corner", "no current", "no provenance"])
+                                 "other corner", "no current", "text temperature", "no provenance"])
 def test_damaged_table_fails(tmp_path, how):
     with open(tmp_path / "tt.json", "w", encoding="ascii") as handle:
         json.dump(damage(hand_table("tt"), how), handle)

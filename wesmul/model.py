@@ -45,13 +45,13 @@ CORNERS = {
 }
 PROCESS_SUPPLY = {"tt": 2.5, "ss": 2.3, "ff": 2.7}
 TEMP_RANGE = (-40.0, 125.0)
+SUPPLY_RANGE = (2.3, 2.7)
 
 # a table's steps land within a few thousandths of a dB of their nominal levels
 EDGE_DB = 0.01
 # temperature and supply move each stage off its fitted steps, so its curve goes on with its end
 # slope this far, and no further; the input power itself must lie within the table
 REACH_DB = 3.0
-SUPPLY_RANGE = (2.3, 2.7)
 
 CURVES = ("pin", "pdrv", "p3", "leak1", "leak2", "pamp_in", "pamp_out")
 GAINS = ("driver_f1_db", "amp_f1_db", "amp_f2_db", "amp_f3_db", "tripler_conversion_db")
@@ -104,12 +104,14 @@ def check_table(table, corner):
     if table["corner"] != corner:
         raise TableError(f"{corner}: the table is for corner {table['corner']!r}")
     expected = CORNERS[corner]
-    if (table["process"] != expected["process"] or abs(float(table["temp"]) - expected["temp"]) > 1e-6
-            or abs(float(table["vdd"]) - expected["vdd"]) > 1e-6):
+    temp = _numbers([table["temp"]], f"{corner} temp")[0]
+    vdd = _numbers([table["vdd"]], f"{corner} vdd")[0]
+    if (table["process"] != expected["process"] or abs(temp - expected["temp"]) > 1e-6
+            or abs(vdd - expected["vdd"]) > 1e-6):
         raise TableError(f"{corner}: fitted at {table['process']}, {table['temp']} C, {table['vdd']} V, "
                          f"not at the corner's own conditions")
 
-    checked = {"corner": corner, "temp": float(table["temp"]), "vdd": float(table["vdd"]), "fin": {}}
+    checked = {"corner": corner, "temp": temp, "vdd": vdd, "fin": {}}
     for fin in TABLE_FINS:
         key = f"{fin:g}"
         curves = table["fin"].get(key) if isinstance(table["fin"], dict) else None

@@ -185,7 +185,8 @@ def sense_deck(header, netlist, temp, vdd):
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (case_temp, case_vdd) in enumerate(cases):
         lines += [f"alterparam vsupply = {case_vdd:g}", "reset", f"option temp={case_temp:g}",
-                  "save " + " ".join(f"@q.{name}.qnpn13g2[ie]" for name in emitters.values()) + " v(drv_out) v(amp_out) v(amp_in)",
+                  "save " + " ".join(f"@q.{name}.qnpn13g2[ie]" for name in emitters.values())
+                  + " v(drv_out) v(amp_out) v(amp_in)",
                   "tran 20p 2n"]
         for stage, name in emitters.items():
             lines += [f"let emitter = -1000*@q.{name}.qnpn13g2[ie]",
