@@ -96,6 +96,32 @@ def test_current_moves_the_saturated_output(tmp_path):
         SATURATED_DBM + 20 * math.log10(2.0), abs=1e-6)
 
 
+def test_gain_moves_the_saturated_output_by_the_output_stage_share(tmp_path):
+    # amp75 deep in its flat top loses half of its 4 dB, the driver in the linear part all of its 1 dB
+    table = hand_table("tt", driver_gain=21.0, amp_saturates=True, hot={"driver": 13.0, "amp": 13.0})
+    tested = write_tables(tmp_path, {"tt": table})
+    figures = tested.predict(0.0, 25e9, "tt", 125.0)
+    assert figures["p_drv_dbm"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["pout_dbm"] == pytest.approx(SATURATED_DBM - 2.0, abs=1e-6)
+
+
+def test_curves_go_on_by_their_end_slope_for_a_bounded_reach(tmp_path):
+    # amp75's steps end at 6 dBm; 24 dB of driver gain puts 9 dBm on it at 0 dBm in
+    tested = write_tables(tmp_path, {"tt": hand_table("tt", driver_gain=24.0)})
+    assert tested.predict(0.0, 25e9, "tt", 27.0)["pout_dbm"] == pytest.approx(21.0, abs=1e-6)
+    with pytest.raises(ValueError, match="amp75 input"):
+        tested.predict(0.5, 25e9, "tt", 27.0)
+
+
+def test_input_power_a_hair_past_the_last_step(tmp_path):
+    table = hand_table("tt")
+    table["fin"]["2.5e+10"]["pin"][-1] = 9.995
+    tested = write_tables(tmp_path, {"tt": table})
+    assert tested.predict(10.0, 25e9, "tt", 27.0)["pout_dbm"] == pytest.approx(19.0, abs=0.01)
+    with pytest.raises(ValueError, match="input power"):
+        tested.predict(10.02, 25e9, "tt", 27.0)
+
+
 def test_two_tables_of_one_process(tmp_path):
     cold = hand_table("ss_cold")
     hot = hand_table("ss_hot", driver_gain=8.0)
@@ -151,13 +177,15 @@ def damage(table, how):
         table["corner"] = "ff_hot"
     elif how == "no current":
         table["sense"][1]["iq_amp2_ma"] = 0.0
+    elif how == "text temperature":
+        table["temp"] = "warm"
     elif how == "no provenance":
         del table["generated"]
     return table
 
 
 @pytest.mark.parametrize("how", ["short curve", "text in a curve", "missing frequency", "falling drive",
-                                 "other corner", "no current", "no provenance"])
+                                 "other corner", "no current", "text temperature", "no provenance"])
 def test_damaged_table_fails(tmp_path, how):
     with open(tmp_path / "tt.json", "w", encoding="ascii") as handle:
         json.dump(damage(hand_table("tt"), how), handle)
@@ -264,7 +292,7 @@ def test_block_curves_from_known_tones(tmp_path):
     from wesmul import model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends)
     curves, settle = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
     levels = model_bench.DRIVER_LEVELS
@@ -283,7 +311,7 @@ def test_drifting_steps_are_reported(tmp_path):
     from wesmul import model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends, drift_db=1.0)
     _, settle = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
     # 1 dB over a step of STEP_PERIODS, seen between windows whose centres lie 3.5 periods apart
@@ -296,7 +324,7 @@ def test_table_ends_where_the_drive_stops_rising(tmp_path):
     from wesmul import model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     step = model_bench.DRIVER_LEVELS[-1] - model_bench.DRIVER_LEVELS[-2]
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends, top_drive_db=12.0 - step - 0.5)
     curves, _ = model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
@@ -312,7 +340,7 @@ def test_truncated_block_run_fails(tmp_path):
     from wesmul import harmonics, model_bench
 
     fin = 25e9
-    _, ends = model_bench.blocks_deck("header", "netlist", fin, 27.0, 2.5)
+    _, ends = model_bench.blocks_deck("header", "netlist", fin, 2.5)
     synthetic_blocks(tmp_path / "blocks.txt", fin, ends)
     lines = (tmp_path / "blocks.txt").read_text().splitlines()
     (tmp_path / "blocks.txt").write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
