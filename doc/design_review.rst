@@ -3,7 +3,8 @@ Design review
 
 The plan of WESMUL was reviewed by reading and hand calculation before any circuit was drawn, and a
 second reading of the plan raised two more cases. Findings 13 to 18 come from a review of the first
-cut's waveforms and of the plan for the drawn core. Figures quoted for findings 1 to 12 are from the
+cut's waveforms and of the plan for the drawn core, and 19 and 20 from the review of the plan for the
+model and the bias comparison. Figures quoted for findings 1 to 12 are from the
 schematic, and those for 13 to 18 from the chain with the extracted tripler_core and bias_cell, from
 the bench that each row names. Each finding below gives the failing case, its
 severity, the change made and the test or run of this project that covers it. Where a covering run
@@ -166,6 +167,30 @@ is still open, signoff/pending lists it.
        diode's connections 0.60 um longer and is caught by that test.
      - tests/test_tripler_layout.py; the layout fault of signoff/tripler_core.toml; rej_f2 on the
        extracted core (tt, ss_hot, ff_cold)
+   * - 19
+     - ``make iq-sweep`` compared the compensated cell with the usual resistor-fed mirror at tt and
+       2.5 V alone, where the mirror holds the driver within -2.7 and +3.5 % of its 12.09 mA from
+       -40 to 125 C and the cell within -2.8 and +4.0 % of its 17.25 mA. The comparison hid the
+       cell's advantage, which lies in supply and process.
+     - hides the design's main advantage
+     - ``make iq-sweep`` runs -40 to 125 C at 2.3, 2.5 and 2.7 V and at tt, ss and ff (corners tt,
+       ss_cold and ff_cold), and prints each network's largest drift off its own tt, 2.5 V, 27 C
+       current side by side: 9.7, 9.8 and 11.8 % for the cell against 34.6, 35.0 and 43.8 % for
+       the mirror (driver, amp75 stage 1, amp75 stage 2).
+     - ``make iq-sweep`` (tools/iq_table.py fails on a missing or incomplete run); the datasheet's
+       quiescent-current plot and table
+   * - 20
+     - The model was to be fitted and compared at 25 GHz and each corner's own temperature only,
+       while the datasheet plots it against fin and temperature, and the command line reads
+       committed tables that no run compared with a fresh fit. A table could go stale after a
+       design change with every row still met.
+     - serious risk to the model's figures
+     - The model bench runs its block simulations at 23, 25 and 27 GHz, moves each stage by its
+       quiescent current and small-signal gain against temperature and supply, and compares the
+       model with its own chain transient wherever it is asked. Project rows hold the model within
+       1.5 dB at tt at 23 and 27 GHz (model_band) and at 80 C, where no table is fitted
+       (model_temp), and the committed tables within 0.5 dB of the fresh fit (model_tables).
+     - model, model_band, model_temp and model_tables rows of signoff/wesmul.toml; the model fault
 
 Smaller points were taken into the design as they stood. Every drift, error and margin is printed
 as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps

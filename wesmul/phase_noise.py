@@ -40,7 +40,6 @@ MULTIPLE = {"driver": 1, "amp75": 3}
 RESISTORS = ("rppd", "plain_rppd", "rsil", "plain_rsil")
 RATIO_TOLERANCE = 0.05
 LEAST_STAGE_A = 1e-3
-TIMEOUT_S = 600
 
 
 class NoiseError(RuntimeError):
@@ -110,12 +109,9 @@ def run_deck(workdir, name, text):
     with open(deck, "w", encoding="ascii") as handle:
         handle.write(text)
     try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True, text=True)
     except FileNotFoundError:
         raise NoiseError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NoiseError(f"{deck}: ngspice ran over {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     logname = os.path.splitext(deck)[0] + ".log"
     with open(logname, "w", encoding="utf-8") as handle:
