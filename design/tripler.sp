@@ -6,8 +6,8 @@
 xc1 in gnd cap_cmim w=10.4u l=10.4u ; 165 ff, steps 50 ohm down to the diode resistance
 xl1 in x ind_q l=350p ; cancels the diode capacitance at fin, near open at 3 fin
 
-* the drawn core's Metal3 trees, 24.7 um from x and 25.3 um from gnd to every instance; a conducting
-* diode carries its whole current through 9.6 and 9.7 um of them (x_effective_um and gnd_effective_um
+* the drawn core's Metal3 trees, 25.3 um from x and 24.7 um from gnd to every instance; a conducting
+* diode carries its whole current through 9.7 and 9.6 um of them (x_effective_um and gnd_effective_um
 * of layout/tripler_core.py, each segment weighted by the square of its share), taken at 1 pH/um,
 * which is the segments' own partial inductance of 0.6 pH/um with room for their coupling
 xlcore x core ind_q l=10p ; x tree

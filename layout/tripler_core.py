@@ -13,6 +13,7 @@ WIDTH = 0.8
 LEVEL = 1.2
 TAP_PITCH = 1.5
 SHARED_RING = 0.9
+CLEAR = 0.25
 PSD_OVER = 0.03
 
 
@@ -37,6 +38,22 @@ def terminals(device):
     if sorted(found) != ["B", "C", "E"]:
         raise RuntimeError(f"npn13G2 terminals not found: {sorted(found)}")
     return found
+
+
+def fingers(device, emitter):
+    # extent of the emitter fingers' Metal1, which lies inside the emitter plate
+    (left, bottom), (right, top) = emitter
+    corners = []
+    for polygon in device.polygons:
+        if (polygon.layer, polygon.datatype) != kit.METAL1:
+            continue
+        (x0, y0), (x1, y1) = turned(polygon.bounding_box())
+        if left <= x0 and x1 <= right and bottom <= y0 and y1 <= top:
+            corners += [(x0, y0), (x1, y1)]
+    if not corners:
+        raise RuntimeError("npn13G2 emitter fingers not found")
+    xs, ys = zip(*corners)
+    return (min(xs), min(ys)), (max(xs), max(ys))
 
 
 def via_stack(cell, x, y, bottom, top):
@@ -120,32 +137,42 @@ def main(path):
     pitch = snap(right - left - SHARED_RING)
     centres = [snap((index - (len(ORDER) - 1) / 2) * pitch) for index in range(len(ORDER))]
 
-    # Metal1 straps tie collector to base beyond both ends of the emitter fingers, and each strap
-    # widens into a tab that holds its via stack clear of the emitter plate
-    strap_top = (emitter[1][1] - 0.325, emitter[1][1] + 0.675)
-    strap_bottom = (emitter[0][1] - 0.675, emitter[0][1] + 0.345)
+    # a Metal1 strap ties base to emitter at one end of the emitter plate, under the emitter's via
+    # stack, and the collector bar reaches its own via stack through a tab beyond the other end
+    emitter_up = emitter[1][1] - 0.145
+    emitter_down = emitter[0][1] + 0.145
+    collector_up = emitter[1][1] + 0.45
+    collector_down = emitter[0][1] - 0.45
+
+    # keep straps and vias CLEAR of the emitter fingers, because a near-touching strap once gave
+    # Magic an infinite coupling capacitance and the extraction timed out
+    (_, finger_bottom), (_, finger_top) = fingers(device, emitter)
+    if min(emitter_up - 0.175 - finger_top, finger_bottom - emitter_down - 0.175) < CLEAR:
+        raise RuntimeError("base-emitter strap too near the emitter fingers")
 
     x_leaves, gnd_leaves = [], []
     for centre, diode in zip(centres, ORDER):
         cell.add(gdstk.Reference(device, (centre, 0), rotation=math.pi / 2))
-        for low, high in (strap_top, strap_bottom):
-            box(cell, kit.METAL1, centre + collector[0][0], low, centre + base[1][0], high)
 
-        # diode one reaches x from its straps and gnd from its emitter, diode two the other way round
-        strap_up = (centre, strap_top[1] - 0.225)
-        strap_down = (centre, strap_bottom[0] + 0.225)
-        emitter_up = (centre, emitter[1][1] - 0.145)
-        emitter_down = (centre, emitter[0][1] + 0.145)
+        # diode one reaches x from its base and emitter and gnd from its collector, diode two the other way round
         if diode == 1:
-            via_stack(cell, *strap_up, 1, 3)
-            via_stack(cell, *emitter_down, 2, 3)
-            x_leaves.append(strap_up)
-            gnd_leaves.append(emitter_down)
+            (strap_y, collector_y) = (emitter_up, collector_down)
+            riser = (collector_down, collector[0][1] + 0.3)
         else:
-            via_stack(cell, *emitter_up, 2, 3)
-            via_stack(cell, *strap_down, 1, 3)
-            x_leaves.append(emitter_up)
-            gnd_leaves.append(strap_down)
+            (strap_y, collector_y) = (emitter_down, collector_up)
+            riser = (collector[1][1] - 0.3, collector_up)
+
+        box(cell, kit.METAL1, centre - 0.4, strap_y - 0.175, centre + base[1][0], strap_y + 0.175)
+        via_stack(cell, centre, strap_y, 1, 3)
+        box(cell, kit.METAL1, centre + collector[0][0], collector_y - 0.225, centre + 0.4, collector_y + 0.225)
+        box(cell, kit.METAL1, centre + collector[0][0], riser[0], centre + collector[1][0], riser[1])
+        via_stack(cell, centre, collector_y, 1, 3)
+
+        ends = [(centre, strap_y), (centre, collector_y)]
+        if diode == 2:
+            ends.reverse()
+        x_leaves.append(ends[0])
+        gnd_leaves.append(ends[1])
 
     # equal-length trees on Metal3, x above the row and gnd below
     highest = max(y for _, y in x_leaves)
