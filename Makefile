@@ -53,11 +53,12 @@ crossings:
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
 
 # the model's tables, fitted at each corner and committed as wesmul/tables/CORNER.json
-# one corner at a time, because each model run keeps two ngspice busy; a missing or stale committed
-# table fails the bench but leaves its fresh fit, and a run that gave no fit stops the table script
+# each model run keeps two ngspice busy; fin is pinned because the band row's other fins make no
+# table of their own, while the 80 C row's runs still come along; a missing or stale committed table
+# fails the bench but leaves its fresh fit, and a run that gave no fit stops the table script
 model_corners := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-model_run = signoff sim -j 1 $(CONFIG) model --corner $(model_corners) --samples 0 --out build/model
+model_run = signoff sim -j 3 $(CONFIG) model --corner $(model_corners) --at fin=25e9 --samples 0 --out build/model
 
 model: layout
 	-$(model_run)

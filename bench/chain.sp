@@ -9,11 +9,12 @@ wesmul chain, 0 dBm at fin from 50 ohm into 50 ohm
 .include ../design/wesmul.sp
 
 * trapezoid with edges of 1/(3 fin) and 50 % duty, so no third harmonic; 0.601 V gives 0 dBm available
-* it is a clipped triangle in a b-source because pulse's breakpoints stalled ngspice near 1 ns
+* it is a clipped triangle in a b-source because pulse's breakpoints stalled ngspice near 1 ns, and it
+* reaches full amplitude over the first 1 ns, so the window still starts four thermal constants later
 .param amp = 0.601
 vparam_fin param_fin 0 {fin}
 vparam_vdd param_vdd 0 {vdd}
-bsrc src 0 v = {amp}*max(-1, min(1, 1.5*(4*abs(time*{fin} - 0.25 - floor(time*{fin} + 0.25)) - 1)))
+bsrc src 0 v = {amp}*min(1, time*1e9)*max(-1, min(1, 1.5*(4*abs(time*{fin} - 0.25 - floor(time*{fin} + 0.25)) - 1)))
 rsrc src rfin 50
 rload rfout 0 50
 vcc vcc 0 {vdd}
@@ -22,9 +23,13 @@ xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
 xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
 
+* a card, because the reset before each run drops options set in .control; at the default reltol the
+* saturating driver cascode's junction current read low, rej_f1 moved 1.2 dB and the step collapsed
+* at the window's end at ff_cold, and gear stalled in the first period there
+.options reltol=1e-4
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 
 * quiescent: the same circuit with the source at 0 V
 alterparam amp = 0
@@ -54,7 +59,9 @@ alterparam amp = 0.601
 reset
 let period = 1/fin
 let tstart = 22n
-let tstop = tstart + 32*period
+* the run ends in the middle of the trapezoid's flat top, because ending on an edge, where the diodes
+* switch, collapsed the last time step
+let tstop = tstart + 32.25*period
 let tstep = period/120
 let tmax = period/60
 let window = tstop - 32*period
@@ -111,13 +118,14 @@ let vcb_peak = max(vcb_driver_q1_peak, vcb_driver_q2_peak)
 let vcb_peak = max(vcb_peak, max(vcb_amp1_q1_peak, vcb_amp1_q2_peak))
 let vcb_peak = max(vcb_peak, max(vcb_amp2_q1_peak, vcb_amp2_q2_peak))
 
-* tripler diodes, across the drawn core: diode one's emitter is on core_gnd, diode two's on core
+* tripler diodes, across the drawn core: each is a collector-base junction with base and emitter tied,
+* diode one's collector on core_gnd and diode two's on core
 let diode_voltage = v(xdut.xtripler.core) - v(xdut.xtripler.core_gnd)
 let diode_magnitude = abs(diode_voltage)
 meas tran vce_tripler_peak max diode_magnitude from=$window_start to=$window_stop
 let reverse_diode1 = -diode_voltage
-meas tran veb_reverse_diode1_peak max reverse_diode1 from=$window_start to=$window_stop
-meas tran veb_reverse_diode2_peak max diode_voltage from=$window_start to=$window_stop
+meas tran vcb_reverse_diode1_peak max reverse_diode1 from=$window_start to=$window_stop
+meas tran vcb_reverse_diode2_peak max diode_voltage from=$window_start to=$window_stop
 
 * peak collector current per emitter, against 3.5 mA
 * the extracted core has no device names, so each diode's current is the core's current through the
@@ -202,8 +210,8 @@ echo "vce_amp2_q2_peak_v = $&vce_amp2_q2_peak"
 echo "vcb_amp2_q2_peak_v = $&vcb_amp2_q2_peak"
 echo "vcb_peak_v = $&vcb_peak"
 echo "vce_tripler_peak_v = $&vce_tripler_peak"
-echo "veb_reverse_diode1_peak_v = $&veb_reverse_diode1_peak"
-echo "veb_reverse_diode2_peak_v = $&veb_reverse_diode2_peak"
+echo "vcb_reverse_diode1_peak_v = $&vcb_reverse_diode1_peak"
+echo "vcb_reverse_diode2_peak_v = $&vcb_reverse_diode2_peak"
 foreach device driver_q1 driver_q2 amp1_q1 amp1_q2 amp2_q1 amp2_q2 diode1 diode2
   let value = ic_{$device}_peak
   echo "ic_{$device}_peak_ma_per_emitter = $&value"

@@ -485,13 +485,13 @@ class Datasheet:
             current = self.chain_worst(f"ic_{stage}_{device}_peak_ma_per_emitter")
             lines.append(f"| {label} | {emitters} | {mark(vce[1], BVCEO)} ({vce[0]}) | {mark(vcb[1], BVCBO)} "
                          f"({vcb[0]}) | | {mark(current[1], IC_MAX)} ({current[0]}) | {base} | chain, driven |")
-        vce = self.chain_worst("vce_tripler_peak_v")
+        # base and emitter are tied, so the reverse drop is both vce and vcb, and veb is zero
         for diode in ("diode1", "diode2"):
-            veb = self.chain_worst(f"veb_reverse_{diode}_peak_v")
+            vcb = self.chain_worst(f"vcb_reverse_{diode}_peak_v")
             current = self.chain_worst(f"ic_{diode}_peak_ma_per_emitter")
-            lines.append(f"| tripler {diode.replace('diode', 'diode ')} | 8 | {mark(vce[1], BVCEO)} ({vce[0]}) | 0 | "
-                         f"{mark(veb[1], BVEBO)} ({veb[0]}) | {mark(current[1], IC_MAX)} ({current[0]}) | "
-                         f"its own collector | chain, driven |")
+            lines.append(f"| tripler {diode.replace('diode', 'diode ')} | 8 | {mark(vcb[1], BVCEO)} ({vcb[0]}) | "
+                         f"{mark(vcb[1], BVCBO)} ({vcb[0]}) | 0 | {mark(current[1], IC_MAX)} ({current[0]}) | "
+                         f"its own emitter | chain, driven |")
 
         driven = all("vce_bias_driver_q3_peak_v" in self.chain[corner] for corner in CORNERS)
         for device in BIAS_DEVICES:
@@ -677,7 +677,7 @@ This file and its plots are written by `make datasheet` ({GENERATOR}) from the s
 The runs are listed under Sources. Do not edit it by hand.
 
 WESMUL multiplies a 25 GHz local oscillator by three for an E-band transceiver on IHP SG13G2. A 25 GHz
-cascode driver feeds a passive tripler of anti-parallel diode-connected npn13G2, and a two-stage 75 GHz
+cascode driver feeds a passive tripler of anti-parallel npn13G2 collector-base diodes, and a two-stage 75 GHz
 cascode amplifier restores the level into 50 ohm. Each amplifier stage is biased by a
 temperature-compensated cell, in which a bias HBT (Q3) shares the stage's emitter return and an emitter
 follower (Q4) supplies both base currents. Each cell takes a 100 uA reference that is flat in
@@ -749,7 +749,8 @@ Each HBT's peaks while driven, the largest over the five corners (the corner in 
 the SG13G2 Process Specification, section 3.1: BVCEO {BVCEO:g} V, BVCBO {BVCBO:g} V and BVEBO {BVEBO:.1f} V
 minimum, and {IC_MAX:g} mA per emitter. Bold figures exceed their bound. BVCEO holds with the base open,
 so a device above it is acceptable only with a low base impedance, which the last column gives. Each
-tripler diode's reverse emitter-base voltage is the forward drop of its twin. {bias_note}
+tripler diode is a collector-base junction with its base tied to its emitter, and its reverse drop,
+the forward drop of its twin, falls on that junction. {bias_note}
 
 {stress}
 ## Bias networks compared

@@ -1,5 +1,6 @@
 """Copy each corner's freshly fitted model table from a make model run into wesmul/tables."""
 
+import glob
 import json
 import os
 import sys
@@ -17,7 +18,13 @@ def main(argv):
     missing = []
     fresh = {}
     for corner in model.CORNERS:
-        run = os.path.join(out, "spec", "model", corner)
+        # the run at the corner's own point, named with the fin that make model pins
+        runs = [path for path in glob.glob(os.path.join(out, "spec", "model", corner + "*"))
+                if os.path.basename(path) in (corner, f"{corner}_fin_25000000000.0")]
+        if len(runs) != 1:
+            missing.append(f"{corner}: {len(runs)} run folders")
+            continue
+        (run,) = runs
         path = os.path.join(run, f"table_{corner}.json")
         try:
             with open(path, encoding="ascii") as handle:

@@ -17,16 +17,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE_VOLTS = 0.601
 
 # stepped drive, levels in dBm available, closer where each curve bends
-DRIVER_LEVELS = np.array([-10.0, -7.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0])
-AMP_LEVELS = np.array([-27.0, -21.0, -15.0, -11.0, -8.0, -5.0, -2.0, 1.0, 4.0])
-FIRST_PERIODS = 12
-STEP_PERIODS = 10
+DRIVER_LEVELS = np.array([-7.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0])
+AMP_LEVELS = np.array([-21.0, -15.0, -11.0, -8.0, -5.0, -2.0, 1.0, 4.0])
+FIRST_PERIODS = 10
+STEP_PERIODS = 9
 RAMP_PERIODS = 1
 MEASURE_PERIODS = 4
 SETTLE_PERIODS = 3
 
-# chain window: pout moves under 0.01 dB between a 6 ns and a 25 ns start
-CHAIN_START = 6e-9
+# chain window: pout moves under 0.01 dB between a 4 ns, a 6 ns and a 25 ns start
+CHAIN_START = 4e-9
 CHAIN_PERIODS = 8
 
 SENSE_TEMPS = (-40.0, 0.0, 40.0, 85.0, 125.0)
@@ -111,7 +111,36 @@ def stepped_pwl(levels, volts_0dbm, period):
         points.append((time + RAMP_PERIODS * period, volts_0dbm * 10 ** (level / 20)))
         time += STEP_PERIODS * period
         ends.append(time)
-    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points), ends
+
+    # a b-source pwl runs on along its last segment, so the last level is held past the run's end
+    points.append((time + period, points[-1][1]))
+    return ", ".join(f"{t:.6e}, {v:.6e}" for t, v in points), ends
+
+
+# a node that follows time, in ns, for the pause below
+CLOCK = "bclock clock 0 v = time*1e9"
+
+
+def pause(stop, period):
+    """ngspice lines that end a run at stop by pausing it there.
+
+    Reaching tstop, itself a breakpoint, collapsed the last time step to about 1e-24 s at some
+    corners, so each run is given two periods more and paused on the clock node, which sets no
+    breakpoint. The rows past the pause are extrapolated by linearize, and nothing reads them.
+    """
+    return f"stop when v(clock) > {stop * 1e9:.6f}"
+
+
+def through(path, stop):
+    """A copy of a waveform file holding the rows up to stop alone, for readers that take its last periods."""
+    kept = os.path.splitext(path)[0] + "_kept.txt"
+    with open(path, encoding="ascii") as source, open(kept, "w", encoding="ascii") as target:
+        target.write(source.readline())
+        for line in source:
+            fields = line.split()
+            if fields and float(fields[0]) <= stop * (1 + 1e-9):
+                target.write(line)
+    return kept
 
 
 def blocks_deck(header, netlist, fin, vdd):
@@ -124,11 +153,12 @@ def blocks_deck(header, netlist, fin, vdd):
     sine_0dbm = 2.0 * math.sqrt(2.0 * 50.0 * 1e-3)
     driver_pwl, ends = stepped_pwl(DRIVER_LEVELS, SOURCE_VOLTS, period)
     amp_pwl, _ = stepped_pwl(AMP_LEVELS, sine_0dbm, period)
-    stop = ends[-1]
+    stop = ends[-1] + 0.25 * period
     vectors = "v(src_drv) v(drive) i(vdrive) v(third) i(vthird) v(src_amp) v(amp_in) i(vamp_in) v(amp_out)"
     deck = f"""wesmul model blocks, stepped drive at {fin:g} Hz
 {includes(header, netlist, vdd)}
-venv_drv env_drv 0 pwl({driver_pwl})
+* b-source envelopes, because a pwl source's breakpoints collapsed the time step at the step edges
+benv_drv env_drv 0 v = pwl(time, {driver_pwl})
 bdrv src_drv 0 v = v(env_drv)*{TRAPEZOID.format(f=fin)}
 rsrc_drv src_drv rfin 50
 {CIRCUIT_DRIVER}
@@ -143,19 +173,22 @@ cwire_load vb_load 0 {{cwire_bias}}
 xload load_in load_out vcc vb_load 0 0 amp75_stage1
 rload load_out 0 50
 
-venv_amp env_amp 0 pwl({amp_pwl})
+benv_amp env_amp 0 v = pwl(time, {amp_pwl})
 bamp src_amp 0 v = v(env_amp)*sin({2 * math.pi * 3 * fin:.9e}*time)
 rsrc_amp src_amp amp_port 50
 vamp_in amp_port amp_in 0
 {CIRCUIT_AMP.format(stage="amp")}
 xamp amp_in amp_out vcc vb_amp1 0 vb_amp2 0 0 amp75
 rout amp_out 0 50
+{CLOCK}
 
 .control
-* a looser truncation tolerance moved no curve by over 0.07 dB and saves an eighth of the time
-option trtol=14
-save {vectors}
-tran {period / 120:.6e} {stop:.6e} 0 {period / 60:.6e}
+* gear, because trapezoidal integration collapsed the step in amp75's stage 2 at ff_cold; a looser
+* truncation tolerance moved no curve by over 0.06 dB and saves a sixth of the time
+option method=gear trtol=10
+save {vectors} v(clock)
+{pause(stop, period)}
+tran {period / 120:.6e} {stop + 2 * period:.6e} 0 {period / 60:.6e}
 linearize {vectors}
 set wr_singlescale
 set wr_vecnames
@@ -221,7 +254,7 @@ def tripler_deck(header, netlist, temp, vdd, fins):
 def chain_deck(header, netlist, fin, vdd):
     """chain.sp's circuit and source at 0 dBm, a short window for output power alone."""
     period = 1.0 / fin
-    stop = CHAIN_START + (CHAIN_PERIODS + 0.1) * period
+    stop = CHAIN_START + (CHAIN_PERIODS + 0.25) * period
     return f"""wesmul model chain at {fin:g} Hz
 {includes(header, netlist, vdd)}
 bsrc src 0 v = {SOURCE_VOLTS}*{TRAPEZOID.format(f=fin)}
@@ -231,12 +264,14 @@ xref_driver vcc iref_drv ref100u
 xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
 xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
+{CLOCK}
 
 .control
-* chain.sp's driven run is trapezoidal at reltol 1e-3, because its gear option is lost at the reset
-* before it, so this run uses the same defaults
-save v(src) v(rfout)
-tran {period / 120:.6e} {stop:.6e} {CHAIN_START:.6e} {period / 60:.6e}
+* the default reltol of 1e-3, where chain.sp runs at 1e-4: the output power moved 0.005 dB between
+* the two at tt, and only the output power is compared
+save v(src) v(rfout) v(clock)
+{pause(stop, period)}
+tran {period / 120:.6e} {stop + 2 * period:.6e} {CHAIN_START:.6e} {period / 60:.6e}
 linearize v(src) v(rfout)
 set wr_singlescale
 set wr_vecnames
@@ -468,7 +503,9 @@ def main():
         process = model.CORNERS[corner]["process"]
         fresh = model.Model({corner: model.check_table(table, corner)})
         figures = fresh.predict(0.0, fin, process, temp, vdd, tables=[corner])
-        chain = harmonics.measure(os.path.join(chain_folder, "chain_wave.txt"), fin, periods=CHAIN_PERIODS)
+        stop = CHAIN_START + (CHAIN_PERIODS + 0.25) / fin
+        chain = harmonics.measure(through(os.path.join(chain_folder, "chain_wave.txt"), stop), fin,
+                                  periods=CHAIN_PERIODS)
     except (BenchError, phase_noise.NoiseError, harmonics.WaveformError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

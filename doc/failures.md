@@ -162,3 +162,69 @@ base voltage of the driven window against the quiescent one), and the driver's d
 660/1540 ohm (1.1 mA) to 259/607 ohm (2.9 mA): 28.6 mV at tt, 18 to 20 mV at ff_cold. amp75's
 dividers went to 0.4 and 0.8 mA to pay for it (moves of 14 mV or less), and the chain draws 139.7
 mW at tt. The driver's base still moves 34.7 mV at 23 GHz (tt), and that stays on signoff/pending.
+
+## Tripler diodes over BVEBO
+
+With base-emitter diodes, each diode took its twin's forward drop in reverse across its emitter-base
+junction, up to 1.09 V at -40 C against BVEBO of 1.0 V minimum (SG13G2 Process Specification,
+section 3.1), and twelve emitters per diode still gave 1.005 V at ff_cold. Each diode is now the
+collector-base junction of its npn13G2 with base tied to emitter, so the same drop of 1.04 to 1.19 V
+falls on the collector-base junction (BVCBO 3.8 V minimum) and the emitter-base junction sees none.
+A schematic trial gave the same output within 0.1 dB at tt, ss_hot and ff_cold before the core was
+redrawn.
+
+## Chain tolerances lost at the reset
+
+chain.sp set gear at reltol 1e-4 in .control and then called reset before each run, which drops
+options set there, so every chain run was trapezoidal at the default reltol of 1e-3. iq.sp's 27 C
+reference run was affected the same way. At tt the default tolerance read the driver cascode's base
+move as 28.6 mV where reltol 1e-4 gave 47 to 49 mV, and rej_f1 1.2 dB high. With the
+collector-base tripler it also stalled on the last step at ff_cold and in one mismatch sample, and
+showed a numerical line 63 dB under 3 fin at tt that a shorter step removed. Gear at 1e-4 stalled in
+the first period at ff_cold. Both decks now carry their tolerances as a card: chain.sp trapezoidal at
+reltol 1e-4, with the source rising over its first 1 ns and the run ending in the middle of the
+trapezoid's flat top, and iq.sp gear at 1e-4. A chain run now takes about 2.5 times as long.
+
+## Model runs that stalled
+
+The model's stepped transients stalled with a time step near 1e-24 s in one corner or another after
+the divider change and the new tripler core. Each stall sat on a breakpoint: the edges of the
+stepped drive, where a pwl source's corners fell, and the run's own tstop. Trapezoidal integration
+also stalled once in amp75's stage 2 at ff_cold. The envelopes are now b-sources with a pwl of time,
+which set no breakpoints, each run is paused on a node that follows time a quarter period after its
+last step, with tstop two periods further on, and the block runs are gear. To stay within 3
+CPU-minutes at ff_cold, the lowest drive step went (the tables start at -7 dBm), the steps are 9
+periods, the truncation tolerance is 10 (no curve moved over 0.06 dB), and the comparison chain
+starts at 4 ns, where its output power is within 0.005 dB of a 6 ns start.
+
+## Model above the chain by up to 1.15 dB
+
+With the tripler loaded by 50 ohm and amp75's curve drawn against available power, the model's
+output was 0.74, 0.82 and 1.15 dB above the chain at tt, ss_cold and ss_hot. The tripler now drives
+amp75's first stage in the block run, and each curve is drawn against the power its stage takes
+(0.30 to 0.55 dB then).
+
+## Second-harmonic leak taken as power
+
+amp75's first stage sends 2 fin back out of its input, so the 2 fin power it took was negative at
+ss_cold and the model printed rej_f2 = 278.6 dB. Each leak is now the voltage at amp75's input times
+amp75's voltage gain.
+
+## Model steps too short
+
+Steps of 8 periods with 3 dB jumps left the driver's and tripler's outputs moving by up to 1.2 and
+1.9 dB near -4 dBm. The first step is now 12 periods and each later one 10, and the bench prints how
+far each curve moved over its last step (step_settle_driver_db, step_settle_amp_db).
+
+## Driver output falling at ff_cold
+
+At ff_cold the driver's output fell from 15.54 to 15.05 dBm between +6 and +8 dBm in at 23 GHz, and
+the tripler's curve needs a rising drive. A table now ends where the drive stops rising (+6 dBm at
+ff_cold).
+
+## Temperature carried by the current alone
+
+With the saturated level tied to the quiescent current only, ss_cold's table moved to 125 C gave
+1.18 dB more than ss_hot's, and tt at 80 C was 0.80 dB above the chain, because the compensated cells
+hold the currents while the compressed driver loses gain. The saturated level now also follows the
+output stage's share of the small-signal gain change.
