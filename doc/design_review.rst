@@ -5,8 +5,8 @@ The plan of WESMUL was reviewed by reading and hand calculation before any circu
 second reading of the plan raised two more cases. Findings 13 to 18 come from a review of the first
 cut's waveforms and of the plan for the drawn core, and 19 and 20 from the review of the plan for the
 model and the bias comparison. Figures quoted for findings 1 to 12 are from the
-schematic, and those for 13 to 18 from the chain with the extracted tripler_core and bias_cell, from
-the bench that each row names. Each finding below gives the failing case, its
+schematic, and those for 13 to 20 from the chain with the extracted tripler_core and bias_cell, from
+the bench that each row names (for 19, ``make iq-sweep``). Each finding below gives the failing case, its
 severity, the change made and the test or run of this project that covers it. Where a covering run
 is still open, signoff/pending lists it.
 
@@ -124,12 +124,13 @@ is still open, signoff/pending lists it.
        37.4 mA under drive and 226 mW for the chain. The driver's cascode reaches 3.34 V, and the
        tripler diodes about 1.05 V of reverse emitter-base voltage against BVEBO of 1.0 V minimum.
      - serious reliability risk
-     - chain.sp prints every amplifier HBT's peak Vce and Vcb, their largest Vcb (vcb_peak_v), each
-       tripler diode's peak reverse Veb across the drawn core and each HBT's peak current per emitter.
-       The largest peak Vcb is now 3.41 V (driver Q2, ff_cold). The
-       diodes' reverse Veb (up to 1.09 V) and the peak currents over 3.5 mA per emitter stay open in
-       signoff/pending with their figures.
-     - vcb_peak and vcb_peak_mismatch rows (chain); the stress figures of every chain run
+     - chain.sp prints every HBT's peak Vce and Vcb (the bias cells' own included), the amplifiers'
+       largest Vcb (vcb_peak_v), each tripler diode's peak reverse voltage across the drawn core and
+       each HBT's peak current per emitter. The largest peak Vcb is now 3.23 V (ff_cold). Each
+       tripler diode is now a collector-base junction with base tied to emitter, so its reverse drop
+       of up to 1.20 V falls on that junction (BVCBO 3.8 V) and none on the emitter-base junction.
+       The peak currents over 3.5 mA per emitter stay open in signoff/pending with their figures.
+     - vcb_peak and vcb_peak_mismatch rows (chain); the stress table of doc/datasheet.md
    * - 15
      - The driven window started at 6 ns, about one thermal time constant (5.2 ns from the kit's Rth
        and Cth). Started at 25 ns, rej_f1 at ff_cold moved from 40.1 to 44.8 dB and rej_f2 from 35.4 to
@@ -189,8 +190,11 @@ is still open, signoff/pending lists it.
        quiescent current and small-signal gain against temperature and supply, and compares the
        model with its own chain transient wherever it is asked. Project rows hold the model within
        1.5 dB at tt at 23 and 27 GHz (model_band) and at 80 C, where no table is fitted
-       (model_temp), and the committed tables within 0.5 dB of the fresh fit (model_tables).
+       (model_temp), and the committed tables within 0.5 dB of the fresh fit (model_tables). The CI
+       run of ``signoff run signoff/wesmul.toml`` gives 0.40 dB at worst over the corners (ff_cold),
+       0.27 dB at 23 GHz, 0.10 dB at 80 C and 0 dB between the tables and the fresh fit.
      - model, model_band, model_temp and model_tables rows of signoff/wesmul.toml; the model fault
+       (a decade slip in amp75's interstage capacitor, caught by model_pout at every corner)
 
 Smaller points were taken into the design as they stood. Every drift, error and margin is printed
 as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps

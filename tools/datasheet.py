@@ -23,6 +23,7 @@ GENERATOR = "tools/datasheet.py"
 CONFIG = "signoff/wesmul.toml"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+FITTED_CORNERS = [("tt", 27.0), ("ss", -40.0), ("ss", 125.0), ("ff", -40.0), ("ff", 125.0)]
 MODEL_CORNERS = ["tt", "ss", "ff"]
 STAGES = {"driver": "driver", "amp1": "amp75 stage 1", "amp2": "amp75 stage 2"}
 BIAS_DEVICES = ["q3", "q4", "qf", "qa", "qb"]
@@ -51,11 +52,11 @@ REFERENCE = {
 # emitters of each device, and what its base sees at dc and in band
 AMPLIFIER_HBTS = [
     ("driver", "q1", "driver Q1", 32, "500 ohm choke to the bias follower, and the 50 ohm input match"),
-    ("driver", "q2", "driver Q2", 40, "divider of 660 ohm and 1.54 kohm with 2 pF to ground, low at fin and 3 fin"),
+    ("driver", "q2", "driver Q2", 40, "divider of 259 and 607 ohm with 2 pF to ground, low at fin and 3 fin"),
     ("amp1", "q1", "amp75 stage 1 Q1", 10, "1 kohm choke to the bias follower, and the input match"),
-    ("amp1", "q2", "amp75 stage 1 Q2", 10, "divider of 750 ohm and 1.75 kohm with 1 pF to ground"),
+    ("amp1", "q2", "amp75 stage 1 Q2", 10, "divider of 1.9 and 4.4 kohm with 1 pF to ground"),
     ("amp2", "q1", "amp75 stage 2 Q1", 16, "1 kohm choke to the bias follower, and the interstage"),
-    ("amp2", "q2", "amp75 stage 2 Q2", 16, "divider of 620 ohm and 1.86 kohm with 1 pF to ground"),
+    ("amp2", "q2", "amp75 stage 2 Q2", 16, "divider of 775 ohm and 2.3 kohm with 1 pF to ground"),
 ]
 BIAS_HBTS = {
     "q3": ("Q3", 1, "its base resistor to vb (16 kohm driver and stage 2, 10 kohm stage 1)"),
@@ -382,23 +383,28 @@ class Datasheet:
         return self.save(figure, "startup.png", caption)
 
     def model_records(self):
+        # input power and fin at each of the five corners, at its own temperature; temperature by process
         sweeps = {
-            "pin": (np.arange(-6.0, 6.01, 0.5), lambda pin, corner: (pin, 25e9, corner, 27.0), "input powers", "dBm"),
-            "fin": (np.linspace(23e9, 27e9, 17), lambda fin, corner: (0.0, fin, corner, 27.0), "input frequencies", "GHz"),
-            "temp": (np.linspace(-40.0, 125.0, 34), lambda temp, corner: (0.0, 25e9, corner, temp), "temperatures", "C"),
+            "pin": (np.arange(-6.0, 6.01, 0.5), lambda pin, corner: (pin, 25e9) + corner, "input powers", "dBm",
+                    FITTED_CORNERS),
+            "fin": (np.linspace(23e9, 27e9, 17), lambda fin, corner: (0.0, fin) + corner, "input frequencies", "GHz",
+                    FITTED_CORNERS),
+            "temp": (np.linspace(-40.0, 125.0, 34), lambda temp, corner: (0.0, 25e9, corner[0], temp), "temperatures",
+                     "C", [(process, None) for process in MODEL_CORNERS]),
         }
         figure, axes = self.figure(3, height=2.6)
         gaps = []
-        for axis, (kind, (points, point, quantity, unit)) in zip(axes, sweeps.items()):
-            for corner in MODEL_CORNERS:
+        for axis, (kind, (points, point, quantity, unit, corners)) in zip(axes, sweeps.items()):
+            for corner in corners:
+                name = corner[0] if corner[1] is None else f"{corner[0]} {corner[1]:g} C"
                 values, refused = model_curve(lambda x: self.model.predict(*point(float(x), corner)), points)
                 if not np.any(np.isfinite(values)):
-                    raise InputError(f"the model refuses every point of its {kind} sweep at {corner}: {refused[0][1]}")
+                    raise InputError(f"the model refuses every point of its {kind} sweep at {name}: {refused[0][1]}")
                 scale = 3e-9 if kind == "fin" else 1.0
-                axis.plot(points * scale, values, label=corner)
+                axis.plot(points * scale, values, label=name)
                 if refused:
                     shown = [x * 1e-9 if kind == "fin" else x for x, _ in refused]
-                    gaps.append(f"At {corner} the model refuses {quantity} of {min(shown):g} to {max(shown):g} "
+                    gaps.append(f"At {name} the model refuses {quantity} of {min(shown):g} to {max(shown):g} "
                                 f"{unit} ({refused[0][1]}), so those points are missing from the plot.")
         axes[0].set_xlabel("input power at 25 GHz (dBm)")
         axes[1].set_xlabel("output frequency (GHz)")
@@ -406,10 +412,12 @@ class Datasheet:
         axes[0].set_ylabel("model output power (dBm)")
         for axis in axes:
             axis.grid(alpha=0.3)
-        axes[0].legend(fontsize=7)
+        axes[0].legend(fontsize=6)
+        axes[2].legend(fontsize=6)
         figure.suptitle("model (wesmul.model), not transistors", fontsize=9)
-        caption = ("Model: output power against input power at 25 GHz and 27 C, against output frequency at "
-                   "0 dBm and 27 C, and against temperature at 0 dBm and 25 GHz, for tt, ss and ff.")
+        caption = ("Model: output power against input power at 25 GHz and against output frequency at 0 dBm, "
+                   "at each of the five corners at its own temperature and supply, and against temperature at "
+                   "0 dBm and 25 GHz for tt, ss and ff at their own supply.")
         return self.save(figure, "model_pout.png", caption) + "".join(f"\n{gap}\n" for gap in gaps)
 
     # tables
@@ -501,13 +509,17 @@ class Datasheet:
                           key=lambda entry: entry[1])
                 vcb = max((self.chain_worst(f"vcb_bias_{stage}_{device}_peak_v") + (stage,) for stage in STAGES),
                           key=lambda entry: entry[1])
-                run = "chain, driven; current from iq_sweep, quiescent"
+                run = "chain, driven"
             else:
                 vce = self.sweep_worst(f"vce_bias_{{}}_{device}_quiescent_v")
                 vcb = self.sweep_worst(f"vcb_bias_{{}}_{device}_quiescent_v")
                 run = "iq_sweep, quiescent"
             if device == "qb":
                 current_text = "not probed (unnamed extracted instances)"
+            elif driven:
+                current = max((self.chain_worst(f"ic_bias_{stage}_{device}_peak_ma_per_emitter") + (stage,)
+                               for stage in STAGES), key=lambda entry: entry[1])
+                current_text = f"{mark(current[1], IC_MAX)} ({current[0]}, {STAGES[current[3]]})"
             else:
                 current = self.sweep_worst(f"ic_bias_{{}}_{device}_quiescent_ma_per_emitter")
                 current_text = f"{mark(current[1], IC_MAX)} ({current[0]}, {STAGES[current[3]]})"
@@ -663,8 +675,10 @@ class Datasheet:
                          f"{mirror['span'][0]:.2f} to {mirror['span'][1]:.2f} | {mirror['drift']:.1f} |")
 
         if driven:
-            bias_note = ("The bias cells' voltages are the chain's driven peaks, and their currents the largest "
-                         "quiescent ones of the iq_sweep runs.")
+            bias_note = ("The bias cells' figures are the chain's driven peaks too. Every bias-cell HBT sits above "
+                         "BVCEO at 2.7 V. Each base but Q3's is held by a feedback loop or a follower, and Q3's "
+                         "collector-base voltage stays under 0.9 V, while the quiescent-current rows, which would "
+                         "show an avalanche-driven bias, hold at ff, 2.7 V and 125 C.")
         else:
             bias_note = ("The bias cells' voltages and currents are quiescent, the largest of the iq_sweep runs "
                          "over temperature, supply and process, because the chain of this sign-off run prints no "

@@ -2,8 +2,8 @@
 
 WESMUL is the x3 local-oscillator multiplier of an E-band point-to-point transceiver on IHP SG13G2.
 It takes 0 dBm at 25 GHz from 50 ohm and delivers 75 GHz into 50 ohm from -40 to 125 C and from 2.3
-to 2.7 V. A 25 GHz cascode driver feeds a passive tripler of anti-parallel diode-connected npn13G2,
-and a two-stage 75 GHz cascode amplifier restores the level. Every amplifier stage is biased by a
+to 2.7 V. A 25 GHz cascode driver feeds a passive tripler of anti-parallel npn13G2 collector-base
+diodes, and a two-stage 75 GHz cascode amplifier restores the level. Every amplifier stage is biased by a
 temperature-compensated cell: a bias HBT (Q3) whose emitter is tied to the stage's at the grounded
 end of its emitter inductor, and an emitter follower (Q4) that supplies both base currents, as in
 section III.C of "An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier
@@ -25,78 +25,182 @@ Each cell takes a flat 100 uA reference.
 Every figure below comes from `signoff run` on the configurations in signoff/, in the run of
 `.ci/run` on a clean clone of this version, at the corners that the locked limits name. Every bench
 simulates the extracted netlists of the drawn core (tripler_core and bias_cell, capacitance only)
-and the schematics of the driver, amp75, the tripler's networks and the top level. The tt column is
-the typical corner (27 C, 2.5 V), and the worst column is the worst corner or sample of the row.
+and the schematics of the driver, amp75, the tripler's networks and the top level; the model rows
+compare the model with a chain transient on the same netlists. The tt column is the typical corner
+(27 C, 2.5 V), and the worst column is the worst corner or sample of the row. All three
+configurations ended in SIGNOFF PASS.
 
-| row | limit | tt | worst | status | bench |
+| row | limit | tt | worst | status | source |
 |---|---|---|---|---|---|
-| function_tt: output at 75 GHz, tt | at least 0 dBm | 9.9 dBm | | met | chain |
-| pout: output at 75 GHz, every corner | at least 0 dBm | 9.9 dBm | 3.9 dBm (ss_hot) | met | chain |
-| rej_f1: 3 fin over fin | at least 25 dB | 50.5 dB | 43.9 dB (ff_cold) | met | chain |
-| rej_f2: 3 fin over 2 fin | at least 25 dB | 42.7 dB | 34.2 dB (ff_cold) | met | chain |
-| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 48.3 dB (sample 6) | met | chain |
-| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 40.7 dB (sample 3) | met | chain |
-| pdc: driven, references included, tt | at most 150 mW | 137.4 mW | | met | chain |
-| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 9.7 and 9.7 dBm | | met | chain |
-| iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | 6.9 % | 8.7 % (ff, 125 C, 2.7 V) | met | iq |
-| iq_amp1: drift | at most 20 % | 7.3 % | 8.8 % (ff, 125 C, 2.7 V) | met | iq |
-| iq_amp2: drift | at most 20 % | 7.0 % | 9.2 % (ff, 125 C, 2.7 V) | met | iq |
-| headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | 0.61 V | 0.60 V (ss) | met | iq |
-| mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.127 | 1.114 (ss_hot) | met | stab |
-| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.129 | 1.117 (ss_hot) | met | stab |
-| bias_loop: least phase margin of the bias loops | at least 45 deg | 75.7 deg | 71.3 deg (ff_cold) | met | loop |
-| startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met | startup |
-| model: model against transistors | at most 1.5 dB | | | pending, no model yet | none yet |
+| function_tt: output at 75 GHz, tt | at least 0 dBm | 9.7 dBm | | met | chain, extracted core |
+| pout: output at 75 GHz, every corner | at least 0 dBm | 9.7 dBm | 3.7 dBm (ss_hot) | met | chain, extracted core |
+| rej_f1: 3 fin over fin | at least 25 dB | 53.2 dB | 43.4 dB (ff_cold) | met | chain, extracted core |
+| rej_f2: 3 fin over 2 fin | at least 25 dB | 42.9 dB | 33.4 dB (ff_cold) | met | chain, extracted core |
+| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 51.0 dB (sample 6) | met | chain, extracted core |
+| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 41.5 dB (sample 1) | met | chain, extracted core |
+| pdc: driven, references included, tt | at most 150 mW | 138.2 mW | | met | chain, extracted core |
+| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 9.4 and 9.7 dBm | | met | chain, extracted core |
+| iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | | 8.7 % (ff, 125 C, 2.7 V) | met | iq, extracted bias_cell |
+| iq_amp1: drift | at most 20 % | | 8.8 % (ff, 125 C, 2.7 V) | met | iq, extracted bias_cell |
+| iq_amp2: drift | at most 20 % | | 9.2 % (ff, 125 C, 2.7 V) | met | iq, extracted bias_cell |
+| headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | | 0.60 V (ss) | met | iq, extracted bias_cell |
+| mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.126 | 1.113 (ss_hot) | met | stab, extracted bias_cell |
+| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.129 | 1.117 (ss_hot) | met | stab, extracted bias_cell |
+| bias_loop: least phase margin of the bias loops | at least 45 deg | 75.7 deg | 71.3 deg (ff_cold) | met | loop, extracted bias_cell |
+| startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met | startup, extracted bias_cell |
+| model: model against transistors, every corner | at most 1.5 dB | 0.12 dB | 0.40 dB (ff_cold) | met | model bench |
 | interstage_amp75 (project row): encirclements of +1 at amp75's interstage | 0 | 0 | 0 | met | stab |
-| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 81.3 dB | 58.9 dB (ff_cold) | met | chain |
-| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 57.9 dB (sample 1) | met | chain |
-| vcb_peak (project row): largest peak Vcb of the amplifier HBTs | at most 3.8 V | 2.94 V | 3.41 V (ff_cold, driver Q2) | met | chain |
-| vcb_peak_mismatch (project row): 10 seeds at tt | at most 3.8 V | | 3.07 V (sample 10) | met | chain |
+| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 72.5 dB | 71.3 dB (ss_hot) | met | chain, extracted core |
+| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 68.1 dB (sample 4) | met | chain, extracted core |
+| vcb_peak (project row): largest peak Vcb of the amplifier HBTs | at most 3.8 V | 2.70 V | 3.23 V (ff_cold) | met | chain, extracted core |
+| vcb_peak_mismatch (project row): 10 seeds at tt | at most 3.8 V | | 2.80 V (sample 10) | met | chain, extracted core |
+| model_band (project row): model at tt, 23 and 27 GHz in | at most 1.5 dB | | 0.27 dB (23 GHz) | met | model bench |
+| model_temp (project row): model at tt and 80 C, where no table is fitted | at most 1.5 dB | 0.10 dB | | met | model bench |
+| model_tables (project row): committed tables against the fresh fit | at most 0.5 dB | 0 dB | 0 dB | met | model bench |
+| model_pout (project row): the model's own output power | at least 0 dBm | 9.9 dBm | 3.6 dBm (ss_hot) | met | model bench |
 
 The drawn cells' own configurations hold their locked rows on the extracted cells: rej_f2 of the
-chain at 42.7 dB (tt), 45.3 dB (ss_hot) and 34.3 dB (ff_cold) in signoff/tripler_core.toml, and the
-bias loops at 75.7 deg (tt), 77.0 deg (ss_cold) and 73.5 deg (ff_hot) in signoff/bias_cell.toml.
-Both end in SIGNOFF PASS. signoff's tables of the models configuration label every row "on the
-schematic", although its notes name driver and amp75 as the only blocks simulated without a layout.
+chain at 42.9 dB (tt), 50.1 dB (ss_hot) and 33.3 dB (ff_cold) in signoff/tripler_core.toml, and the
+bias loops at 75.7 deg (tt), 76.9 deg (ss_cold) and 73.5 deg (ff_hot) in signoff/bias_cell.toml.
+signoff's tables of the models configuration label every row "on the schematic", although its notes
+name driver and amp75 as the only blocks simulated without a layout. Each configuration's planted
+faults were caught: the bias cell's pmos mirror with its output fingers' gates on their drains fails
+iq_driver, a decade slip in amp75's interstage capacitor takes the model's own output power under
+0 dBm (model_pout), and a tripler diode drawn with longer connections fails
+tests/test_tripler_layout.py.
 
-Open rows and parts not built yet are listed, with their reasons, in signoff/pending, which CI
-prints. bench/chain.sp prints, at each corner, each stage's quiescent and driven current, the Q2
-base currents, the peak Vce and Vcb of every amplifier HBT, each tripler diode's peak reverse
-emitter-base voltage and every device's peak current per emitter
+Three items stay open on signoff/pending, each with its figure and three recorded attempts: the
+driver's cascode base moves 32.0 mV at ff_cold and 42.0 mV at tt with 23 GHz in against the plan's
+30 mV; amp75's stage 2 and the tripler diodes carry peak currents above 3.5 mA per emitter at the
+fast corners; and one chain run takes about 300 to 380 CPU-seconds against the plan's 2 CPU-minutes.
+bench/chain.sp prints, at each corner, each stage's quiescent and driven current, each cascode
+base's move under drive, the peak Vce and Vcb of every HBT (the bias cells' own included), each
+tripler diode's peak reverse voltage and every device's peak current per emitter
 (build/signoff/wesmul/spec/chain/CORNER/run.log). The chain at each corner, from the same run:
 
-| corner | pout | rej_f1 | rej_f2 | spur | DC power | largest peak Vcb | stage 2 current, quiescent and driven |
-|---|---|---|---|---|---|---|---|
-| tt | 9.9 dBm | 50.5 dB | 42.7 dB | 81.3 dB | 137 mW | 2.94 V | 8.8 and 16.9 mA |
-| ss_cold | 9.4 dBm | 48.8 dB | 43.5 dB | 79.2 dB | 118 mW | 2.70 V | 8.1 and 15.9 mA |
-| ss_hot | 3.9 dBm | 53.6 dB | 45.3 dB | 78.7 dB | 98 mW | 2.40 V | 8.6 and 10.3 mA |
-| ff_cold | 12.1 dBm | 43.9 dB | 34.2 dB | 58.9 dB | 197 mW | 3.41 V | 9.1 and 27.9 mA |
-| ff_hot | 9.5 dBm | 46.9 dB | 36.9 dB | 78.2 dB | 156 mW | 3.18 V | 9.8 and 16.7 mA |
+| corner | pout | rej_f1 | rej_f2 | spur | DC power | largest peak Vcb | stage 2 current, quiescent and driven | driver cascode base move |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.7 dBm | 53.2 dB | 42.9 dB | 72.5 dB | 138 mW | 2.70 V | 8.7 and 16.2 mA | 27.6 mV |
+| ss_cold | 9.3 dBm | 48.7 dB | 44.4 dB | 72.9 dB | 120 mW | 2.47 V | 8.1 and 15.5 mA | 18.9 mV |
+| ss_hot | 3.7 dBm | 54.3 dB | 50.1 dB | 71.3 dB | 100 mW | 2.19 V | 8.5 and 10.1 mA | 8.2 mV |
+| ff_cold | 12.0 dBm | 43.4 dB | 33.4 dB | 71.7 dB | 198 mW | 3.23 V | 9.0 and 26.9 mA | 32.0 mV |
+| ff_hot | 9.2 dBm | 46.7 dB | 35.9 dB | 74.4 dB | 158 mW | 2.99 V | 9.8 and 16.0 mA | 28.8 mV |
 
-At ff_cold the chain is driven hard: stage 2's mean current rises from about 9 mA to 27.9 mA, and
-the chain draws 197 mW (the DC power row binds tt alone). No HBT exceeds 3.8 V of peak Vcb (BVCBO
-minimum, SG13G2 Process Specification, section 3.1). Two stresses stay open in signoff/pending. Each
-tripler diode's reverse emitter-base voltage is its twin's forward drop, up to 1.09 V at the cold
-corners against BVEBO of 1.0 V minimum. The peak current per emitter exceeds 3.5 mA in amp75's stage
-2 at ff_cold (5.1 mA, 1.7 mA mean) and in the tripler diodes at tt and the fast corners (4.0 to 4.9
-mA, junction charge included).
+At ff_cold the chain is driven hard: stage 2's mean current rises from 9.0 to 26.9 mA, and the chain
+draws 198 mW (the DC power row binds tt alone). No HBT exceeds 3.8 V of peak Vcb (BVCBO minimum,
+SG13G2 Process Specification, section 3.1). Each tripler diode is a collector-base junction with its
+base tied to its emitter, so its reverse drop, its twin's forward drop of 1.04 to 1.20 V, falls on
+that junction, and the emitter-base junction sees none. The peak current per emitter exceeds 3.5 mA
+in amp75's stage 2 at ff_cold (4.99 mA, 1.7 mA mean) and in the tripler diodes at tt and the fast
+corners (3.55 to 4.38 mA, junction charge included). doc/datasheet.md tabulates every HBT's stress,
+the bias cells' Q3, Q4, Qf, Qa and Qb included, with what each base sees.
 
 Every line of the output spectrum lies at a multiple of fin at every corner of that run. The
-largest after 3 fin is a harmonic above the band: 6 fin (150 GHz) 12.3 dB under the output at
-ff_cold, 4 fin (100 GHz) 18.4 dB under at ff_hot, and 6 fin 16.6 to 20.0 dB under at the other
+largest after 3 fin is a harmonic above the band: 6 fin (150 GHz) 13.1 dB under the output at
+ff_cold, 4 fin (100 GHz) 17.2 dB under at ff_hot, and 6 fin 15.8 to 18.3 dB under at the other
 corners. No row bounds these lines. The 3 fin amplitude of the first and last four periods of each
-window agrees within 0.01 %.
+window agrees within 0.03 %.
 
-The driven window of chain.sp starts at 22 ns, after four thermal time constants of the HBTs (5.2 ns
-each), and holds 32 periods. The same deck started at 27 ns moved pout and both rejections by 0.08
-dB or less at tt, ss_hot and ff_cold (chain at 25 GHz, drawn core extracted). Doubling the largest
-time step instead moved rej_f1 and rej_f2 by over 1 dB at tt, so the step stays at a sixtieth of a
-period throughout.
+chain.sp runs trapezoidal integration at reltol 1e-4, set as a card because the reset before each
+run drops options set in .control. The source rises over its first 1 ns, the driven window starts at
+22 ns, after four thermal time constants of the HBTs (5.2 ns each), and holds 32 periods, and the run
+ends in the middle of the trapezoid's flat top. At the default reltol of 1e-3 the chain read the
+driver cascode's base move low (28.6 against 47 to 49 mV at tt), moved rej_f1 by 1.2 dB and stalled
+at ff_cold (doc/failures.md). A start at 27 ns moved pout and both rejections by 0.08 dB or less at
+tt, ss_hot and ff_cold with the earlier core and tolerance, and was not repeated.
 
-The crossings of the ranges (fast and hot at 2.3 V, slow HBTs with fast passives and the reverse at
-both ends of temperature, and ss_cold) were run once with `make crossings`. Every row that they
-judge holds there, and doc/crossings.md gives each figure with its corner. DC power, which the
-specification bounds at tt alone, reaches 203 mW with fast HBTs and slow passives at -40 C.
+The crossings of the ranges were run once with `make crossings` before the collector-base tripler,
+the divider change and the tolerance change; doc/crossings.md gives that run and was not rerun for
+this version. Every row that it judges held there, and DC power reached 203 mW with fast HBTs and
+slow passives at -40 C.
+
+## Model
+
+wesmul/model.py is a behavioural model of the chain with one table for each corner, fitted at that
+corner's own process, temperature and supply from block runs at 23, 25 and 27 GHz that the model
+bench makes on the same netlists as the chain (extracted tripler_core and bias_cell). It reads as its
+equations: the driver's output power is a curve of the input's (P_drv = AMAM_drv(P_in)), the
+tripler's output at 3 fin a curve of the power that it takes (P_3 = C_trip(P_drv)), and amp75's
+output a curve of the power that it takes at 3 fin (P_out = AMAM_amp(P_3)). Each curve comes from
+one stepped transient, with the driver loaded by the tripler and the tripler by amp75's first stage,
+and amp75 fed from 50 ohm into 50 ohm. Away from a table's temperature and supply, each stage moves
+by its small-signal gain and quiescent current, from .ac and transient runs against temperature and
+supply, and its saturated level follows the output stage's share of the gain (all of it for the
+driver, half for amp75). The output at fin and 2 fin is the tripler's leak times amp75's
+small-signal gain there. Between the two tables of ss or ff, both are moved to the asked temperature
+and weighted by distance.
+
+`python -m wesmul.model --pin 0 --fin 25e9 --corner ff --temp 125` prints the model's output power,
+both rejections, the driver's and tripler's outputs and the added phase noise, each marked as the
+model's, and `wesmul.model.predict(pin_dbm, fin, corner, temp, vcc=None)` returns the same as a
+dict. Input power outside the tables (-7 to +8 dBm, -7 to +6 dBm at ff_cold, where the driver's
+output stops rising), fin outside 23 to 27 GHz, temperature outside -40 to 125 C, supply outside 2.3
+to 2.7 V and an unknown corner are refused with a message and a non-zero exit. The tables in
+wesmul/tables/ are generated by `make model` (tools/model_tables.py), and each names the run that
+made it.
+
+Model against the transistors, in the CI run (model bench, output power at 0 dBm in; the
+transistor figure is the bench's own chain transient on the extracted core):
+
+| point | model | transistors | difference | CPU of the run |
+|---|---|---|---|---|
+| tt, 25 GHz | 9.85 dBm | 9.74 dBm | 0.12 dB | 118 s |
+| ss_cold | 9.36 dBm | 9.37 dBm | 0.01 dB | 132 s |
+| ss_hot | 3.60 dBm | 3.65 dBm | 0.05 dB | 102 s |
+| ff_cold | 12.35 dBm | 11.95 dBm | 0.40 dB | 165 s |
+| ff_hot | 9.27 dBm | 9.24 dBm | 0.03 dB | 138 s |
+| tt, 23 and 27 GHz | 9.68 and 9.63 dBm | 9.40 and 9.69 dBm | 0.27 and 0.06 dB | 115 and 110 s |
+| tt, 80 C, no table there | 8.34 dBm | 8.24 dBm | 0.10 dB | 109 s |
+
+One model run took 102 to 165 CPU-seconds there (cpu_s, which the bench prints), within the plan's
+3 CPU-minutes, and 176 s at ff_cold while `make model` loaded every core. The model's rejections come
+from the linear leak path alone: against the bench's chain, rej_f1 reads 1.2 dB low to 13.5 dB high
+and rej_f2 1.7 to 7.4 dB high, because the driven amp75 also mixes fin and 2 fin with 3 fin. They
+are printed for the record and bound nothing; the chain's own rejections are the signed-off ones.
+
+## Phase noise
+
+ngspice has no periodic noise analysis, so the added phase noise is an estimate. The output's phase
+noise is the input's raised by 20 log10(3), power-summed with an additive floor of
+10 log10(9 N_drv/(2 P_drv) + N_amp/(2 P_out)), where N_drv and N_amp are the .noise densities that the
+driver and amp75 deliver into their loads at their quiescent points (each fed from 50 ohm, the driver
+loaded by the tripler with its diodes unbiased) and P_drv and P_out are the model's. The estimate
+includes the thermal and shot noise of every device and resistor at the carrier. It leaves out
+flicker and bias noise upconverted by the driven stages, the cyclostationary noise of the
+compressed HBTs and the switching diodes, and AM-to-PM conversion, none of which .noise can show.
+Both kit resistors make their full thermal noise in .noise: the model bench checks rppd and rsil
+against 4kTR at each corner's temperature and fails beyond 5 %.
+
+The model's floor at 0 dBm in and 25 GHz is -163.4 dBc/Hz at tt, -163.1 and -159.1 dBc/Hz at ss
+(-40 and 125 C) and -164.8 and -162.7 dBc/Hz at ff (-40 and 125 C), flat from 100 kHz to 10 MHz
+(`python -m wesmul.model`).
+
+## Bias networks compared
+
+`make iq-sweep` simulates the chain on the compensated cells beside the same chain on the usual
+resistor-fed mirror (design/bias_mirror.sp), from -40 to 125 C at 2.3, 2.5 and 2.7 V and at tt, ss
+and ff (corners tt, ss_cold and ff_cold), and prints each network's largest drift off its own tt,
+2.5 V, 27 C current. At tt and 2.5 V alone the two look alike: the mirror holds the driver within
+-2.7 and +3.5 % of its 12.09 mA over temperature, the cell within -2.8 and +4.0 % of its 17.26 mA.
+Over supply and process the difference shows:
+
+| stage | cell at tt, 2.5 V, 27 C | cell range | cell drift | mirror at tt, 2.5 V, 27 C | mirror range | mirror drift |
+|---|---|---|---|---|---|---|
+| driver | 17.26 mA | 16.11 to 18.94 mA | 9.7 % | 12.09 mA | 8.37 to 16.27 mA | 34.6 % |
+| amp75 stage 1 | 5.30 mA | 4.93 to 5.82 mA | 9.8 % | 4.39 mA | 3.14 to 5.93 mA | 35.0 % |
+| amp75 stage 2 | 8.75 mA | 8.08 to 9.78 mA | 11.8 % | 6.66 mA | 4.47 to 9.58 mA | 43.8 % |
+
+The cell's worst point is ff at 2.7 V and 125 C, the mirror's ff at 2.7 V and -40 C (schematic
+driver and amp75 with the extracted bias_cell). The sign-off rows iq_driver, iq_amp1 and iq_amp2
+take each process's own 27 C, 2.5 V current as their reference instead.
+
+## Datasheet
+
+doc/datasheet.md is written by `make datasheet` (tools/datasheet.py) from the whole sign-off run of
+the CI run above, from `make iq-sweep` and from the model. It holds the pin table, operating conditions,
+every row with its minimum, typical and maximum and its source, DC power at each corner, the stress
+of every HBT against the kit's breakdown figures, the model's long records against input power,
+fin and temperature, the added phase noise and a comparison with the reference design's Table I.
 
 ## Drawn core
 
@@ -107,18 +211,21 @@ kit's DRC and LVS in `signoff run signoff/CELL.toml`, whose extracted netlists t
 
 | cell | size | area | DRC | LVS | wiring capacitance | its own row, extracted |
 |---|---|---|---|---|---|---|
-| tripler_core | 52.3 x 12.2 um | 638 um² | clean | match | 20.8 fF | rej_f2 34.3 dB worst (ff_cold) |
+| tripler_core | 52.3 x 12.2 um | 638 um² | clean | match | 13.8 fF | rej_f2 33.3 dB worst (ff_cold) |
 | bias_cell | 114.4 x 41.6 um | 4757 um² | clean | match | 142.9 fF | bias_loop 73.5 deg worst (ff_hot) |
 
 ![tripler_core](doc/tripler_core.png)
 
 tripler_core holds eight npn13G2 of two emitters in one row, in the order 1 2 2 1 1 2 2 1, so both
-diodes share their centroid under the x pin, inside a ring of substrate taps. Each diode reaches x
-through a balanced Metal3 tree above the row and gnd through one below, 24.73 um and 25.33 um from
-every instance. Extraction gives capacitance only, so the script prints these lengths,
-tests/test_tripler_layout.py holds the two diodes within 0.5 um of each other, and tripler.sp
-carries the trees' inductance as two ind_q of 10 pH. The layout fault of signoff/tripler_core.toml
-draws one diode's connections 0.60 um longer, and that test catches it.
+diodes share their centroid under the x pin, inside a ring of substrate taps. Each instance is a
+collector-base diode: a Metal1 strap ties its base to its emitter under the emitter's via stack at
+one end of the emitter plate, and the collector reaches its own via stack through a tab beyond the
+other end. Each diode reaches x through a balanced Metal3 tree above the row and gnd through one
+below, 25.33 um and 24.73 um from every instance. Extraction gives capacitance only, so the script
+prints these lengths, tests/test_tripler_layout.py holds the two diodes within 0.5 um of each other,
+and tripler.sp carries the trees' inductance as two ind_q of 10 pH. The layout fault of
+signoff/tripler_core.toml draws diode one's connection to x and diode two's to gnd 0.60 um longer,
+and that test catches it.
 
 ![bias_cell](doc/bias_cell.png)
 
@@ -140,28 +247,33 @@ three stages.
 ## Using it
 
 The project needs these tools on the machine: ngspice with the IHP SG13G2 kit under $PDK_ROOT, the
-sign-off command `signoff`, GNU make and Python 3 with numpy, scipy, scikit-rf, pytest, gdstk and
-klayout (requirements.txt). `signoff` is the project's sign-off: its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+sign-off command `signoff`, GNU make and Python 3 with numpy, scipy, scikit-rf, pytest, gdstk,
+klayout and matplotlib (requirements.txt). `signoff` is the project's sign-off: its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make bench CORNER=ss TEMP=-40 VCC=2.3` | the whole chain at one corner (tt, ss or ff, default tt, at the corner's own temperature and supply unless given): output power at 75 GHz, both rejections, the spur rejection, each stage's quiescent and driven current |
-| `make iq-sweep` | each stage's quiescent current from -40 to 125 C with the compensated cell and with the usual resistor-fed mirror (design/bias_mirror.sp), side by side |
+| `python -m wesmul.model --pin 0 --fin 25e9 --corner ff --temp 125` | the model's output power, both rejections, the driver's and tripler's outputs and the added phase noise, each marked as the model's; `--vcc` defaults to the corner's own supply |
+| `make model` | the model bench at the five corners, and its fresh tables copied into wesmul/tables/ |
+| `make datasheet` | doc/datasheet.md and its plots, from the last whole sign-off run (`SIGNOFF_RUNS`, default build/signoff), build/iq_sweep and the model; a missing input stops it and names the target that makes it |
+| `make iq-sweep` | each stage's quiescent current from -40 to 125 C at 2.3, 2.5 and 2.7 V and at tt, ss and ff, with the compensated cell and with the usual resistor-fed mirror (design/bias_mirror.sp), and each network's largest drift off its own tt, 2.5 V, 27 C current side by side |
 | `make stability` | S-parameters of the driver and of amp75 from 1 to 150 GHz, and mu from scikit-rf's S-matrix |
 | `make char` | fT, fmax, gm, maximum gain at 75 GHz and power per mA against current density of one npn13G2 emitter at tt and ss_hot, written to doc/char_tt.csv and doc/char_ss_hot.csv |
 | `make layout` | both drawn cells into build/gds, and their pictures in doc/ |
 | `make extract` | the capacitance-only netlists of both cells into build/extracted, and the kit's DRC on each |
 | `make crossings` | chain, iq, stab, loop and startup once at the crossing corners (crossings/crossings.toml), written to doc/crossings.md; outside CI |
-| `make test` | pytest on the measurement code and the layout, then the layout and `signoff run` on each configuration in signoff/ |
+| `make test` | pytest on the measurement code, the model and the layout, then the layout and `signoff run` on each configuration in signoff/ |
 
-`python -m wesmul.model` and `make datasheet` come with the model, and are not there yet.
+The specification has no logic, so there is no OpenROAD flow and no Icarus bench.
 
-One chain run (bench/chain.sp at tt, 23.3 ns of transient) takes 122 to 135 CPU-seconds against a
-budget of 2 CPU-minutes (ngspice alone on the run folder of `signoff sim`, three runs). That is over
-the budget by up to an eighth, and it stays on signoff/pending. `.ci/run` on a clean clone took 10
-minutes 44 seconds of wall time and 50 CPU-minutes on 8 cores.
+One chain run (bench/chain.sp at tt, 23.3 ns of transient at reltol 1e-4) took 380 CPU-seconds
+against the plan's budget of 2 CPU-minutes (ngspice alone on a copy of the CI run's tt folder, with
+`make crossings` running beside it; 315 s for the same deck on the base-emitter core with a lighter
+load), which stays on signoff/pending. One model run takes 102 to 165 CPU-seconds. `.ci/run` on a
+clean clone took 30 minutes 10 seconds of wall time and 150 CPU-minutes on 8 cores, against an aim
+of 30 minutes.
 
 ## Layout of the project
 
@@ -169,10 +281,10 @@ minutes 44 seconds of wall time and 50 CPU-minutes on 8 cores.
 |---|---|
 | design/ | one block a file: ind_q (lumped inductor, Q of 20 at 25 GHz and 12 at 75 GHz), bias_cell, bias_mirror, driver, tripler_core, tripler, amp75, wesmul (top level, with each stage's Q3 resistors) |
 | layout/ | kit.py (the kit's PCells and layers for gdstk), tripler_core.py and bias_cell.py |
-| bench/ | plain ngspice decks: chain, iq, stab, loop, startup, iq_sweep, char, and ref100u (the bench model of the 100 uA reference) |
-| wesmul/ | harmonics.py (power at k fin, the rejections and the largest spur from the chain's waveform), stability.py (mu, K and the interstage loop from Touchstone files) |
-| tests/ | pytest tests, with synthetic inputs in tests/cases/ (written by tests/cases/make_cases.py) and the planted faults in tests/faults/ |
+| bench/ | plain ngspice decks: chain, iq, stab, loop, startup, iq_sweep, char, noise and noise_resistors (templates filled by the model bench), and ref100u (the bench model of the 100 uA reference) |
+| wesmul/ | harmonics.py (power at k fin, the rejections and the largest spur from the chain's waveform), stability.py (mu, K and the interstage loop from Touchstone files), model.py (the model and its command line), model_bench.py (the model's command bench), phase_noise.py (the floor from .noise), tables/ (the model's tables, generated by `make model`) |
+| tests/ | pytest tests, with synthetic inputs in tests/cases/ (written by tests/cases/make_cases.py and make_noise_cases.py) and the planted faults in tests/faults/ |
 | signoff/ | wesmul.toml (kind models), tripler_core.toml and bias_cell.toml (kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners, outside signoff/ so that CI does not run them |
-| tools/ | table scripts for make iq-sweep, make char and make crossings, and the layout picture |
-| doc/ | design_review.rst, failures.md, crossings.md, the characterisation tables and the layout pictures |
+| tools/ | table scripts for make iq-sweep, make char and make crossings, the model's table generator, the datasheet generator and the layout picture |
+| doc/ | datasheet.md and its plots, design_review.rst, failures.md, crossings.md, the characterisation tables and the layout pictures |
