@@ -17,7 +17,7 @@ xlemit emit1 ve ind_q l=75p ; degeneration, holds driven current near 25 ma
 
 * cascode
 xq2 col base2 mid gnd npn13G2 Nx=10 m=4 ; 40 emitters, 0.5 ma each
-xrtop vcc base2 gnd rppd w=5.1u l=4.8u ; 259 ohm, 2.9 ma keeps q2 base within 30 mv under drive across 23 to 27 ghz
+xrtop vcc base2 gnd rppd w=5.1u l=4.8u ; 259 ohm, 2.9 ma stiffens the base against q2 saturating at the bottom of its swing
 xrbottom base2 gnd gnd rppd w=5.1u l=11.6u ; 607 ohm, q2 vce under 1.7 v at 2.7 v
 xrdecouple base2 decouple gnd rsil w=4u l=1u ; damps the decoupling capacitor
 xcdecouple decouple gnd cap_cmim w=36u l=36u ; 2 pf, base grounded at fin and 3 fin
