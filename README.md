@@ -109,10 +109,12 @@ driver cascode's base move low (28.6 against 47 to 49 mV at tt), moved rej_f1 by
 at ff_cold (doc/failures.md). A start at 27 ns moved pout and both rejections by 0.08 dB or less at
 tt, ss_hot and ff_cold with the earlier core and tolerance, and was not repeated.
 
-The crossings of the ranges were run once with `make crossings` before the collector-base tripler,
-the divider change and the tolerance change; doc/crossings.md gives that run and was not rerun for
-this version. Every row that it judges held there, and DC power reached 203 mW with fast HBTs and
-slow passives at -40 C.
+The crossings of the ranges (fast and hot at 2.3 V, slow HBTs with fast passives and the reverse at
+both ends of temperature, and ss_cold) were run once on this version with `make crossings`. Every row
+that they judge holds there, and doc/crossings.md gives each figure with its corner. DC power, which
+the specification bounds at tt alone, reaches 203.8 mW with fast HBTs and slow passives at -40 C.
+There the driver's cascode base moves 45.4 mV and amp75's stage 2 peaks at 5.30 mA per emitter, the
+worst figures of the two open stresses.
 
 ## Model
 
