@@ -275,7 +275,9 @@ against the plan's budget of 2 CPU-minutes (ngspice alone on a copy of the CI ru
 `make crossings` running beside it; 315 s for the same deck on the base-emitter core with a lighter
 load), which stays on signoff/pending. One model run takes 102 to 165 CPU-seconds. `.ci/run` on a
 clean clone took 30 minutes 10 seconds of wall time and 150 CPU-minutes on 8 cores, against an aim
-of 30 minutes.
+of 30 minutes. Run again on a clean clone after the last change to a design file (a comment), it
+gave the same values.csv in 32 minutes 36 seconds and 163 CPU-minutes, and doc/datasheet.md is
+written from that run.
 
 ## Layout of the project
 
