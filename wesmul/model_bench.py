@@ -121,8 +121,8 @@ def stepped_pwl(levels, volts_0dbm, period):
 CLOCK = "bclock clock 0 v = time*1e9"
 
 
-def pause(stop, period):
-    """ngspice lines that end a run at stop by pausing it there.
+def pause(stop):
+    """The ngspice line that ends a run at stop by pausing it there.
 
     Reaching tstop, itself a breakpoint, collapsed the last time step to about 1e-24 s at some
     corners, so each run is given two periods more and paused on the clock node, which sets no
@@ -187,7 +187,7 @@ rout amp_out 0 50
 * truncation tolerance moved no curve by over 0.06 dB and saves a sixth of the time
 option method=gear trtol=10
 save {vectors} v(clock)
-{pause(stop, period)}
+{pause(stop)}
 tran {period / 120:.6e} {stop + 2 * period:.6e} 0 {period / 60:.6e}
 linearize {vectors}
 set wr_singlescale
@@ -270,7 +270,7 @@ xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
 * the default reltol of 1e-3, where chain.sp runs at 1e-4: the output power moved 0.005 dB between
 * the two at tt, and only the output power is compared
 save v(src) v(rfout) v(clock)
-{pause(stop, period)}
+{pause(stop)}
 tran {period / 120:.6e} {stop + 2 * period:.6e} {CHAIN_START:.6e} {period / 60:.6e}
 linearize v(src) v(rfout)
 set wr_singlescale
