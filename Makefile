@@ -1,7 +1,12 @@
 # wesmul make targets; every simulation goes through signoff sim with the kit's corner models
 
 CONFIG := signoff/wesmul.toml
-PYTHON ?= python3
+# every target runs in the project's own environment, made from the pinned requirements on first use;
+# signoff's post scripts and command benches call python3 from the path, so the environment leads it
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+environment := $(VENV)/requirements.txt
 CORNER ?= tt
 TEMP ?=
 VCC ?=
@@ -16,7 +21,12 @@ crossing_corners := ff_hot_low,hbt_slow_rc_fast_cold,hbt_slow_rc_fast_hot,hbt_fa
 
 .PHONY: bench iq-sweep stability char crossings model layout extract test pytest signoff datasheet
 
-bench:
+$(environment): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	cp requirements.txt $@
+
+bench: layout
 	signoff sim $(CONFIG) chain --corner $(corner_name) $(at_options) --samples 0 --out build/bench
 	@for run in build/bench/spec/chain/*/; do \
 	  echo "$$run"; cat "$$run/post.log"; \
@@ -26,21 +36,21 @@ bench:
 iq_corners := tt,ss_cold,ff_cold
 iq_supplies := 2.3,2.5,2.7
 
-iq-sweep:
+iq-sweep: layout
 	signoff sim $(CONFIG) iq_sweep --corner $(iq_corners) --at vdd=$(iq_supplies) -j 2 --out build/iq_sweep
 	$(PYTHON) tools/iq_table.py build/iq_sweep $(iq_corners) $(iq_supplies)
 
 # doc/datasheet.md and its plots, from the last whole sign-off run, the sweep above and the model
 SIGNOFF_RUNS ?= build/signoff
 
-datasheet:
+datasheet: $(environment)
 	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUNS) build/iq_sweep doc
 
-stability:
+stability: layout
 	signoff sim $(CONFIG) stab --corner $(corner_name) $(at_options) --out build/stability
 
 # sizing tables at tt and ss_hot, committed as doc/char_tt.csv and doc/char_ss_hot.csv
-char:
+char: layout
 	signoff sim $(CONFIG) char --corner tt --out build/char_tt
 	signoff sim $(CONFIG) char --corner ss_hot --out build/char_ss_hot
 	$(PYTHON) tools/char_table.py build/char_tt doc
@@ -48,7 +58,7 @@ char:
 
 # each bench once at the crossings of the ranges, outside CI; the table is committed as doc/crossings.md
 # a missed row still gets its table, and a run that gave no figure stops the table script
-crossings:
+crossings: layout
 	-signoff sim crossings/crossings.toml chain iq stab loop startup --corner $(crossing_corners) --samples 0 --out build/crossings
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
 
@@ -67,7 +77,7 @@ model: layout
 # the drawn core, and its pictures for the README (doc/*.png are generated here)
 drawn_cells := tripler_core bias_cell
 
-layout:
+layout: $(environment)
 	mkdir -p build/gds
 	@set -e; for cell in $(drawn_cells); do \
 	  echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; \
@@ -80,7 +90,7 @@ extract: layout
 
 test: pytest signoff
 
-pytest:
+pytest: $(environment)
 	$(PYTHON) -m pytest -q
 
 signoff: layout

@@ -2,6 +2,9 @@ wesmul chain, 0 dBm at fin from 50 ohm into 50 ohm
 
 .include ref100u.sp
 .include ../design/bias_cell.sp
+.include ../design/cascode_driver.sp
+.include ../design/cascode_amp1.sp
+.include ../design/cascode_amp2.sp
 .include ../design/driver.sp
 .include ../design/tripler_core.sp
 .include ../design/amp75.sp

@@ -2,6 +2,9 @@ wesmul amplifier stability, each amplifier alone between 50 ohm ports
 
 .include ref100u.sp
 .include ../design/bias_cell.sp
+.include ../design/cascode_driver.sp
+.include ../design/cascode_amp1.sp
+.include ../design/cascode_amp2.sp
 .include ../design/driver.sp
 .include ../design/amp75.sp
 .include ../design/wesmul.sp

@@ -2,6 +2,13 @@
 
 .include ind_q.sp
 
+* the bypasses' drawn returns: strap and via stacks, inductance and resistance of their metal
+.param lbase_scale = 1
+.param lbase_amp1 = 5p
+.param rbase_amp1 = 0.1
+.param lbase_amp2 = 5p
+.param rbase_amp2 = 0.1
+
 .subckt amp75_stage1 rfin out vcc vb ve gnd
 
 * input match
@@ -11,16 +18,15 @@ xcin rfin match cap_cmim w=21.91u l=21.91u ; 0.72 pF dc block, near short at 75 
 xlb match base ind_q l=100p ; series arm, tunes out the base capacitance
 xrchoke vb base gnd rppd w=1u l=3.58u ; 1k, about 7x the bias cell output
 
-* cascode
-xq1 mid base emit gnd npn13G2 Nx=5 m=2 ; 10 emitters at about 0.55 mA each
+* cascode core, drawn, and its bypass's return to the ground frame
+xcore base emit mid casc cret coll gnd cascode_amp1
+lreturn cret return {lbase_amp1*lbase_scale}
+rreturn return gnd {rbase_amp1}
 xle emit ve ind_q l=30p ; degeneration sets the input resistance
-xq2 coll casc mid gnd npn13G2 Nx=5 m=2 ; same density as q1
 
 * cascode base at 0.7 vcc
 xrtop vcc casc gnd rppd w=0.8u l=5.5u ; 1.9k, 0.4 mA is enough for q2 base current this small, and pays for the driver divider
 xrbot casc gnd gnd rppd w=0.8u l=13.19u ; 4.4k, holds q2 vce under 1.7 V at 2.7 V
-xrdec casc cascdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the decoupling
-xcdec cascdec gnd cap_cmim w=25.82u l=25.82u ; 1 pF, low base impedance at 25 and 75 GHz
 
 * supply decoupling
 xrvcc vcc vccdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the supply resonance
@@ -39,16 +45,15 @@ xrshunt out gnd gnd rppd w=4u l=1.27u ; 100 ohm, damps the interstage resonance 
 xcin in base cap_cmim w=25.82u l=25.82u ; 1 pF dc block, near short at 75 GHz
 xrchoke vb base gnd rppd w=1u l=3.58u ; 1k, about 7x the bias cell output
 
-* cascode
-xq1 mid base emit gnd npn13G2 Nx=8 m=2 ; 16 emitters at about 0.55 mA each
+* cascode core, drawn, and its bypass's return to the ground frame
+xcore base emit mid casc cret coll gnd cascode_amp2
+lreturn cret return {lbase_amp2*lbase_scale}
+rreturn return gnd {rbase_amp2}
 xle emit ve ind_q l=4.3p ; light degeneration, gain is needed at ss_hot
-xq2 coll casc mid gnd npn13G2 Nx=8 m=2 ; same density as q1
 
 * cascode base at 0.75 vcc
 xrtop vcc casc gnd rppd w=1.6u l=4.54u ; 775 ohm, divider near 0.8 mA
 xrbot casc gnd gnd rppd w=1.6u l=14.15u ; 2.3k, base high enough that q2's peak vcb stays under 3.8 V at ff_cold
-xrdec casc cascdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the decoupling
-xcdec cascdec gnd cap_cmim w=25.82u l=25.82u ; 1 pF, low base impedance at 25 and 75 GHz
 
 * supply decoupling
 xrvcc vcc vccdec gnd rsil w=4u l=0.5u ; about 3 ohm, damps the supply resonance
