@@ -25,17 +25,25 @@ xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
 
 .control
 set num_threads=1
-save v(param_vdd) v(iref_drv) v(iref_amp1) v(iref_amp2) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
+
+* each stage's current is its emitter inductor's, both branches, outside the drawn core
+set stages = ( driver amp1 amp2 )
+set inductors = ( xdut.xdriver.xlemit xdut.xamp.xstage1.xle xdut.xamp.xstage2.xle )
 
 * at the corner's own temperature and supply
+save v(param_vdd) v(iref_drv) v(iref_amp1) v(iref_amp2)
+foreach inductor $inductors
+  save @r.{$inductor}.rseries[i] @r.{$inductor}.rshunt[i]
+end
 tran 20p 10n
 let supply = v(param_vdd)[0]
-let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
-meas tran iq_driver_run avg emitter_driver from=5n to=10n
-let emitter_amp1 = -1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ie]
-meas tran iq_amp1_run avg emitter_amp1 from=5n to=10n
-let emitter_amp2 = -1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
-meas tran iq_amp2_run avg emitter_amp2 from=5n to=10n
+let index = 0
+foreach stage $stages
+  let index = index + 1
+  set inductor = $inductors[$&index]
+  let emitter_ma = 1000*(@r.{$inductor}.rseries[i] + @r.{$inductor}.rshunt[i])
+  meas tran iq_{$stage}_run avg emitter_ma from=5n to=10n
+end
 let highest = vecmax(v(iref_drv))
 if vecmax(v(iref_amp1)) > highest
   let highest = vecmax(v(iref_amp1))
@@ -49,31 +57,31 @@ let headroom = supply - highest
 alterparam vdd = 2.5
 reset
 option temp=27
-save v(param_vdd) v(iref_drv) v(iref_amp1) v(iref_amp2) @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
+foreach inductor $inductors
+  save @r.{$inductor}.rseries[i] @r.{$inductor}.rshunt[i]
+end
 tran 20p 10n
-let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
-meas tran iq_driver_ref avg emitter_driver from=5n to=10n
-let emitter_amp1 = -1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ie]
-meas tran iq_amp1_ref avg emitter_amp1 from=5n to=10n
-let emitter_amp2 = -1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
-meas tran iq_amp2_ref avg emitter_amp2 from=5n to=10n
+let index = 0
+foreach stage $stages
+  let index = index + 1
+  set inductor = $inductors[$&index]
+  let emitter_ma = 1000*(@r.{$inductor}.rseries[i] + @r.{$inductor}.rshunt[i])
+  meas tran iq_{$stage}_ref avg emitter_ma from=5n to=10n
+end
 
-let drift_driver = 100*abs(tran1.iq_driver_run/iq_driver_ref - 1)
-let drift_amp1 = 100*abs(tran1.iq_amp1_run/iq_amp1_ref - 1)
-let drift_amp2 = 100*abs(tran1.iq_amp2_run/iq_amp2_ref - 1)
-let iq_driver = tran1.iq_driver_run
-let iq_amp1 = tran1.iq_amp1_run
-let iq_amp2 = tran1.iq_amp2_run
+foreach stage $stages
+  let value = tran1.iq_{$stage}_run
+  echo "iq_{$stage}_ma = $&value"
+end
+foreach stage $stages
+  let value = iq_{$stage}_ref
+  echo "iq_{$stage}_ref_ma = $&value"
+end
+foreach stage $stages
+  let value = 100*abs(tran1.iq_{$stage}_run/iq_{$stage}_ref - 1)
+  echo "drift_{$stage}_pct = $&value"
+end
 let headroom_volts = tran1.headroom
-echo "iq_driver_ma = $&iq_driver"
-echo "iq_amp1_ma = $&iq_amp1"
-echo "iq_amp2_ma = $&iq_amp2"
-echo "iq_driver_ref_ma = $&iq_driver_ref"
-echo "iq_amp1_ref_ma = $&iq_amp1_ref"
-echo "iq_amp2_ref_ma = $&iq_amp2_ref"
-echo "drift_driver_pct = $&drift_driver"
-echo "drift_amp1_pct = $&drift_amp1"
-echo "drift_amp2_pct = $&drift_amp2"
 echo "headroom_v = $&headroom_volts"
 .endc
 .end

@@ -31,22 +31,52 @@ xdriver rfin_mirror drive vcc vb_driver 0 0 driver
 xtripler drive third 0 tripler
 xamp third rfout_mirror vcc vb_amp1 0 vb_amp2 0 0 amp75
 
+* q4 also feeds its cell's standing load (rppd w=0.5u l=9u from vb to ve, and ve is gnd), which a
+* bench cannot name inside the drawn cell, so a copy across the same voltage carries that share
+ecopy_driver copy_driver 0 xdut.vb_driver 0 1
+xcopy_driver copy_driver 0 0 rppd w=0.5u l=9u
+ecopy_amp1 copy_amp1 0 xdut.vb_amp1 0 1
+xcopy_amp1 copy_amp1 0 0 rppd w=0.5u l=9u
+ecopy_amp2 copy_amp2 0 xdut.vb_amp2 0 1
+xcopy_amp2 copy_amp2 0 0 rppd w=0.5u l=9u
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie] @q.xdriver.xq1.qnpn13g2[ie] @q.xamp.xstage1.xq1.qnpn13g2[ie] @q.xamp.xstage2.xq1.qnpn13g2[ie] v(vcc) v(param_vdd) v(iref_driver) v(xdut.vb_driver) v(xdut.base_driver) v(xdut.emitter_driver) v(xdut.xbias_driver.x) v(xdut.xbias_driver.mirror) v(xdut.xbias_driver.pbias) @q.xdut.xbias_driver.xq3.qnpn13g2[ic] @q.xdut.xbias_driver.xq4.qnpn13g2[ic] @q.xdut.xbias_driver.xqa.qnpn13g2[ic] @q.xdut.xbias_driver.xqf.qnpn13g2[ic] v(iref_amp1) v(xdut.vb_amp1) v(xdut.base_amp1) v(xdut.emitter_amp1) v(xdut.xbias_amp1.x) v(xdut.xbias_amp1.mirror) v(xdut.xbias_amp1.pbias) @q.xdut.xbias_amp1.xq3.qnpn13g2[ic] @q.xdut.xbias_amp1.xq4.qnpn13g2[ic] @q.xdut.xbias_amp1.xqa.qnpn13g2[ic] @q.xdut.xbias_amp1.xqf.qnpn13g2[ic] v(iref_amp2) v(xdut.vb_amp2) v(xdut.base_amp2) v(xdut.emitter_amp2) v(xdut.xbias_amp2.x) v(xdut.xbias_amp2.mirror) v(xdut.xbias_amp2.pbias) @q.xdut.xbias_amp2.xq3.qnpn13g2[ic] @q.xdut.xbias_amp2.xq4.qnpn13g2[ic] @q.xdut.xbias_amp2.xqa.qnpn13g2[ic] @q.xdut.xbias_amp2.xqf.qnpn13g2[ic]
+
+* each stage's block and emitter inductor, in both chains; the inductor's two branches carry the
+* stage current outside the drawn core
+set stages = ( driver amp1 amp2 )
+set blocks = ( xdriver xamp.xstage1 xamp.xstage2 )
+set inductors = ( xlemit xle xle )
+save v(vcc) v(param_vdd)
+let index = 0
+foreach stage $stages
+  let index = index + 1
+  set block = $blocks[$&index]
+  set inductor = $inductors[$&index]
+  save @r.xdut.{$block}.{$inductor}.rseries[i] @r.xdut.{$block}.{$inductor}.rshunt[i]
+  save @r.{$block}.{$inductor}.rseries[i] @r.{$block}.{$inductor}.rshunt[i]
+  save v(iref_{$stage}) v(xdut.vb_{$stage}) v(xdut.base_{$stage}) v(xdut.emitter_{$stage})
+  save v(xdut.xbias_{$stage}.x) v(xdut.xbias_{$stage}.mirror) v(xdut.xbias_{$stage}.pbias)
+  save @n.xdut.xtrim_{$stage}.xrbase.nr1[ibody] @n.xdut.xtrim_{$stage}.xremit.nr1[ibody] @n.xdut.{$block}.xrchoke.nr1[ibody]
+  save @c.xdut.cwire_{$stage}[i] @n.xcopy_{$stage}.nr1[ibody] @b.xref_{$stage}.bref[i] @c.xref_{$stage}.cout[i]
+end
+
 foreach temperature -40 -15 0 27 50 75 100 125
   option temp=$temperature
   tran 20p 10n
-  let cell_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
-  let cell_amp1 = -1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ie]
-  let cell_amp2 = -1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
-  let mirror_driver = -1000*@q.xdriver.xq1.qnpn13g2[ie]
-  let mirror_amp1 = -1000*@q.xamp.xstage1.xq1.qnpn13g2[ie]
-  let mirror_amp2 = -1000*@q.xamp.xstage2.xq1.qnpn13g2[ie]
   let supply = v(param_vdd)[0]
   echo "temp_c = $temperature"
   echo "vdd_v = $&supply"
+  let index = 0
+  foreach stage $stages
+    let index = index + 1
+    set block = $blocks[$&index]
+    set inductor = $inductors[$&index]
+    let cell_{$stage} = 1000*(@r.xdut.{$block}.{$inductor}.rseries[i] + @r.xdut.{$block}.{$inductor}.rshunt[i])
+    let mirror_{$stage} = 1000*(@r.{$block}.{$inductor}.rseries[i] + @r.{$block}.{$inductor}.rshunt[i])
+  end
   foreach column cell_driver cell_amp1 cell_amp2 mirror_driver mirror_amp1 mirror_amp2
     meas tran iq_{$column} avg $column from=5n to=10n
     let value = iq_{$column}
@@ -54,7 +84,10 @@ foreach temperature -40 -15 0 27 50 75 100 125
   end
 
   * bias-cell junctions at rest, compensated chain
-  foreach stage driver amp1 amp2
+  let index = 0
+  foreach stage $stages
+    let index = index + 1
+    set block = $blocks[$&index]
     let vce_qa = v(iref_{$stage})
     let vcb_qa = v(iref_{$stage}) - v(xdut.xbias_{$stage}.mirror)
     let vce_qf = v(vcc) - v(xdut.xbias_{$stage}.mirror)
@@ -65,10 +98,6 @@ foreach temperature -40 -15 0 27 50 75 100 125
     let vcb_q3 = v(xdut.xbias_{$stage}.x) - v(xdut.base_{$stage})
     let vce_q4 = v(vcc) - v(xdut.vb_{$stage})
     let vcb_q4 = v(vcc) - v(xdut.xbias_{$stage}.x)
-    let ic_qa = 1000*@q.xdut.xbias_{$stage}.xqa.qnpn13g2[ic]
-    let ic_qf = 1000*@q.xdut.xbias_{$stage}.xqf.qnpn13g2[ic]
-    let ic_q3 = 1000*@q.xdut.xbias_{$stage}.xq3.qnpn13g2[ic]
-    let ic_q4 = 500*@q.xdut.xbias_{$stage}.xq4.qnpn13g2[ic]
     foreach device qa qf qb q3 q4
       meas tran vce_bias_{$stage}_{$device} max vce_{$device} from=5n to=10n
       meas tran vcb_bias_{$stage}_{$device} max vcb_{$device} from=5n to=10n
@@ -77,7 +106,14 @@ foreach temperature -40 -15 0 27 50 75 100 125
       let value = vcb_bias_{$stage}_{$device}
       echo "vcb_bias_{$stage}_{$device}_quiescent_v = $&value"
     end
-    foreach device qa qf q3 q4
+
+    * bias cell's currents, from the elements around it as in the chain; qf has no figure, because
+    * its collector is on vcc and its emitter on an inner net
+    let base_resistor = @n.xdut.xtrim_{$stage}.xrbase.nr1[ibody]
+    let ic_q3 = 1000*(base_resistor - @n.xdut.xtrim_{$stage}.xremit.nr1[ibody])
+    let ic_q4 = 500*(@c.xdut.cwire_{$stage}[i] - base_resistor - @n.xdut.{$block}.xrchoke.nr1[ibody] - @n.xcopy_{$stage}.nr1[ibody])
+    let ic_qa = 1000*(@b.xref_{$stage}.bref[i] - @c.xref_{$stage}.cout[i])
+    foreach device qa q3 q4
       meas tran ic_bias_{$stage}_{$device} max ic_{$device} from=5n to=10n
       let value = ic_bias_{$stage}_{$device}
       echo "ic_bias_{$stage}_{$device}_quiescent_ma_per_emitter = $&value"

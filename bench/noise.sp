@@ -1,11 +1,15 @@
 wesmul noise of the driver and amp75 at their operating points
 
 * a template: wesmul/phase_noise.py fills in the placeholders and runs the result in its own folder
-.include @HEADER@
 .include @NETLIST@
 .include @ROOT@/bench/ref100u.sp
+.include @ROOT@/design/driver.sp
+.include @ROOT@/design/amp75.sp
 .include @ROOT@/design/tripler.sp
 .include @ROOT@/design/wesmul.sp
+
+* the header last, because the last .param wins and driver.sp and amp75.sp set lbase_scale too
+.include @HEADER@
 
 vcc vcc 0 {vdd}
 
@@ -43,7 +47,16 @@ option sparse
 set wr_singlescale
 set wr_vecnames
 
-* conductance of each block's load at its carrier (fin and 3 fin), and the quiescent stage currents
+* quiescent stage currents, from both branches of each emitter inductor, which a resistor gives
+* in an operating point but not after an .ac
+op
+let iq_driver_a = @r.xdriver.xlemit.rseries[i] + @r.xdriver.xlemit.rshunt[i]
+let iq_amp1_a = @r.xamp.xstage1.xle.rseries[i] + @r.xamp.xstage1.xle.rshunt[i]
+let iq_amp2_a = @r.xamp.xstage2.xle.rseries[i] + @r.xamp.xstage2.xle.rshunt[i]
+print iq_driver_a iq_amp1_a iq_amp2_a
+destroy all
+
+* conductance of each block's load at its carrier (fin and 3 fin)
 ac lin 3 @DRIVER_CARRIER@ @AMP_CARRIER@
 let driver_carrier_hz = real(frequency[0])
 let amp75_carrier_hz = real(frequency[2])
@@ -51,11 +64,7 @@ let conductance = real(i(vprobe_driver)/v(drive))
 let driver_load_s = conductance[0]
 let conductance = real(i(vprobe_amp)/v(rfout))
 let amp75_load_s = conductance[2]
-let iq_driver_a = @q.xdriver.xq1.qnpn13g2[ic]
-let iq_amp1_a = @q.xamp.xstage1.xq1.qnpn13g2[ic]
-let iq_amp2_a = @q.xamp.xstage2.xq1.qnpn13g2[ic]
 print driver_carrier_hz amp75_carrier_hz driver_load_s amp75_load_s
-print iq_driver_a iq_amp1_a iq_amp2_a
 destroy all
 
 * output noise around each carrier, 100 kHz steps

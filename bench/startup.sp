@@ -23,14 +23,24 @@ xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save @q.xdut.xdriver.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage1.xq1.qnpn13g2[ie] @q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
+
+* each stage's current is its emitter inductor's, both branches, outside the drawn core
+set stages = ( driver amp1 amp2 )
+set inductors = ( xdut.xdriver.xlemit xdut.xamp.xstage1.xle xdut.xamp.xstage2.xle )
+foreach inductor $inductors
+  save @r.{$inductor}.rseries[i] @r.{$inductor}.rshunt[i]
+end
 tran 1n 3u 0 1n
-let emitter_driver = -1000*@q.xdut.xdriver.xq1.qnpn13g2[ie]
-let emitter_amp1 = -1000*@q.xdut.xamp.xstage1.xq1.qnpn13g2[ie]
-let emitter_amp2 = -1000*@q.xdut.xamp.xstage2.xq1.qnpn13g2[ie]
+
+let index = 0
+foreach stage $stages
+  let index = index + 1
+  set inductor = $inductors[$&index]
+  let emitter_{$stage} = 1000*(@r.{$inductor}.rseries[i] + @r.{$inductor}.rshunt[i])
+end
 wrdata startup.txt emitter_driver emitter_amp1 emitter_amp2
 let worst = 0
-foreach stage driver amp1 amp2
+foreach stage $stages
   meas tran early_$stage find emitter_$stage at=2u
   meas tran final_$stage avg emitter_$stage from=2.9u to=3u
   let error = 100*abs(early_$stage/final_$stage - 1)

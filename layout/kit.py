@@ -34,6 +34,8 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 EXTBLOCK = (111, 0)
 
 # pin shapes and their labels: drawing layer to (pin, text)
@@ -44,6 +46,7 @@ PIN = {
     METAL4: ((50, 2), (50, 25)),
     METAL5: ((67, 2), (67, 25)),
     TOPMETAL1: ((126, 2), (126, 25)),
+    TOPMETAL2: ((134, 2), (134, 25)),
 }
 
 
@@ -119,3 +122,87 @@ def pin(cell, layer, name, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin_layer[0], datatype=pin_layer[1]))
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text_layer[0], texttype=text_layer[1]))
+
+
+# metal levels 1 to 7 (Metal1 to TopMetal2) and the cuts between them
+METALS = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
+CUTS = (VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2)
+
+# cut size, space, space inside an array of more than three rows and columns, and metal enclosure
+CUT_RULES = {
+    VIA1: (0.19, 0.22, 0.29, 0.06),
+    VIA2: (0.19, 0.22, 0.29, 0.06),
+    VIA3: (0.19, 0.22, 0.29, 0.06),
+    VIA4: (0.19, 0.22, 0.29, 0.06),
+    TOPVIA1: (0.42, 0.42, 0.42, 0.42),
+    TOPVIA2: (0.9, 1.06, 1.06, 0.5),
+}
+
+
+def cuts(cell, layer, x0, y0, x1, y1):
+    """An array of cuts centred in the box, kept inside it by the enclosure; returns the count."""
+    size, space, array_space, margin = CUT_RULES[layer]
+
+    def fit(span, gap):
+        return max(0, int((span - 2 * margin + gap + 1e-9) // (size + gap)))
+
+    columns, rows = fit(x1 - x0, space), fit(y1 - y0, space)
+    column_space = space
+    if columns > 3 and rows > 3:
+        column_space = array_space
+        columns = fit(x1 - x0, column_space)
+    left = snap((x0 + x1 - columns * size - (columns - 1) * column_space) / 2)
+    bottom = snap((y0 + y1 - rows * size - (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = snap(left + column * (size + column_space))
+            y = snap(bottom + row * (size + space))
+            box(cell, layer, x, y, x + size, y + size)
+    return columns * rows
+
+
+def stack(cell, low, high, x0, y0, x1, y1):
+    """Metal from level low to level high (1 Metal1 to 7 TopMetal2) over one box, with its cuts;
+    returns the number of cuts at each level, lowest first."""
+    counts = []
+    for level in range(low, high + 1):
+        box(cell, METALS[level - 1], x0, y0, x1, y1)
+        if level < high:
+            counts.append(cuts(cell, CUTS[level - 1], x0, y0, x1, y1))
+    return counts
+
+
+def path_length(path):
+    return sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(path, path[1:]))
+
+
+def tree(leaves, levels):
+    """Paths from the root to every leaf of a balanced binary tree with one horizontal wire per level.
+
+    Each node sits where its two branches are equally long, so every leaf is the same distance from
+    the root; the leaves are given left to right, as many as a power of two.
+    """
+    nodes = [[[leaf]] for leaf in leaves]
+    for level in levels:
+        parents = []
+        for first in range(0, len(nodes), 2):
+            left, right = nodes[first:first + 2]
+            (x1, y1), (x2, y2) = left[0][0], right[0][0]
+            reach1 = abs(level - y1) + path_length(left[0])
+            reach2 = abs(level - y2) + path_length(right[0])
+            x = snap((x1 + x2 + reach2 - reach1) / 2)
+            if not x1 <= x <= x2:
+                raise RuntimeError(f"no balanced node between {x1} and {x2} um")
+            parents.append([[(x, level), (x1, level)] + path for path in left]
+                           + [[(x, level), (x2, level)] + path for path in right])
+        nodes = parents
+    if len(nodes) != 1:
+        raise RuntimeError(f"{len(leaves)} leaves make no binary tree with {len(levels)} levels")
+    return nodes[0]
+
+
+def wire(cell, layer, path, width):
+    """Rectangles of the given width along a Manhattan path, each end reaching half a width beyond."""
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(path, path[1:]):
+        box(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)

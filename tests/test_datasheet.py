@@ -99,3 +99,32 @@ def test_model_curve_keeps_refusals():
     assert np.all(np.isnan(values[2:]))
     assert [x for x, _ in refused] == [5.0, 6.0]
     assert "fitted" in refused[0][1]
+
+
+def test_bias_currents_outside_the_cell():
+    figures = {}
+    for stage, device, *_ in datasheet.AMPLIFIER_HBTS:
+        for kind in ("vce", "vcb"):
+            figures[f"{kind}_{stage}_{device}_peak_v"] = 1.0
+        figures[f"ic_{stage}_{device}_peak_ma_per_emitter"] = 1.0
+    for diode in ("diode1", "diode2"):
+        figures[f"vcb_reverse_{diode}_peak_v"] = 1.0
+        figures[f"ic_{diode}_peak_ma_per_emitter"] = 1.0
+    for stage in datasheet.STAGES:
+        for device in datasheet.BIAS_DEVICES:
+            for kind in ("vce", "vcb"):
+                figures[f"{kind}_bias_{stage}_{device}_peak_v"] = 1.0
+            if device not in datasheet.UNREAD:
+                figures[f"ic_bias_{stage}_{device}_peak_ma_per_emitter"] = 0.2
+    sheet = object.__new__(datasheet.Datasheet)
+    sheet.chain = {corner: figures for corner in datasheet.CORNERS}
+
+    table, driven = sheet.stress()
+    assert driven
+    rows = {line.split(" | ")[0]: line for line in table.splitlines()}
+    assert "not read" in rows["| bias cell Qf"] and "not read" in rows["| bias cell Qb"]
+    assert "0.20 (tt, driver)" in rows["| bias cell Q4"]
+
+    del figures["ic_bias_amp1_q3_peak_ma_per_emitter"]
+    with pytest.raises(datasheet.InputError, match="ic_bias_amp1_q3"):
+        sheet.stress()

@@ -66,6 +66,12 @@ BIAS_HBTS = {
     "qb": ("Qb", 5, "Qf's emitter, as Qa"),
 }
 
+# bias-cell HBTs whose current no element outside the drawn cell carries, so no bench reads it
+UNREAD = {
+    "qf": "collector on vcc, emitter on an inner net",
+    "qb": "collector on an inner net",
+}
+
 
 class InputError(RuntimeError):
     """An input of the datasheet is missing or unreadable."""
@@ -514,8 +520,8 @@ class Datasheet:
                 vce = self.sweep_worst(f"vce_bias_{{}}_{device}_quiescent_v")
                 vcb = self.sweep_worst(f"vcb_bias_{{}}_{device}_quiescent_v")
                 run = "iq_sweep, quiescent"
-            if device == "qb":
-                current_text = "not probed (unnamed extracted instances)"
+            if device in UNREAD:
+                current_text = f"not read ({UNREAD[device]})"
             elif driven:
                 current = max((self.chain_worst(f"ic_bias_{stage}_{device}_peak_ma_per_emitter") + (stage,)
                                for stage in STAGES), key=lambda entry: entry[1])

@@ -1,1 +1,1 @@
-"""WESMUL measurement code: harmonic power and two-port stability."""
+"""WESMUL behavioural model, its command benches and the measurement code of the benches."""

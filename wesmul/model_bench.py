@@ -90,14 +90,12 @@ def table_header(header, folder, temp, vdd):
 
 
 def includes(header, netlist, vdd):
-    lines = [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(ROOT, 'bench', 'ref100u.sp')}",
-        f".include {os.path.join(ROOT, 'design', 'tripler.sp')}",
-        f".include {os.path.join(ROOT, 'design', 'wesmul.sp')}",
-        f"vcc vcc 0 {vdd:g}",
-    ]
+    """The listed cells, the blocks that place them, and the header last, because the last .param
+    wins and driver.sp and amp75.sp set lbase_scale too."""
+    blocks = ("driver.sp", "amp75.sp", "tripler.sp", "wesmul.sp")
+    lines = [f".include {netlist}", f".include {os.path.join(ROOT, 'bench', 'ref100u.sp')}"]
+    lines += [f".include {os.path.join(ROOT, 'design', name)}" for name in blocks]
+    lines += [f".include {header}", f"vcc vcc 0 {vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -207,7 +205,8 @@ def sense_cases(temp, vdd):
 def sense_deck(header, netlist, temp, vdd):
     """Quiescent currents from a transient, then small-signal gains, at each temperature and supply."""
     cases = sense_cases(temp, vdd)
-    emitters = {"driver": "xdriver.xq1", "amp1": "xamp.xstage1.xq1", "amp2": "xamp.xstage2.xq1"}
+    # each stage's current from both branches of its emitter inductor, outside the drawn core
+    inductors = {"driver": "xdriver.xlemit", "amp1": "xamp.xstage1.xle", "amp2": "xamp.xstage2.xle"}
     lines = ["wesmul model sensitivities",
              includes(header, netlist, vdd).replace(f"vcc vcc 0 {vdd:g}", "vcc vcc 0 {vsupply}"),
              f".param vsupply = {vdd:g}",
@@ -218,11 +217,11 @@ def sense_deck(header, netlist, temp, vdd):
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (case_temp, case_vdd) in enumerate(cases):
         lines += [f"alterparam vsupply = {case_vdd:g}", "reset", f"option temp={case_temp:g}",
-                  "save " + " ".join(f"@q.{name}.qnpn13g2[ie]" for name in emitters.values())
+                  "save " + " ".join(f"@r.{name}.rseries[i] @r.{name}.rshunt[i]" for name in inductors.values())
                   + " v(drv_out) v(amp_out) v(amp_in)",
                   "tran 20p 2n"]
-        for stage, name in emitters.items():
-            lines += [f"let emitter = -1000*@q.{name}.qnpn13g2[ie]",
+        for stage, name in inductors.items():
+            lines += [f"let emitter = 1000*(@r.{name}.rseries[i] + @r.{name}.rshunt[i])",
                       f"meas tran iq_{stage}_{index} avg emitter from=1n to=2n",
                       f"echo \"case{index}.iq_{stage}_ma = $&iq_{stage}_{index}\""]
         lines += [f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}", f"wrdata ac{index}.txt v(drv_out) v(amp_out) v(amp_in)"]

@@ -184,7 +184,7 @@ def run_noise(workdir, header, netlist, fin):
         load at carrier plus offset}, the carrier being fin for the driver and 3 fin for amp75
       driver_load_s, amp75_load_s: real part of each load's admittance at its carrier
       resistor_ratio: {rppd, plain_rppd, rsil, plain_rsil: open-circuit noise over 4kTR}
-      stage_a: quiescent collector current of each Q1
+      stage_a: quiescent current of each stage, from its emitter inductor
       temp_c, fin_hz
     """
     if not (math.isfinite(fin) and fin > 2 * SPAN):
@@ -229,7 +229,7 @@ def measure(workdir, log, fin):
     stage_a = {stage: figures[f"iq_{stage}_a"] for stage in ("driver", "amp1", "amp2")}
     for stage, current in stage_a.items():
         if current < LEAST_STAGE_A:
-            raise NoiseError(f"{stage} Q1 draws {current * 1e3:.3f} mA at the operating point, which is dead")
+            raise NoiseError(f"{stage} draws {current * 1e3:.3f} mA at the operating point, which is dead")
 
     noise = {"fin_hz": fin, "stage_a": stage_a}
     for block in ("driver", "amp75"):

@@ -248,11 +248,18 @@ three stages.
 
 ## Using it
 
-The project needs these tools on the machine: ngspice with the IHP SG13G2 kit under $PDK_ROOT, the
-sign-off command `signoff`, GNU make and Python 3 with numpy, scipy, scikit-rf, pytest, gdstk,
-klayout and matplotlib (requirements.txt). `signoff` is the project's sign-off: its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending.
+On a machine with ngspice, the IHP SG13G2 kit under $PDK_ROOT, the sign-off command `signoff`,
+GNU make and Python 3, a fresh clone needs two commands:
+
+```
+make bench    # the chain at tt: output power, rejections, currents and stresses
+make test     # pytest, the layouts and signoff run on every configuration in signoff/
+```
+
+The first make builds the project's own Python environment in .venv from requirements.txt, where
+every version is pinned, and every target runs in it. Nothing else is installed by hand. `signoff`
+is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 | command | what it does |
 |---|---|
