@@ -2,10 +2,11 @@
 
 .include ind_q.sp
 
-* the bypass's drawn return: strap and via stacks, inductance and resistance of its metal
+* the bypass loop as drawn, which extraction does not see: casc wiring to the capacitor, its Metal5
+* return and 90 via stacks to cret (bypass_loop_ph and return_mohm of layout/cascode.py)
 .param lbase_scale = 1
-.param lbase_driver = 10p
-.param rbase_driver = 0.1
+.param lbase_driver = 7.5p
+.param rbase_driver = 0.25
 
 .subckt driver rfin rfout vcc vb ve gnd
 
@@ -30,4 +31,9 @@ xrbottom base2 gnd gnd rppd w=5.1u l=11.6u ; 607 ohm, q2 vce under 1.7 v at 2.7 
 xlcol vcc col ind_q l=300p ; resonates the collector capacitance
 xcout col rfout cap_cmim w=11.5u l=11.5u ; 200 ff, lifts 50 ohm to the load line
 xrout rfout gnd gnd rppd w=1u l=1.65u ; 500 ohm, terminates the port below band
+
+* output damper: the drawn core's collector wiring leaves the output nearly lossless above 100 GHz,
+* where mu is 1/|s22|; 50 ohm through 30 fF loads it there and costs 0.2 dB at fin
+xrdamp rfout damp gnd rsil w=1u l=6u ; 50 ohm
+xcdamp damp gnd cap_cmim w=4.47u l=4.47u ; 30 fF, 210 ohm at fin and 41 ohm at 130 GHz
 .ends driver
