@@ -62,6 +62,17 @@ crossings: layout
 	-signoff sim crossings/crossings.toml chain iq stab loop startup --corner $(crossing_corners) --samples 0 --out build/crossings
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
 
+# one stage's base bypass swept over capacitance, series resistance and its return's inductance, at tt
+# and ff_cold, outside CI; doc/ctune.md keeps the other stages' tables from their last runs
+ctune_stages := driver amp1 amp2
+ctune_stage = $(if $(filter 1,$(words $(STAGE))),$(filter $(STAGE),$(ctune_stages)))
+
+.PHONY: ctune
+ctune: layout
+	$(if $(ctune_stage),,$(error STAGE='$(STAGE)' is none of $(ctune_stages): make ctune STAGE=amp1, for example))
+	signoff sim ctune/ctune.toml ctune --corner tt,ff_cold --at stage=$(STAGE) -j 2 --out build/ctune/$(STAGE)
+	$(PYTHON) tools/ctune_table.py build/ctune/$(STAGE) $(STAGE) doc/ctune.md
+
 # the model's tables, fitted at each corner and committed as wesmul/tables/CORNER.json
 # each model run keeps two ngspice busy; fin is pinned because the band row's other fins make no
 # table of their own, while the 80 C row's runs still come along; a missing or stale committed table
@@ -75,12 +86,13 @@ model: layout
 	$(PYTHON) tools/model_tables.py build/model wesmul/tables "$(model_run)"
 
 # the drawn core, and its pictures for the README (doc/*.png are generated here)
-drawn_cells := tripler_core bias_cell
+drawn_cells := tripler_core bias_cell cascode_driver cascode_amp1 cascode_amp2
 
 layout: $(environment)
 	mkdir -p build/gds
 	@set -e; for cell in $(drawn_cells); do \
-	  echo "$(PYTHON) layout/$$cell.py build/gds/$$cell.gds"; $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; \
+	  case $$cell in cascode_*) script="layout/cascode.py $$cell";; *) script=layout/$$cell.py;; esac; \
+	  echo "$(PYTHON) $$script build/gds/$$cell.gds"; $(PYTHON) $$script build/gds/$$cell.gds; \
 	  $(PYTHON) tools/layout_png.py $$cell build/gds/$$cell.gds doc/$$cell.png; done
 
 # capacitance-only netlists in build/extracted, then the kit's drc on each cell

@@ -4,9 +4,11 @@ Design review
 The plan of WESMUL was reviewed by reading and hand calculation before any circuit was drawn, and a
 second reading of the plan raised two more cases. Findings 13 to 18 come from a review of the first
 cut's waveforms and of the plan for the drawn core, and 19 and 20 from the review of the plan for the
-model and the bias comparison. Figures quoted for findings 1 to 12 are from the
-schematic, and those for 13 to 20 from the chain with the extracted tripler_core and bias_cell, from
-the bench that each row names (for 19, ``make iq-sweep``). Each finding below gives the failing case, its
+model and the bias comparison. Findings 21 to 29 come from the review of the signed-off design and
+of the plan for the drawn amplifier cores. Figures quoted for findings 1 to 12 are from the
+schematic, those for 13 to 20 from the chain with the extracted tripler_core and bias_cell, and those
+for 21 to 29 from benches with all five drawn cells extracted, from the bench that each row names
+(for 19, ``make iq-sweep``). Each finding below gives the failing case, its
 severity, the change made and the test or run of this project that covers it. Where a covering run
 is still open, signoff/pending lists it.
 
@@ -195,6 +197,83 @@ is still open, signoff/pending lists it.
        0.27 dB at 23 GHz, 0.10 dB at 80 C and 0 dB between the tables and the fresh fit.
      - model, model_band, model_temp and model_tables rows of signoff/wesmul.toml; the model fault
        (a decade slip in amp75's interstage capacitor, caught by model_pout at every corner)
+   * - 21
+     - A fresh clone could not run ``make test``, ``make layout`` or ``python -m wesmul.model``,
+       because scipy, scikit-rf, gdstk and pytest were missing and no command of the README installed
+       them, and requirements.txt pinned no version.
+     - serious: a new user stops at the first command
+     - Every make target depends on the project's own environment, .venv, which make builds from
+       requirements.txt on first use, with every package pinned to one version. The README's usage
+       opens with ``make bench`` and ``make test``, and .ci/run no longer installs anything of its
+       own for Python.
+     - .ci/run on a clean clone with an empty HOME, which runs ``make test``
+   * - 22
+     - signoff/pending gave one chain run as 380 CPU-seconds, a figure taken while other runs shared
+       the cores. On a clean clone, one run took 130 to 170 CPU-seconds and the whole of CI 71
+       CPU-minutes.
+     - moderate: a wrong figure
+     - Every CPU figure is the user time of one run, and the README and signoff/pending state what ran
+       beside it.
+     - chain_cpu on signoff/pending; the README's CI figures
+   * - 23
+     - Drawing the cascode cores renumbers Q1 and Q2, so every bench that read
+       @q.xdut.xdriver.xq1 and the like would stop, and the binding current rows with it. mid was no
+       pin, and the model bench listed driver and amp75, which would hide the drawn cores.
+     - high
+     - Every bench reads each stage's current from its emitter inductor's two branches, Q2's base
+       current from its divider's resistors less the bypass return's current, and every junction
+       voltage from the nets around the cell. mid is a pin. signoff/wesmul.toml and the model bench
+       list the five leaf cells alone, and the benches include driver.sp and amp75.sp as plain files.
+       Before anything was drawn, chain, iq, startup, iq_sweep and the model bench were run at tt on
+       the split cells and compared with the design before the split: the quiescent figures were
+       identical and the driven stage currents within 0.1 %.
+     - iq, startup, chain and model rows on the five drawn cells
+   * - 24
+     - The signed-off stability rested on an ideal ground under each cascode base. With 15 pH in
+       series with amp75's bypasses mu_amp75 fell from 1.129 to 0.933 at tt and 0.656 at ff_cold,
+       and 30 pH under the driver's gave 0.87 at ff_cold.
+     - high: an oscillating chain behind met rows
+     - The cascode cores are drawn (layout/cascode.py) with each bypass's bottom plate on a short
+       return to its own pin, cret. The return's inductance stands outside the cell, set from the
+       drawn bypass loop: 7.44, 5.00 and 5.19 pH (taken as 7.5, 5.0 and 5.2 pH) for the driver and
+       amp75's two stages.
+     - mu_driver and mu_amp75 on the drawn cells; the locked mu rows of signoff/cascode_driver.toml,
+       cascode_amp1.toml and cascode_amp2.toml
+   * - 25
+     - The base path modelled as ind_q adds a shunt loss that a strap and via stack do not have, and
+       damps the very resonance that is judged.
+     - high
+     - The return is a plain inductor with the resistance of its metal and via stacks (lreturn and
+       rreturn in driver.sp and amp75.sp, 0.25 and 0.32 ohm from the drawing).
+     - the mu rows on the drawn cells
+   * - 26
+     - No bypass survived a bracket of 0.5 to 2 times the path, because the path was not known.
+     - high
+     - The drawn return is short and wide with parallel via stacks (90 under the driver's
+       capacitor, 66 under each of amp75's), so the bracket covers the estimate's tolerance, 0.7 to
+       1.4 times. A bypass may carry its own series resistor, and amp75's keep their 3 ohm.
+     - mu_driver_lbase, mu_amp75_lbase and interstage_amp75_lbase at every corner
+   * - 27
+     - The gain and mu budgets conflict, because the gain enhancement is regeneration.
+     - medium
+     - The bypass is chosen by mu over the bracket first and by gain second. The driver's gain
+       budget, which stability leaves unmet, stands on signoff/pending with its best figure.
+     - doc/ctune.md (``make ctune``); signoff/pending
+   * - 28
+     - For the driver, a damped large capacitor beside a small one leaves the base resistive below
+       the band and costs 2 to 6 dB of gain.
+     - high
+     - The driver keeps its 2 pF bypass through 3 ohm on a short return. The drawn core's collector
+       wiring left the output nearly lossless above 100 GHz, so an output damper (50 ohm through
+       30 fF) holds mu_driver there.
+     - mu_driver rows; doc/ctune.md
+   * - 29
+     - A drawn core with its bypass inside and capacitance-only extraction has no place for the
+       return's inductance, so the locked cascode rows would judge the bypass on an ideal ground.
+     - high
+     - Each core has the pin cret, and the return's inductance sits outside the cell in driver.sp
+       and amp75.sp, so every configuration that places the extracted core has it.
+     - the locked mu rows of the three cascode configurations
 
 Smaller points were taken into the design as they stood. Every drift, error and margin is printed
 as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps

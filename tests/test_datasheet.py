@@ -128,3 +128,200 @@ def test_bias_currents_outside_the_cell():
     del figures["ic_bias_amp1_q3_peak_ma_per_emitter"]
     with pytest.raises(datasheet.InputError, match="ic_bias_amp1_q3"):
         sheet.stress()
+
+
+# cascode cores: the stab runs at the drawn returns and over the bracket
+
+STAB_PARTS = ("driver", "amp75", "amp75_stage1", "amp75_stage2")
+SWEEP = np.linspace(1e9, 150e9, 150)
+# least mu of each amplifier where it differs from 1.25, at 14 GHz for the driver and 92 GHz for amp75
+LEAST_MU = {
+    ("driver", "ff_cold", None): 1.12,
+    ("driver", "ff_cold", 0.7): 1.10,
+    ("driver", "ss_hot", 1.4): 1.11,
+    ("amp75", "ss_hot", None): 1.11,
+    ("amp75", "ff_cold", 1.4): 1.06,
+}
+DIP_GHZ = {"driver": 14, "amp75": 92}
+
+
+def write_two_port(path, s11, s12, s21, s22):
+    with open(path, "w") as handle:
+        handle.write("# Hz S RI R 50\n")
+        for row in zip(SWEEP, s11, s21, s12, s22):
+            values = [row[0]] + [part for value in row[1:] for part in (value.real, value.imag)]
+            handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
+
+
+def write_stab_run(folder, corner, scale):
+    # matched ports: mu = 1/|s12 s21|, and MAG = |s21|^2 while |s12 s21| < 1, else MSG = |s21/s12|
+    folder.mkdir(parents=True)
+    zero = np.zeros(len(SWEEP), dtype=complex)
+    for part in STAB_PARTS:
+        if part in DIP_GHZ:
+            least_mu = LEAST_MU.get((part, corner, scale), 1.25)
+            mu = least_mu + 0.3 * (1 - np.exp(-((SWEEP / 1e9 - DIP_GHZ[part]) / 20) ** 2))
+            s21 = 2.0 + zero
+            s12 = 1 / (mu * s21)
+        else:
+            s21 = 3.0 + zero
+            s12 = (0.5 if part == "amp75_stage1" else 1.25) / s21
+        write_two_port(folder / f"{part}.s2p", zero, s12, s21, zero)
+
+
+def write_stab_runs(spec, sim=False):
+    """The stab folders as signoff run names them, or as signoff sim --at lbase_scale=0.7,1,1.4 does."""
+    for corner in datasheet.CORNERS:
+        write_stab_run(spec / "stab" / (f"{corner}_lbase_scale_1.0" if sim else corner), corner, None)
+        for scale in (0.7, 1.4):
+            write_stab_run(spec / "stab" / f"{corner}_lbase_scale_{scale}", corner, scale)
+
+
+def write_design(root):
+    design = root / "design"
+    design.mkdir()
+    for cell, capacitor, resistor in (("cascode_driver", "w=20u l=20u", None),
+                                      ("cascode_amp1", "w=10u l=10u", "w=2u l=1u"),
+                                      ("cascode_amp2", "w=10u l=12u", "w=4u l=0.5u")):
+        lines = [f"* {cell}", f".subckt {cell} base emit mid casc cret coll gnd",
+                 "xq1 mid base emit gnd npn13G2 Nx=5 m=2"]
+        if resistor:
+            lines += [f"xrbypass casc bypass gnd rsil {resistor}", f"xcbypass bypass cret cap_cmim {capacitor}"]
+        else:
+            lines += [f"xcbypass casc cret cap_cmim {capacitor}"]
+        (design / f"{cell}.sp").write_text("\n".join(lines + [f".ends {cell}", ""]))
+    (design / "driver.sp").write_text(".param lbase_scale = 1\n.param lbase_driver = 9p\n.param rbase_driver = 0.4\n")
+    (design / "amp75.sp").write_text(".param lbase_scale = 1\n.param lbase_amp1 = 4.0p\n.param rbase_amp1 = 0.3\n"
+                                     ".param lbase_amp2 = 6p\n.param rbase_amp2 = 0.35\n")
+
+
+def stab_sheet(tmp_path, monkeypatch, sim=False):
+    signoff = tmp_path / "signoff"
+    write_stab_runs(signoff / "wesmul" / "spec", sim)
+    write_design(tmp_path)
+    monkeypatch.setattr(datasheet, "ROOT", str(tmp_path))
+    sheet = object.__new__(datasheet.Datasheet)
+    sheet.signoff = str(signoff)
+    sheet.spec = str(signoff / "wesmul" / "spec")
+    sheet.corners = {corner: {"process": corner[:2], "vdd": 2.5, "temp": 27, "params": {"fin": FIN}}
+                     for corner in datasheet.CORNERS}
+    sheet.bracket = [0.7, 1.4]
+    sheet.networks = {}
+    sheet.sources = []
+    sheet.staging = str(tmp_path)
+    return sheet
+
+
+def test_stab_folders_of_both_layouts(tmp_path):
+    run, sim = tmp_path / "run", tmp_path / "sim"
+    for folder in ("stab/tt", "stab/tt_lbase_scale_0.7", "stab/tt_lbase_scale_1.4"):
+        (run / folder).mkdir(parents=True)
+    for folder in ("stab/tt_lbase_scale_0.7", "stab/tt_lbase_scale_1.0", "stab/tt_lbase_scale_1.4"):
+        (sim / folder).mkdir(parents=True)
+    assert datasheet.stab_folder(str(run), "tt") == str(run / "stab" / "tt")
+    assert datasheet.stab_folder(str(run), "tt", 0.7) == str(run / "stab" / "tt_lbase_scale_0.7")
+    assert datasheet.stab_folder(str(sim), "tt") == str(sim / "stab" / "tt_lbase_scale_1.0")
+    assert datasheet.stab_folder(str(sim), "tt", 1.4) == str(sim / "stab" / "tt_lbase_scale_1.4")
+    with pytest.raises(datasheet.InputError, match="stab/ss_hot is missing.*make signoff"):
+        datasheet.stab_folder(str(run), "ss_hot")
+    with pytest.raises(datasheet.InputError, match="tt_lbase_scale_2.*make signoff"):
+        datasheet.stab_folder(str(run), "tt", 2)
+
+
+def test_bracket_scales():
+    config = datasheet.read_config(os.path.join(datasheet.ROOT, datasheet.CONFIG))
+    assert datasheet.bracket_scales(config) == [0.7, 1.4]
+    assert datasheet.bracket_scales({"spec": [{"name": "a", "at": {"lbase_scale": 1.2}},
+                                              {"name": "b", "at": {"lbase_scale": [0.5, 1.2]}}]}) == [0.5, 1.2]
+    with pytest.raises(datasheet.InputError, match="lbase_scale"):
+        datasheet.bracket_scales({"spec": [{"name": "a", "at": {"fin": [23e9]}}]})
+
+
+def test_bypass_as_drawn(tmp_path):
+    write_design(tmp_path)
+    # cmim 1.5 fF/um2 and 0.04 fF/um of edge; rsil 7 ohm/sq over (w + 0.01 um) and 4.5 ohm um at each end
+    driver = datasheet.bypass(str(tmp_path), "driver")
+    assert driver["capacitance_ff"] == pytest.approx(1.5 * 400 + 0.04 * 80)
+    assert driver["resistance_ohm"] == 0
+    assert driver["inductance_ph"] == pytest.approx(9.0)
+    assert driver["return_ohm"] == pytest.approx(0.4)
+    amp1 = datasheet.bypass(str(tmp_path), "amp1")
+    assert amp1["capacitance_ff"] == pytest.approx(1.5 * 100 + 0.04 * 40)
+    assert amp1["resistance_ohm"] == pytest.approx(7 * 1 / 2.01 + 2 * 4.5 / 2)
+    assert (amp1["cap_w_um"], amp1["rsil_w_um"], amp1["rsil_l_um"]) == (10, 2, 1)
+    amp2 = datasheet.bypass(str(tmp_path), "amp2")
+    assert amp2["inductance_ph"] == pytest.approx(6.0)
+    assert amp2["return_ohm"] == pytest.approx(0.35)
+
+    amp75 = tmp_path / "design" / "amp75.sp"
+    amp75.write_text(amp75.read_text().replace(".param rbase_amp2 = 0.35\n", ""))
+    with pytest.raises(datasheet.InputError, match="rbase_amp2"):
+        datasheet.bypass(str(tmp_path), "amp2")
+    (tmp_path / "design" / "cascode_amp1.sp").write_text(".subckt cascode_amp1 a b\n.ends\n")
+    with pytest.raises(datasheet.InputError, match="cap_cmim on cret"):
+        datasheet.bypass(str(tmp_path), "amp1")
+
+
+@pytest.mark.parametrize("sim", [False, True])
+def test_cascode_table(tmp_path, monkeypatch, sim):
+    sheet = stab_sheet(tmp_path, monkeypatch, sim)
+    table = sheet.cascodes()
+    header, _, driver, amp1, amp2 = table.splitlines()
+    assert "least mu, 0.7 to 1.4 times" in header
+    cells = [cell.strip() for cell in driver.split("|")[1:-1]]
+    assert cells[:6] == ["driver", "cap_cmim 20 x 20 um", "603", "0.00", "9.0", "0.40"]
+    assert cells[6:] == ["1.120 (ff_cold, 14 GHz)", "1.100 (ff_cold, 0.7 times, 14 GHz)",
+                         "6.0 (driver at 25 GHz)", "MAG 6.0"]
+    cells = [cell.strip() for cell in amp1.split("|")[1:-1]]
+    assert cells[1] == "cap_cmim 10 x 10 um, rsil 2 x 1 um"
+    assert cells[6:] == ["1.110 (ss_hot, 92 GHz)", "1.060 (ff_cold, 1.4 times, 92 GHz)",
+                         "6.0 (amp75 at 75 GHz)", "MAG 9.5"]
+    # |s12 s21| = 1.25 leaves |delta| above 1, so stage 2 has MSG = 9/1.25
+    assert amp2.split("|")[-2].strip() == f"MSG {10 * math.log10(9 / 1.25):.1f}"
+    bracket = [source for source in sheet.sources if "lbase_scale_0.7" in source or "lbase_scale_1.4" in source]
+    assert len(bracket) == 10
+
+
+def test_mu_plot_shows_the_bracket(tmp_path, monkeypatch):
+    sheet = stab_sheet(tmp_path, monkeypatch)
+    caption = sheet.plot_mu()
+    assert (tmp_path / "mu.png").stat().st_size > 0
+    assert "ff_cold for the driver" in caption
+    assert "ss_hot and ff_cold for amp75" in caption
+    assert "dashed at 0.7 times and dotted at 1.4 times" in caption
+    assert "extracted cascode cores and bias_cell" in caption
+    assert "wesmul/spec/stab/ff_cold_lbase_scale_1.4" in sheet.sources
+
+
+def test_missing_bracket_run_stops_the_datasheet(tmp_path, monkeypatch):
+    sheet = stab_sheet(tmp_path, monkeypatch)
+    (tmp_path / "signoff" / "wesmul" / "spec" / "stab" / "ss_cold_lbase_scale_1.4" / "amp75.s2p").unlink()
+    with pytest.raises(datasheet.InputError, match="ss_cold_lbase_scale_1.4/amp75.s2p is missing.*make signoff"):
+        sheet.plot_mu()
+    sheet.networks = {}
+    with pytest.raises(datasheet.InputError, match="make signoff"):
+        sheet.cascodes()
+
+
+def test_datasheet_names_the_drawn_cells(tmp_path, monkeypatch):
+    sheet = stab_sheet(tmp_path, monkeypatch)
+    for name in ("plot_spectrum", "plot_pout", "plot_iq", "plot_loop", "plot_startup", "model_records",
+                 "electrical", "power", "noise"):
+        setattr(sheet, name, lambda name=name: f"{name}\n")
+    sheet.stress = lambda: ("stress\n", True)
+    sheet.comparison = lambda: ("comparison\n", 8.0)
+    sheet.changed_inputs = lambda: []
+    sheet.model_tables = lambda: ["- wesmul/tables/tt.json"]
+    sheet.report = {"verdict": "PASS"}
+    sheet.sweep, sheet.sweep_folder = {}, "iq_sweep"
+    monkeypatch.setattr(datasheet.iq_table, "comparison", lambda sweep: [])
+
+    sheet.compose()
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "## Cascode cores" in text and "doc/ctune.md" in text
+    assert "at 0.7 and 1.4 times their drawn inductance" in text
+    assert "| amp75 stage 2 | cap_cmim 10 x 12 um, rsil 4 x 0.5 um |" in text
+    for cell in datasheet.DRAWN_CELLS:
+        assert f"![{cell}]({cell}.png)" in text
+    assert "schematic driver" not in text and "extracted core," not in text
+    assert "wesmul/spec/stab/tt_lbase_scale_0.7" in text

@@ -17,7 +17,7 @@ import iq_table
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 sys.path.append(ROOT)
 
-from wesmul import harmonics, stability  # noqa: E402
+from wesmul import ctune, harmonics, stability  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
 CONFIG = "signoff/wesmul.toml"
@@ -27,8 +27,15 @@ FITTED_CORNERS = [("tt", 27.0), ("ss", -40.0), ("ss", 125.0), ("ff", -40.0), ("f
 MODEL_CORNERS = ["tt", "ss", "ff"]
 STAGES = {"driver": "driver", "amp1": "amp75 stage 1", "amp2": "amp75 stage 2"}
 BIAS_DEVICES = ["q3", "q4", "qf", "qa", "qb"]
-SOURCES = {"stab": "extracted bias_cell, schematic driver and amp75", "model": "model"}
-TRANSISTORS = "extracted core, schematic driver and amp75"
+DRAWN_CELLS = ["cascode_driver", "cascode_amp1", "cascode_amp2", "tripler_core", "bias_cell"]
+EXTRACTED = "extracted cascode cores, tripler_core and bias_cell"
+SOURCES = {"stab": "extracted cascode cores and bias_cell", "model": "model"}
+TRANSISTORS = EXTRACTED
+# each cascode stage's amplifier and its own two-port in the stab runs
+CASCODES = {"driver": ("driver", "driver"), "amp1": ("amp75", "amp75_stage1"), "amp2": ("amp75", "amp75_stage2")}
+BRACKET_PARAMETER = "lbase_scale"
+BRACKET_STYLES = ["--", ":", "-."]
+STYLE_NAMES = {"--": "dashed", ":": "dotted", "-.": "dash-dotted"}
 REFERENCE_TITLE = ("An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain "
                    "With Wide Temperature Operating Range")
 
@@ -52,11 +59,11 @@ REFERENCE = {
 # emitters of each device, and what its base sees at dc and in band
 AMPLIFIER_HBTS = [
     ("driver", "q1", "driver Q1", 32, "500 ohm choke to the bias follower, and the 50 ohm input match"),
-    ("driver", "q2", "driver Q2", 40, "divider of 259 and 607 ohm with 2 pF to ground, low at fin and 3 fin"),
+    ("driver", "q2", "driver Q2", 40, "divider of 259 and 607 ohm, and its bypass to cret (Cascode cores)"),
     ("amp1", "q1", "amp75 stage 1 Q1", 10, "1 kohm choke to the bias follower, and the input match"),
-    ("amp1", "q2", "amp75 stage 1 Q2", 10, "divider of 1.9 and 4.4 kohm with 1 pF to ground"),
+    ("amp1", "q2", "amp75 stage 1 Q2", 10, "divider of 1.9 and 4.4 kohm, and its bypass to cret"),
     ("amp2", "q1", "amp75 stage 2 Q1", 16, "1 kohm choke to the bias follower, and the interstage"),
-    ("amp2", "q2", "amp75 stage 2 Q2", 16, "divider of 775 ohm and 2.3 kohm with 1 pF to ground"),
+    ("amp2", "q2", "amp75 stage 2 Q2", 16, "divider of 775 ohm and 2.3 kohm, and its bypass to cret"),
 ]
 BIAS_HBTS = {
     "q3": ("Q3", 1, "its base resistor to vb (16 kohm driver and stage 2, 10 kohm stage 1)"),
@@ -133,6 +140,60 @@ def run_folder(spec, bench, where):
     """The run folder of one figure, from its `where` in values.csv."""
     name = where.replace(" sample ", "_sample_").replace("=", "_").replace(" ", "_")
     return need(os.path.join(spec, bench, name), "make signoff")
+
+
+def stab_folder(spec, corner, scale=None):
+    """The stab run of one corner, with the bypass returns as drawn or scaled by `scale`."""
+    if scale is not None:
+        return run_folder(spec, "stab", f"{corner} {BRACKET_PARAMETER}={scale}")
+    # signoff run names the drawn returns' folder by the corner alone, signoff sim --at by the scale
+    plain = os.path.join(spec, "stab", corner)
+    swept = os.path.join(spec, "stab", f"{corner}_{BRACKET_PARAMETER}_1.0")
+    if not os.path.isdir(plain) and os.path.isdir(swept):
+        return swept
+    return need(plain, "make signoff")
+
+
+def bracket_scales(config):
+    """The scales of the bypass returns that the configuration's rows run at, besides the drawn ones."""
+    scales = set()
+    for spec in config["spec"]:
+        values = spec.get("at", {}).get(BRACKET_PARAMETER, [])
+        scales.update(values if isinstance(values, list) else [values])
+    if not scales:
+        raise InputError(f"{CONFIG} has no row at {BRACKET_PARAMETER}, so nothing brackets the bypass returns")
+    return sorted(scales)
+
+
+def bypass(root, stage):
+    """The drawn bypass of one cascode stage and its return, from design/ under root.
+
+    The capacitance and series resistance are the kit's at tt for the drawn sizes, as in make ctune.
+    """
+    setting = ctune.STAGES[stage]
+    design = os.path.join(root, "design", setting.design)
+    try:
+        with open(os.path.join(root, "design", f"{setting.cell}.sp"), encoding="ascii") as handle:
+            _, figures = ctune.swept_cell(handle.read(), setting.cell)
+        inductance = ctune.design_parameter(design, setting.inductance)
+        resistance = ctune.design_parameter(design, setting.inductance.replace("lbase", "rbase", 1))
+    except (ctune.BenchError, OSError) as error:
+        raise InputError(str(error)) from None
+    figures["capacitance_ff"] = ctune.cap_ff(figures["cap_w_um"], figures["cap_l_um"])
+    figures["resistance_ohm"] = 0.0
+    if figures["rsil_l_um"]:
+        figures["resistance_ohm"] = ctune.rsil_ohm(figures["rsil_w_um"], figures["rsil_l_um"])
+    figures["inductance_ph"] = inductance * 1e12
+    figures["return_ohm"] = resistance
+    return figures
+
+
+def least(entries):
+    """(mu, frequency in Hz, label) at the least mu of (label, network) pairs."""
+    found = [stability.least_mu(network)[:2] + (label,) for label, network in entries]
+    if not found:
+        raise ValueError("no networks")
+    return min(found, key=lambda entry: entry[0])
 
 
 def worst(entries, sense):
@@ -232,18 +293,32 @@ class Datasheet:
             self.sweep = iq_table.read_sweep(need(sweep, "make iq-sweep"))
         except iq_table.SweepError as error:
             raise InputError(f"{error}; `make iq-sweep` makes the sweep") from None
-        for picture in ("tripler_core.png", "bias_cell.png"):
-            need(os.path.join(doc, picture), "make layout")
+        for cell in DRAWN_CELLS:
+            need(os.path.join(doc, f"{cell}.png"), "make layout")
         try:
             from wesmul import model
         except ImportError as error:
             raise InputError(f"wesmul.model cannot be imported ({error}); it is the package's model, "
                              "whose tables `make model` fits") from None
         self.model = model
+        self.bracket = bracket_scales(self.config)
+        self.networks = {}
         self.sources = []
 
     def fin(self, corner):
         return float(self.corners[corner]["params"]["fin"])
+
+    def stab_network(self, corner, scale, name):
+        """One two-port of the stab run at a corner, the returns as drawn (scale None) or scaled."""
+        key = (corner, scale, name)
+        if key not in self.networks:
+            folder = stab_folder(self.spec, corner, scale)
+            try:
+                self.networks[key] = stability.load(need(os.path.join(folder, f"{name}.s2p"), "make signoff"))
+            except stability.TouchstoneError as error:
+                raise InputError(str(error)) from None
+            self.source(folder)
+        return self.networks[key]
 
     def source(self, path):
         relative = os.path.relpath(path, self.signoff)
@@ -285,7 +360,7 @@ class Datasheet:
         axis.set_ylabel("power into 50 ohm (dBm)")
         axis.grid(alpha=0.3)
         caption = (f"Output spectrum at tt, 0 dBm at {fin / 1e9:g} GHz in, every bin of fin/N over the last "
-                   f"whole periods (chain, {self.source(folder)}, extracted core).")
+                   f"whole periods (chain, {self.source(folder)}, {EXTRACTED}).")
         return self.save(figure, "spectrum_tt.png", caption)
 
     def plot_pout(self):
@@ -309,7 +384,7 @@ class Datasheet:
         for corner in CORNERS:
             self.source(os.path.join(self.spec, "chain", corner))
         caption = ("Output power at 0 dBm in, against temperature at the five corners and against frequency at "
-                   "tt (chain, extracted core); the dashed line is the specification's 0 dBm.")
+                   f"tt (chain, {EXTRACTED}); the dashed line is the specification's 0 dBm.")
         return self.save(figure, "pout_transistors.png", caption)
 
     def plot_iq(self):
@@ -331,29 +406,45 @@ class Datasheet:
         axes[0].legend(fontsize=7)
         caption = ("Quiescent current of each stage against temperature, compensated cell and resistor-fed mirror. "
                    "Lines are at tt and 2.5 V, and bands cover tt, ss and ff at 2.3 to 2.7 V "
-                   "(iq_sweep, every run of the sweep, extracted bias_cell).")
+                   f"(iq_sweep, every run of the sweep, {EXTRACTED}).")
         return self.save(figure, "iq_sweep.png", caption)
 
     def plot_mu(self):
         figure, axes = self.figure(2)
+        styles = [BRACKET_STYLES[index % len(BRACKET_STYLES)] for index in range(len(self.bracket))]
+        shown = []
         for axis, block in zip(axes, ("driver", "amp75")):
-            for corner in CORNERS:
-                path = os.path.join(self.spec, "stab", corner, f"{block}.s2p")
-                try:
-                    network = stability.load(need(path, "make signoff"))
-                except stability.TouchstoneError as error:
-                    raise InputError(str(error)) from None
-                self.source(os.path.dirname(path))
-                axis.plot(network.f / 1e9, stability.mu(network.s), linewidth=0.9, label=corner)
-            axis.axhline(1.05, color="grey", linewidth=0.8, linestyle="--")
+            # the bracket at every corner would crowd the plot, so it is drawn where mu is least
+            drawn = least((corner, self.stab_network(corner, None, block)) for corner in CORNERS)[2]
+            scaled = least(((corner, scale), self.stab_network(corner, scale, block))
+                           for corner in CORNERS for scale in self.bracket)[2][0]
+            corners = list(dict.fromkeys([drawn, scaled]))
+            shown.append(f"{' and '.join(corners)} for {'the ' * (block == 'driver')}{block}")
+            for color, corner in enumerate(CORNERS):
+                network = self.stab_network(corner, None, block)
+                axis.plot(network.f / 1e9, stability.mu(network.s), color=f"C{color}", linewidth=0.9,
+                          label=corner if block == "driver" else None)
+                if corner not in corners:
+                    continue
+                for scale, style in zip(self.bracket, styles):
+                    network = self.stab_network(corner, scale, block)
+                    axis.plot(network.f / 1e9, stability.mu(network.s), color=f"C{color}", linestyle=style,
+                              linewidth=0.8)
+            axis.axhline(1.05, color="grey", linewidth=1.2)
             axis.set_title(block, fontsize=9)
             axis.set_xlabel("frequency (GHz)")
-            axis.set_ylim(0.9, 3)
+            axis.set_ylim(0.9, 1.6)
             axis.grid(alpha=0.3)
-        axes[0].set_ylabel("mu")
         axes[0].legend(fontsize=6)
-        caption = ("Edwards-Sinsky mu of the driver and of amp75 at the five corners, 1 to 150 GHz "
-                   "(stab, schematic amplifiers biased by the extracted bias_cell); the dashed line is 1.05.")
+        axes[1].plot([], [], color="black", linewidth=0.9, label="drawn returns")
+        for scale, style in zip(self.bracket, styles):
+            axes[1].plot([], [], color="black", linestyle=style, linewidth=0.8, label=f"{scale:g} times")
+        axes[1].legend(fontsize=6, loc="lower right", ncol=len(self.bracket) + 1)
+        axes[0].set_ylabel("mu")
+        bracket = " and ".join(f"{STYLE_NAMES[style]} at {scale:g} times" for scale, style in zip(self.bracket, styles))
+        caption = (f"Edwards-Sinsky mu of the driver and of amp75 from 1 to 150 GHz at the five corners with every "
+                   f"bypass return as drawn (solid), and {bracket} that inductance at the corners of least mu, "
+                   f"{', and '.join(shown)} (stab, {SOURCES['stab']}); the grey line is 1.05.")
         return self.save(figure, "mu.png", caption)
 
     def plot_loop(self):
@@ -370,7 +461,7 @@ class Datasheet:
             axis.grid(alpha=0.3)
         axes[0].legend(fontsize=7)
         caption = (f"Return ratio of the three bias loops at tt, Tian probe at each Q3 base "
-                   f"(loop, {self.source(folder)}, extracted bias_cell).")
+                   f"(loop, {self.source(folder)}, {EXTRACTED}).")
         return self.save(figure, "bias_loop.png", caption)
 
     def plot_startup(self):
@@ -385,7 +476,7 @@ class Datasheet:
         axes[0].legend(fontsize=7)
         axes[0].grid(alpha=0.3)
         caption = (f"Stage currents after a 1 us supply ramp at ss_cold; the row reads them at 2 us "
-                   f"(startup, {self.source(folder)}, extracted bias_cell).")
+                   f"(startup, {self.source(folder)}, {EXTRACTED}).")
         return self.save(figure, "startup.png", caption)
 
     def model_records(self):
@@ -476,6 +567,42 @@ class Datasheet:
             driven = ", ".join(f"{figures[f'iq_{stage}_driven_ma']:.1f}" for stage in STAGES)
             lines.append(f"| {corner} | {setting['process']} | {setting['vdd']:g} | {setting['temp']:g} | "
                          f"{figures['supply_driven_ma']:.1f} | {figures['pdc_mw']:.1f} | {quiescent} | {driven} |")
+        return "\n".join(lines) + "\n"
+
+    def cascodes(self):
+        fin = self.fin("tt")
+        frequencies = {"driver": fin, "amp75": 3 * fin}
+        scales = [None] + self.bracket
+        span = [1.0] + [float(scale) for scale in self.bracket]
+
+        def scaled(label):
+            corner, scale = label
+            return f"{corner}, " + ("drawn" if scale is None else f"{scale:g} times")
+
+        lines = ["| stage | bypass as drawn | capacitance (fF) | series resistance (ohm) | return inductance (pH) | "
+                 f"return resistance (ohm) | least mu, drawn returns | least mu, {min(span):g} to {max(span):g} "
+                 "times | amplifier S21 at tt (dB) | stage gain at tt (dB) |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
+        for stage, (block, part) in CASCODES.items():
+            figures = bypass(ROOT, stage)
+            drawn = least((corner, self.stab_network(corner, None, block)) for corner in CORNERS)
+            bracket = least(((corner, scale), self.stab_network(corner, scale, block))
+                            for corner in CORNERS for scale in scales)
+            frequency = frequencies[block]
+            try:
+                s21 = stability.gain_at(self.stab_network("tt", None, block), frequency)[2]
+                gain, available, _ = stability.gain_at(self.stab_network("tt", None, part), frequency)
+            except stability.TouchstoneError as error:
+                raise InputError(f"stab at tt, {part}: {error}") from None
+            drawing = f"cap_cmim {figures['cap_w_um']:g} x {figures['cap_l_um']:g} um"
+            if figures["rsil_l_um"]:
+                drawing += f", rsil {figures['rsil_w_um']:g} x {figures['rsil_l_um']:g} um"
+            lines.append(f"| {STAGES[stage]} | {drawing} | {figures['capacitance_ff']:.0f} | "
+                         f"{figures['resistance_ohm']:.2f} | {figures['inductance_ph']:.1f} | "
+                         f"{figures['return_ohm']:.2f} | {drawn[0]:.3f} ({drawn[2]}, {drawn[1] / 1e9:.0f} GHz) | "
+                         f"{bracket[0]:.3f} ({scaled(bracket[2])}, {bracket[1] / 1e9:.0f} GHz) | "
+                         f"{s21:.1f} ({block} at {frequency / 1e9:g} GHz) | "
+                         f"{'MAG' if available else 'MSG'} {gain:.1f} |")
         return "\n".join(lines) + "\n"
 
     def chain_worst(self, name):
@@ -609,7 +736,7 @@ class Datasheet:
         table = f"{REFERENCE_TITLE}, Table I"
         lines = ["| figure | WESMUL | source | reference design | source |", "|---|---|---|---|---|",
                  f"| output power | {pout['tt']:.1f} dBm at 75 GHz, tt ({min(pout.values()):.1f} dBm at "
-                 f"{min(pout, key=pout.get)}) | chain, simulated, extracted core | {REFERENCE['pout_dbm']:g} dBm "
+                 f"{min(pout, key=pout.get)}) | chain, simulated, {EXTRACTED} | {REFERENCE['pout_dbm']:g} dBm "
                  f"at 77 GHz | {table}, measured |",
                  f"| output band | {band_power:.1f} dBm or more at {band[0]:g} and {band[-1]:g} GHz, tt (nothing "
                  f"simulated beyond) | chain, simulated | {REFERENCE['band_ghz'][0]:g} to "
@@ -653,6 +780,7 @@ class Datasheet:
         electrical = self.electrical()
         power = self.power()
         stress, driven = self.stress()
+        cascodes = self.cascodes()
         noise = self.noise()
         comparison, _ = self.comparison()
         rows = iq_table.comparison(self.sweep)
@@ -749,12 +877,12 @@ and HBT corner:
 
 ## Electrical characteristics
 
-Every transistor figure simulates the extracted netlists of the drawn core (tripler_core and
-bias_cell, capacitance only) with the schematics of driver, amp75, the tripler's networks and the top
-level (source "{TRANSISTORS}"). The model row compares the model with the transistors. Min and max are
-taken over every corner, supply, temperature and sample that the row names, typ is the tt value at
-2.5 V and 27 C, and the worst run is the folder of the figure nearest its limit. The status is that of
-the sign-off run, which ended SIGNOFF {verdict}.
+Every transistor figure simulates the extracted netlists of the five drawn cells (the cascode cores
+cascode_driver, cascode_amp1 and cascode_amp2, tripler_core and bias_cell, capacitance only) with the
+schematics of the matching networks, inductors, bypass returns and top level. The stab bench holds the
+amplifiers alone, without tripler_core. The model row compares the model with the transistors. Min and max are taken over every corner, supply, temperature and sample that the row
+names, typ is the tt value at 2.5 V and 27 C, and the worst run is the folder of the figure nearest its
+limit. The status is that of the sign-off run, which ended SIGNOFF {verdict}.
 
 {electrical}
 ## DC power
@@ -783,6 +911,27 @@ reference.
 
 {chr(10).join(drift)}
 
+## Cascode cores
+
+Q1 and Q2 of each cascode stage and the bypass of Q2's base are drawn as one cell (cascode_driver,
+cascode_amp1 and cascode_amp2, layout/cascode.py). The bypass is a cap_cmim in series with an rsil,
+from casc to the pin cret inside the cell. Extraction gives capacitance only, so the return from cret
+to the ground frame stands outside the cell, in design/driver.sp and design/amp75.sp, as a plain
+inductor with the resistance of its metal and vias (lreturn and rreturn). Both are set from the
+drawn loop that layout/cascode.py prints (bypass_loop_ph and return_mohm). The rows
+mu_driver_lbase, mu_amp75_lbase and interstage_amp75_lbase run stab at every corner with all three
+returns at {" and ".join(f"{scale:g}" for scale in self.bracket)} times their drawn inductance
+({BRACKET_PARAMETER}), the tolerance of that estimate.
+
+The capacitance and resistance are the kit's values at tt for the drawn sizes, from the cmim density
+and the rsil sheet and end resistance. The two stages of amp75 share one mu, that of the whole
+amplifier, and every return moves with the same scale. The stage gain is that of the stage alone
+between 50 ohm ports at its frequency at tt, MAG where it is unconditionally stable there and MSG
+elsewhere. `make ctune` sweeps each stage's bypass over capacitance, series resistance and return
+inductance at tt and ff_cold, and doc/ctune.md (Cascode base bypass sweep) gives the sweeps behind
+these choices.
+
+{cascodes}
 ## Typical characteristics
 
 ### Output spectrum
@@ -813,6 +962,19 @@ layout/tripler_core.py, pictured by `make layout`).*
 ![bias_cell](bias_cell.png)
 
 *bias_cell, one compensated bias cell (drawn by layout/bias_cell.py, pictured by `make layout`).*
+
+![cascode_driver](cascode_driver.png)
+
+*cascode_driver, the driver's Q1 and Q2, four instances each in two rows, under the bypass capacitor
+of Q2's base and its rsil (drawn by layout/cascode.py, pictured by `make layout`).*
+
+![cascode_amp1](cascode_amp1.png)
+
+*cascode_amp1, Q1 and Q2 of amp75's stage 1, two instances each, drawn in the same way.*
+
+![cascode_amp2](cascode_amp2.png)
+
+*cascode_amp2, Q1 and Q2 of amp75's stage 2, two instances each, drawn in the same way.*
 
 ## Model records
 

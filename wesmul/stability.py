@@ -76,6 +76,39 @@ def rollet_k(s):
     return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
 
 
+def max_gain(s):
+    """Maximum available gain where K > 1 and |delta| < 1, else maximum stable gain.
+
+    Returns the power gain and a flag that is True where the gain is the
+    available one, both as arrays over the frequencies of s.
+    """
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = np.abs(s11 * s22 - s12 * s21)
+    k = rollet_k(s)
+    available = (k > 1) & (delta < 1)
+    with np.errstate(divide="ignore"):
+        stable_gain = np.abs(s21) / np.abs(s12)
+    root = np.sqrt(np.where(available, k ** 2 - 1, 0))
+    return np.where(available, stable_gain * (k - root), stable_gain), available
+
+
+def index_at(network, frequency):
+    """Index of the sweep point at frequency, which must lie on the sweep."""
+    index = int(np.argmin(np.abs(network.f - frequency)))
+    step = np.min(np.diff(network.f))
+    if abs(network.f[index] - frequency) > 1e-3 * step:
+        raise TouchstoneError(f"no point at {frequency / 1e9:g} GHz, nearest {network.f[index] / 1e9:g} GHz")
+    return index
+
+
+def gain_at(network, frequency):
+    """(MAG or MSG in dB, True where it is MAG, S21 in dB) at one frequency of the sweep."""
+    index = index_at(network, frequency)
+    gain, available = max_gain(network.s[index:index + 1])
+    s21 = abs(network.s[index, 1, 0])
+    return float(10 * np.log10(gain[0])), bool(available[0]), float(20 * np.log10(s21))
+
+
 def least_mu(network):
     """(mu, frequency in Hz, K, |delta|) at the frequency of least mu."""
     values = mu(network.s)

@@ -228,3 +228,41 @@ With the saturated level tied to the quiescent current only, ss_cold's table mov
 1.18 dB more than ss_hot's, and tt at 80 C was 0.80 dB above the chain, because the compensated cells
 hold the currents while the compressed driver loses gain. The saturated level now also follows the
 output stage's share of the small-signal gain change.
+
+## Device probes missed the drawn cores
+
+Once the cascode cores were cells of their own, every bench that read @q.xdut.xdriver.xq1 and the
+like stopped with an unknown device, and extraction would have renumbered the copies anyway. Every
+bench now reads each stage's current from its emitter inductor's two branches, Q2's base current from
+its divider's two resistors less the bypass return's current, and each junction from the nets around
+the cell. At tt the quiescent figures came out identical. The driver Q2's driven base current read
+164 uA at its pins where the device's own [ib] had given 44 uA, and peak collector currents read 3
+to 19 % higher at the pins, because the device figures leave out the junction charge.
+
+## Default of the bypass bracket overrode the sweep
+
+driver.sp and amp75.sp set lbase_scale to 1. The model bench's decks placed the kit header, which
+carries the `--at` value, before those files, so the later default won and every bracket run would
+have simulated the drawn return. The header now comes last in those decks, as it does in signoff's
+own.
+
+## Drawn amp75 core coupled its collector to mid
+
+The first drawing of cascode_amp2 ran Q2's collector strap over its emitter strap, 36.5 fF between
+coll and mid, and mu_amp75 fell to 0.959 at ff_cold. The two straps were pulled apart, which leaves
+8 fF (driver 92 to 16 fF).
+
+## Drawn driver core unstable above 100 GHz
+
+With the drawn cascode_driver, mu_driver fell to 1.062 at ff_cold near 129 GHz and 1.090 at tt, where
+the schematic had 1.14. Above the band the input reflects almost fully and S21 is tiny, so mu is
+close to 1/|S22|, and the core's collector wiring left |S22| at 0.94. A larger bypass resistor damped
+it (1.092 with rsil l=1.5u) but took mu at 17 GHz down to 0.95 with l=6u. A damper at the output,
+50 ohm in rsil through 30 fF, now holds mu_driver at 1.106 or more at every corner and over the
+bracket of the return, for 0.2 dB of gain at fin (stab on the extracted cells).
+
+## amp75 at 1.4 times its return with no bypass resistor
+
+Stage 2's bypass without its 3 ohm resistor gave 0.5 dB more gain at ss_hot on the schematic, but on
+the extracted core mu_amp75 fell to 1.019 at 150 GHz at ff_cold with the return at 1.4 times its
+drawn value. The resistor is back, and the same point gives 1.058.
