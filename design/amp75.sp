@@ -3,12 +3,12 @@
 .include ind_q.sp
 
 * the bypass loops as drawn, which extraction does not see: casc wiring to the capacitor, its Metal5
-* return and 66 via stacks to cret (bypass_loop_ph and return_mohm of layout/cascode.py)
+* return and 66 or 53 via stacks to cret (bypass_loop_ph and return_mohm of layout/cascode.py)
 .param lbase_scale = 1
 .param lbase_amp1 = 5.0p
 .param rbase_amp1 = 0.32
-.param lbase_amp2 = 5.2p
-.param rbase_amp2 = 0.32
+.param lbase_amp2 = 4.4p
+.param rbase_amp2 = 0.39
 
 .subckt amp75_stage1 rfin out vcc vb ve gnd
 
