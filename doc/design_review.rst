@@ -235,7 +235,7 @@ is still open, signoff/pending lists it.
      - high: an oscillating chain behind met rows
      - The cascode cores are drawn (layout/cascode.py) with each bypass's bottom plate on a short
        return to its own pin, cret. The return's inductance stands outside the cell, set from the
-       drawn bypass loop: 7.44, 5.00 and 5.19 pH (taken as 7.5, 5.0 and 5.2 pH) for the driver and
+       drawn bypass loop: 7.44, 5.00 and 5.00 pH (carried as 7.5, 5.0 and 5.2 pH) for the driver and
        amp75's two stages.
      - mu_driver and mu_amp75 on the drawn cells; the locked mu rows of signoff/cascode_driver.toml,
        cascode_amp1.toml and cascode_amp2.toml

@@ -69,7 +69,7 @@ def main(build, corners):
         "Each block's benches (chain, iq, stab, loop and startup) were run once at the crossings of the",
         "specification's ranges, outside CI, by `" + COMMAND + "` (crossings/crossings.toml, which adds these",
         "corners to the sign-off configuration). Every figure is from the netlists that configuration",
-        "simulates: the extracted tripler_core and bias_cell and the schematics of the other blocks. A row's figure is its worst over the corner's runs (the chain at 23, 25 and 27 GHz, iq over",
+        "simulates: the five drawn cells extracted (cascode_driver, cascode_amp1, cascode_amp2, tripler_core and bias_cell) and the schematics of the blocks around them. A row's figure is its worst over the corner's runs (the chain at 23, 25 and 27 GHz, iq over",
         "-40, 27 and 125 C and 2.3, 2.5 and 2.7 V).",
         "",
         "| corner | process | supply | temperature | hbt | res and cap |",

@@ -26,15 +26,17 @@ INTRO = """\
 Each cascode's base bypass runs from casc to cret inside its drawn core (cascode_driver, cascode_amp1
 and cascode_amp2), and the return from cret to the ground frame is a plain inductor with the
 resistance of its metal, outside the core, in design/driver.sp and design/amp75.sp. `make ctune
-STAGE=driver|amp1|amp2` sweeps one stage's bypass in its own copy of the schematic cell: a square
-cap_cmim, in series with an rsil where the resistance is not zero (4 um wide, wider below 3.1 ohm).
-Every point is simulated with the stage's return at 0.7, 1 and 1.4 times its value in the design
-file, the other stage of amp75 as drawn, at tt and ff_cold, through `signoff sim ctune/ctune.toml`
-with the kit's corner models on the schematics.
+STAGE=driver|amp1|amp2` sweeps one stage's bypass in its own copy of the extracted core, where the
+drawn cap_cmim and rsil are replaced by a square cap_cmim in series with an rsil (4 um wide, wider
+below 3.1 ohm), or with no resistor at 0 ohm. The drawn wiring stays as it is around every swept
+bypass, and the return keeps its drawn value, so a bypass far from the drawn one is an estimate
+until it is drawn. Every point is simulated with the stage's return at 0.7, 1 and 1.4 times its
+value in the design file and the other stage of amp75 as drawn, at tt and ff_cold, through `signoff
+sim ctune/ctune.toml` with the kit's corner models.
 
 | column | meaning |
 |---|---|
-| C, R | bypass capacitance and series resistance, the kit's values at tt for the drawn sizes (the corners move both) |
+| C, R | bypass capacitance and series resistance at tt, from the kit's values for the swept sizes (the corners move both) |
 | L | the stage's return inductance |
 | gain | the stage alone between 50 ohm ports at its frequency: MAG where it is unconditionally stable there, else MSG |
 | S21 | the whole amplifier (the driver, or both stages of amp75) at the same frequency |
@@ -127,7 +129,7 @@ def section(build, stage):
     nominal = found["tt"][drawn[0] + ("1.0",)]["inductance_ph"]
 
     lines = [f"## {title}", "",
-             f"{cell} at {frequency}, return {nominal:.3g} pH as drawn, {len(bypasses)} bypasses, "
+             f"{cell} at {frequency}, return {nominal:.3g} pH in the design file, {len(bypasses)} bypasses, "
              f"{cpu['tt']:.0f} CPU-seconds at tt and {cpu['ff_cold']:.0f} at ff_cold "
              f"(`make ctune STAGE={stage}`).", ""]
     header = ["C (fF)", "R (ohm)", "L (pH)"]

@@ -5,7 +5,7 @@
 Each block's benches (chain, iq, stab, loop and startup) were run once at the crossings of the
 specification's ranges, outside CI, by `make crossings` (crossings/crossings.toml, which adds these
 corners to the sign-off configuration). Every figure is from the netlists that configuration
-simulates: the extracted tripler_core and bias_cell and the schematics of the other blocks. A row's figure is its worst over the corner's runs (the chain at 23, 25 and 27 GHz, iq over
+simulates: the five drawn cells extracted (cascode_driver, cascode_amp1, cascode_amp2, tripler_core and bias_cell) and the schematics of the blocks around them. A row's figure is its worst over the corner's runs (the chain at 23, 25 and 27 GHz, iq over
 -40, 27 and 125 C and 2.3, 2.5 and 2.7 V).
 
 | corner | process | supply | temperature | hbt | res and cap |
@@ -21,25 +21,28 @@ simulates: the extracted tripler_core and bias_cell and the schematics of the ot
 
 | row | limit | ff_hot_low | hbt_slow_rc_fast_cold | hbt_slow_rc_fast_hot | hbt_fast_rc_slow_cold | hbt_fast_rc_slow_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 0 dBm | 8.521 | 8.443 | 2.737 | 13.28 | 10.07 | 9.292 |
-| pout | at least 0 dBm | 8.521 | 8.443 | 2.737 | 13.28 | 10.07 | 9.292 |
-| rej_f1 | at least 25 dB | 47.03 | 46.77 | 49.78 | 49.97 | 53.85 | 48.68 |
-| rej_f2 | at least 25 dB | 36.22 | 42.28 | 43.59 | 34.07 | 37.38 | 44.39 |
-| pdc | at most 150 mW | 125.5 | 117.3 | 100.1 | 203.8 | 159.3 | 119.8 |
-| pout_band | at least -4 dBm | 7.95 | 8.004 | 2.29 | 12.72 | 9.738 | 8.779 |
+| function_tt | at least 0 dBm | 8.154 | 7.915 | 2.573 | 12.6 | 10.1 | 9.185 |
+| pout | at least 0 dBm | 8.154 | 7.915 | 2.573 | 12.6 | 10.1 | 9.185 |
+| rej_f1 | at least 25 dB | 53.56 | 47.46 | 52.45 | 56.23 | 53.38 | 49.63 |
+| rej_f2 | at least 25 dB | 37.43 | 43.97 | 45.41 | 40.43 | 37.88 | 41.99 |
+| pdc | at most 150 mW | 124.9 | 117.5 | 99.54 | 210.5 | 160.7 | 120.9 |
+| pout_band | at least -4 dBm | 7.879 | 7.691 | 1.58 | 12.29 | 9.579 | 8.01 |
 | iq_driver | at most 20 % | 8.734 | 5.924 | 5.924 | 8.117 | 8.117 | 5.289 |
 | iq_amp1 | at most 20 % | 8.8 | 6.264 | 6.264 | 8.373 | 8.373 | 5.778 |
-| iq_amp2 | at most 20 % | 9.169 | 5.662 | 5.662 | 8.763 | 8.763 | 5.14 |
+| iq_amp2 | at most 20 % | 9.17 | 5.662 | 5.662 | 8.763 | 8.763 | 5.14 |
 | headroom | at least 0.3 V | 0.62 | 0.5952 | 0.5952 | 0.6242 | 0.6242 | 0.5995 |
-| mu_driver | at least 1.05 | 1.129 | 1.152 | 1.146 | 1.114 | 1.104 | 1.121 |
-| mu_amp75 | at least 1.05 | 1.144 | 1.145 | 1.145 | 1.117 | 1.116 | 1.117 |
-| bias_loop | at least 45 deg | 73.56 | 75.06 | 80.62 | 72.86 | 75.31 | 76.94 |
+| mu_driver | at least 1.05 | 1.123 | 1.117 | 1.139 | 1.112 | 1.103 | 1.117 |
+| mu_amp75 | at least 1.05 | 1.142 | 1.144 | 1.144 | 1.065 | 1.115 | 1.116 |
+| bias_loop | at least 45 deg | 73.57 | 75.08 | 80.6 | 72.87 | 75.32 | 76.96 |
 | startup | at most 5 % | 0 | 0 | 0 | 0 | 0 | 0 |
 | interstage_amp75 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| spur | at least 40 dB | 69.97 | 77.22 | 78.17 | 68.56 | 77.54 | 72.88 |
-| vcb_peak | at most 3.8 V | 2.704 | 2.337 | 2.035 | 3.257 | 3.016 | 2.469 |
+| mu_driver_lbase | at least 1.05 | 1.121 | 1.112 | 1.137 | 1.111 | 1.102 | 1.116 |
+| mu_amp75_lbase | at least 1.05 | 1.142 | 1.144 | 1.143 | 0.9366 (missed) | 1.033 (missed) | 1.116 |
+| interstage_amp75_lbase | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| spur | at least 40 dB | 78.3 | 68.74 | 78.8 | 78.57 | 78.36 | 79.22 |
+| vcb_peak | at most 3.8 V | 2.299 | 2.003 | 1.805 | 2.722 | 2.539 | 2.11 |
 
-Missed: none.
+Missed: mu_amp75_lbase at hbt_fast_rc_slow_cold: 0.9366  against at least 1.05 ; mu_amp75_lbase at hbt_fast_rc_slow_hot: 1.033  against at least 1.05 .
 
 The specification bounds these rows at the typical corner alone, so their figures here are
 printed and not judged: function_tt, pdc, pout_band.
@@ -48,113 +51,110 @@ printed and not judged: function_tt, pdc, pout_band.
 
 | figure | ff_hot_low | hbt_slow_rc_fast_cold | hbt_slow_rc_fast_hot | hbt_fast_rc_slow_cold | hbt_fast_rc_slow_hot | ss_cold |
 |---|---|---|---|---|---|---|
-| ib_q2_amp1_driven_ua | 8.857 | 11.26 | 26.71 | -1.304 | 5.157 | 10.63 |
+| ib_q2_amp1_driven_ua | 7.011 | 9.551 | 23.77 | -1.116 | 3.228 | 9.705 |
 | ib_q2_amp1_quiescent_ua | 5.361 | 5.122 | 20.5 | -0.936 | 3.231 | 5.276 |
-| ib_q2_amp2_driven_ua | 24.01 | 24.02 | 42.58 | 39.78 | 30.5 | 29.76 |
+| ib_q2_amp2_driven_ua | 38.86 | 26.37 | 46.95 | 4.911 | 47.01 | 35 |
 | ib_q2_amp2_quiescent_ua | 11.06 | 9.76 | 35.4 | 1.718 | 11 | 9.995 |
-| ib_q2_driver_driven_ua | 50.07 | 29.32 | 65.18 | -55.16 | -23.75 | 40.71 |
+| ib_q2_driver_driven_ua | 65.84 | 4.71 | 43.23 | 42.62 | -2.464 | 24.05 |
 | ib_q2_driver_quiescent_ua | 17.47 | 16.28 | 64.44 | -2.457 | 11.56 | 17.04 |
-| ic_amp1_q1_peak_ma_per_emitter | 2.365 | 2.17 | 1.526 | 2.651 | 1.951 | 1.854 |
-| ic_amp1_q2_peak_ma_per_emitter | 2.588 | 2.439 | 1.7 | 2.972 | 2.178 | 2.089 |
-| ic_amp2_q1_peak_ma_per_emitter | 2.771 | 2.608 | 1.433 | 5.3 | 3.176 | 2.799 |
-| ic_amp2_q2_peak_ma_per_emitter | 2.841 | 2.595 | 1.453 | 4.7 | 2.932 | 2.711 |
-| ic_bias_amp1_q3_peak_ma_per_emitter | 0.4989 | 0.4791 | 0.4916 | 0.5004 | 0.5132 | 0.4779 |
-| ic_bias_amp1_q4_peak_ma_per_emitter | 0.1232 | 0.1666 | 0.13 | 0.1318 | 0.1002 | 0.1301 |
-| ic_bias_amp1_qa_peak_ma_per_emitter | 0.1001 | 0.09995 | 0.09995 | 0.1001 | 0.1005 | 0.09996 |
-| ic_bias_amp1_qf_peak_ma_per_emitter | 0.04088 | 0.05282 | 0.04351 | 0.04224 | 0.03329 | 0.0434 |
-| ic_bias_amp2_q3_peak_ma_per_emitter | 0.4962 | 0.4761 | 0.4894 | 0.4976 | 0.5113 | 0.476 |
-| ic_bias_amp2_q4_peak_ma_per_emitter | 0.1273 | 0.1654 | 0.1325 | 0.1658 | 0.1149 | 0.1445 |
-| ic_bias_amp2_qa_peak_ma_per_emitter | 0.1001 | 0.09995 | 0.09995 | 0.1001 | 0.1005 | 0.09996 |
-| ic_bias_amp2_qf_peak_ma_per_emitter | 0.04088 | 0.05282 | 0.04351 | 0.04224 | 0.03329 | 0.0434 |
-| ic_bias_driver_q3_peak_ma_per_emitter | 0.5284 | 0.5074 | 0.5096 | 0.5322 | 0.5346 | 0.4981 |
-| ic_bias_driver_q4_peak_ma_per_emitter | 0.3462 | 0.4262 | 0.3702 | 0.3739 | 0.2905 | 0.3656 |
-| ic_bias_driver_qa_peak_ma_per_emitter | 0.1001 | 0.09996 | 0.09995 | 0.1001 | 0.1005 | 0.09996 |
-| ic_bias_driver_qf_peak_ma_per_emitter | 0.04088 | 0.05282 | 0.04352 | 0.04224 | 0.0333 | 0.0434 |
-| ic_diode1_peak_ma_per_emitter | 3.702 | 3.221 | 2.609 | 4.074 | 3.663 | 3.105 |
-| ic_diode2_peak_ma_per_emitter | 3.542 | 3.288 | 2.658 | 3.993 | 3.585 | 3.145 |
-| ic_driver_q1_peak_ma_per_emitter | 1.543 | 1.542 | 1.349 | 1.786 | 1.641 | 1.545 |
-| ic_driver_q2_peak_ma_per_emitter | 1.504 | 1.368 | 1.091 | 1.883 | 1.637 | 1.494 |
-| iq_amp1_driven_ma | 8.166 | 7.538 | 6.038 | 10.45 | 8.23 | 7.342 |
+| ic_amp1_q1_peak_ma_per_emitter | 2.527 | 2.409 | 1.686 | 3.026 | 2.242 | 2.265 |
+| ic_amp1_q2_peak_ma_per_emitter | 2.858 | 2.878 | 2.029 | 3.776 | 2.724 | 2.825 |
+| ic_amp2_q1_peak_ma_per_emitter | 2.724 | 2.521 | 1.383 | 5.716 | 3.373 | 2.895 |
+| ic_amp2_q2_peak_ma_per_emitter | 3.084 | 2.823 | 1.608 | 5 | 3.281 | 3.063 |
+| ic_bias_amp1_q3_peak_ma_per_emitter | 0.4989 | 0.479 | 0.4915 | 0.5002 | 0.5131 | 0.4778 |
+| ic_bias_amp1_q4_peak_ma_per_emitter | 0.1264 | 0.1652 | 0.1331 | 0.1347 | 0.1018 | 0.1309 |
+| ic_bias_amp1_qa_peak_ma_per_emitter | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| ic_bias_amp2_q3_peak_ma_per_emitter | 0.4964 | 0.4763 | 0.4895 | 0.4979 | 0.5115 | 0.4762 |
+| ic_bias_amp2_q4_peak_ma_per_emitter | 0.1408 | 0.1782 | 0.1439 | 0.1795 | 0.1293 | 0.1595 |
+| ic_bias_amp2_qa_peak_ma_per_emitter | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| ic_bias_driver_q3_peak_ma_per_emitter | 0.5292 | 0.5061 | 0.5094 | 0.5318 | 0.536 | 0.4975 |
+| ic_bias_driver_q4_peak_ma_per_emitter | 0.3543 | 0.4585 | 0.3825 | 0.426 | 0.3018 | 0.3992 |
+| ic_bias_driver_qa_peak_ma_per_emitter | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| ic_diode1_peak_ma_per_emitter | 2.839 | 2.457 | 2.027 | 3.056 | 2.747 | 2.347 |
+| ic_diode2_peak_ma_per_emitter | 2.811 | 2.509 | 2.063 | 3.061 | 2.737 | 2.341 |
+| ic_driver_q1_peak_ma_per_emitter | 1.588 | 1.465 | 1.313 | 1.896 | 1.658 | 1.493 |
+| ic_driver_q2_peak_ma_per_emitter | 1.366 | 1.182 | 1.021 | 1.677 | 1.495 | 1.34 |
+| iq_amp1_driven_ma | 7.586 | 6.865 | 5.783 | 9.663 | 7.775 | 6.764 |
 | iq_amp1_quiescent_ma | 5.437 | 4.833 | 5.197 | 5.509 | 5.948 | 4.933 |
-| iq_amp2_driven_ma | 14.8 | 13.57 | 9.502 | 30.59 | 17.84 | 15.54 |
+| iq_amp2_driven_ma | 15.86 | 14.86 | 9.872 | 34.58 | 19.42 | 17.13 |
 | iq_amp2_quiescent_ma | 9.073 | 7.938 | 8.442 | 9.289 | 9.992 | 8.08 |
-| iq_driver_driven_ma | 23.61 | 21.72 | 19.95 | 26.51 | 25.11 | 21.94 |
+| iq_driver_driven_ma | 22.85 | 21.16 | 19.59 | 25.71 | 24.46 | 21.36 |
 | iq_driver_quiescent_ma | 17.76 | 15.63 | 16.71 | 18.21 | 19.6 | 16.14 |
-| p1_dbm | -38.51 | -38.32 | -47.05 | -36.69 | -43.77 | -39.39 |
-| p2_dbm | -27.7 | -33.84 | -40.86 | -20.79 | -27.31 | -35.1 |
-| pdc_mw | 125.5 | 117.3 | 100.1 | 203.8 | 159.3 | 119.8 |
-| pin_avail_dbm | 0.0046 | 0.0035 | 0.0013 | 0.0026 | 0.0013 | 0.003 |
-| pout_dbm | 8.521 | 8.443 | 2.737 | 13.28 | 10.07 | 9.292 |
-| q2_base_shift_amp1_mv | 3.954 | 6.879 | 7.708 | 0.345 | 3.299 | 7.755 |
-| q2_base_shift_amp2_mv | 9.542 | 7.547 | 3.27 | 14.06 | 12.59 | 11.75 |
-| q2_base_shift_driver_mv | 32.88 | 6.327 | 1.159 | 45.44 | 36.61 | 18.92 |
-| rej_f1_db | 47.03 | 46.77 | 49.78 | 49.97 | 53.85 | 48.68 |
-| rej_f2_db | 36.22 | 42.28 | 43.59 | 34.07 | 37.38 | 44.39 |
-| rej_worst_db | 36.22 | 42.28 | 43.59 | 34.07 | 37.38 | 44.39 |
-| spur_db | 69.97 | 77.22 | 78.17 | 68.56 | 77.54 | 72.88 |
-| spur_ghz | 73.44 | 88.28 | 74.22 | 81.25 | 74.22 | 71.09 |
-| supply_driven_ma | 54.57 | 51.01 | 43.52 | 75.48 | 59.01 | 52.1 |
-| vcb_amp1_q1_peak_v | 0.3816 | 0.0893 | 0.2613 | 0.4368 | 0.6389 | 0.05553 |
-| vcb_amp1_q2_peak_v | 1.285 | 1.34 | 1.131 | 1.575 | 1.361 | 1.288 |
-| vcb_amp2_q1_peak_v | 0.6455 | 0.2663 | 0.4215 | 0.8481 | 0.9421 | 0.2726 |
-| vcb_amp2_q2_peak_v | 2.092 | 1.912 | 1.271 | 2.85 | 2.006 | 1.703 |
-| vcb_bias_amp1_q3_peak_v | 0.6815 | 0.8649 | 0.7197 | 0.842 | 0.6758 | 0.8612 |
-| vcb_bias_amp1_q4_peak_v | 0.8666 | 0.5238 | 0.8028 | 0.9626 | 1.269 | 0.5258 |
+| p1_dbm | -45.4 | -39.54 | -49.88 | -43.63 | -43.28 | -40.45 |
+| p2_dbm | -29.27 | -36.05 | -42.84 | -27.84 | -27.78 | -32.8 |
+| pdc_mw | 124.9 | 117.5 | 99.54 | 210.5 | 160.7 | 120.9 |
+| pin_avail_dbm | 0.0021 | 0.0026 | 0.0038 | 0.0048 | 0.0046 | 0.0029 |
+| pout_dbm | 8.154 | 7.915 | 2.573 | 12.6 | 10.1 | 9.185 |
+| q2_base_shift_amp1_mv | 2.124 | 5.209 | 5.224 | 0.01 | 1.148 | 6.323 |
+| q2_base_shift_amp2_mv | 14.35 | 8.654 | 5.226 | 1.906 | 23.31 | 16.03 |
+| q2_base_shift_driver_mv | 8.109 | 1.867 | 3.126 | 8.968 | 2.17 | 1.426 |
+| rej_f1_db | 53.56 | 47.46 | 52.45 | 56.23 | 53.38 | 49.63 |
+| rej_f2_db | 37.43 | 43.97 | 45.41 | 40.43 | 37.88 | 41.99 |
+| rej_worst_db | 37.43 | 43.97 | 45.41 | 40.43 | 37.88 | 41.99 |
+| spur_db | 78.3 | 68.74 | 78.8 | 78.57 | 78.36 | 79.22 |
+| spur_ghz | 74.22 | 74.22 | 75.78 | 73.44 | 75.78 | 74.22 |
+| supply_driven_ma | 54.32 | 51.08 | 43.28 | 77.95 | 59.53 | 52.56 |
+| vcb_amp1_q1_peak_v | 0.3769 | 0.07169 | 0.2538 | 0.427 | 0.6402 | 0.05706 |
+| vcb_amp1_q2_peak_v | 1.36 | 1.423 | 1.18 | 1.753 | 1.483 | 1.396 |
+| vcb_amp2_q1_peak_v | 0.7192 | 0.3378 | 0.4563 | 0.9872 | 1.079 | 0.3921 |
+| vcb_amp2_q2_peak_v | 1.953 | 1.794 | 1.26 | 2.663 | 1.979 | 1.721 |
+| vcb_bias_amp1_q3_peak_v | 0.6813 | 0.8648 | 0.7194 | 0.842 | 0.6755 | 0.8611 |
+| vcb_bias_amp1_q4_peak_v | 0.8667 | 0.5238 | 0.8031 | 0.9626 | 1.269 | 0.5259 |
 | vcb_bias_amp1_qa_peak_v | 0.6465 | 0.8453 | 0.6685 | 0.8285 | 0.6383 | 0.841 |
 | vcb_bias_amp1_qb_peak_v | 0.4767 | 0.1609 | 0.3263 | 0.6966 | 0.8692 | 0.1608 |
 | vcb_bias_amp1_qf_peak_v | 0.9737 | 0.5952 | 0.9314 | 1.025 | 1.382 | 0.5995 |
-| vcb_bias_amp2_q3_peak_v | 0.6865 | 0.8674 | 0.7329 | 0.8428 | 0.6836 | 0.8646 |
-| vcb_bias_amp2_q4_peak_v | 0.8589 | 0.5189 | 0.7872 | 0.959 | 1.258 | 0.5197 |
+| vcb_bias_amp2_q3_peak_v | 0.6868 | 0.8675 | 0.7332 | 0.8429 | 0.6841 | 0.8649 |
+| vcb_bias_amp2_q4_peak_v | 0.8586 | 0.5187 | 0.7869 | 0.9589 | 1.257 | 0.5195 |
 | vcb_bias_amp2_qa_peak_v | 0.6465 | 0.8453 | 0.6685 | 0.8285 | 0.6383 | 0.841 |
 | vcb_bias_amp2_qb_peak_v | 0.4767 | 0.1609 | 0.3263 | 0.6966 | 0.8692 | 0.1608 |
 | vcb_bias_amp2_qf_peak_v | 0.9737 | 0.5952 | 0.9314 | 1.025 | 1.382 | 0.5995 |
-| vcb_bias_driver_q3_peak_v | 0.6649 | 0.8474 | 0.727 | 0.8141 | 0.6633 | 0.8468 |
-| vcb_bias_driver_q4_peak_v | 0.8799 | 0.5375 | 0.7914 | 0.9856 | 1.276 | 0.5346 |
+| vcb_bias_driver_q3_peak_v | 0.6652 | 0.8488 | 0.727 | 0.8148 | 0.663 | 0.8479 |
+| vcb_bias_driver_q4_peak_v | 0.8792 | 0.5356 | 0.7912 | 0.9843 | 1.276 | 0.5333 |
 | vcb_bias_driver_qa_peak_v | 0.6465 | 0.8453 | 0.6685 | 0.8285 | 0.6383 | 0.841 |
 | vcb_bias_driver_qb_peak_v | 0.4767 | 0.1609 | 0.3263 | 0.6966 | 0.8693 | 0.1608 |
 | vcb_bias_driver_qf_peak_v | 0.9737 | 0.5952 | 0.9314 | 1.025 | 1.382 | 0.5995 |
-| vcb_driver_q1_peak_v | 0.6258 | 0.2572 | 0.5252 | 0.6176 | 0.937 | 0.2776 |
-| vcb_driver_q2_peak_v | 2.704 | 2.337 | 2.035 | 3.257 | 3.016 | 2.469 |
-| vcb_peak_v | 2.704 | 2.337 | 2.035 | 3.257 | 3.016 | 2.469 |
-| vcb_reverse_diode1_peak_v | 1.035 | 1.21 | 1.054 | 1.177 | 1.04 | 1.2 |
-| vcb_reverse_diode2_peak_v | 1.051 | 1.2 | 1.051 | 1.179 | 1.047 | 1.189 |
-| vce_amp1_q1_peak_v | 1.056 | 0.9074 | 0.9459 | 1.284 | 1.337 | 0.8922 |
-| vce_amp1_q2_peak_v | 1.972 | 2.165 | 1.836 | 2.364 | 2.022 | 2.097 |
-| vce_amp2_q1_peak_v | 1.217 | 0.9964 | 1.087 | 1.541 | 1.531 | 0.9867 |
-| vce_amp2_q2_peak_v | 2.681 | 2.686 | 1.923 | 3.599 | 2.598 | 2.496 |
-| vce_bias_amp1_q3_peak_v | 1.425 | 1.768 | 1.488 | 1.727 | 1.42 | 1.764 |
-| vce_bias_amp1_q4_peak_v | 1.554 | 1.397 | 1.514 | 1.816 | 1.948 | 1.393 |
+| vcb_driver_q1_peak_v | 0.5878 | 0.2542 | 0.5051 | 0.6187 | 0.8976 | 0.2748 |
+| vcb_driver_q2_peak_v | 2.299 | 2.003 | 1.805 | 2.722 | 2.539 | 2.11 |
+| vcb_peak_v | 2.299 | 2.003 | 1.805 | 2.722 | 2.539 | 2.11 |
+| vcb_reverse_diode1_peak_v | 0.9813 | 1.142 | 0.9913 | 1.11 | 0.9766 | 1.129 |
+| vcb_reverse_diode2_peak_v | 0.9927 | 1.143 | 0.9934 | 1.123 | 0.9878 | 1.134 |
+| vce_amp1_q1_peak_v | 1.062 | 0.9045 | 0.9566 | 1.289 | 1.355 | 0.9082 |
+| vce_amp1_q2_peak_v | 2.03 | 2.226 | 1.876 | 2.513 | 2.113 | 2.191 |
+| vce_amp2_q1_peak_v | 1.365 | 1.142 | 1.133 | 1.737 | 1.681 | 1.136 |
+| vce_amp2_q2_peak_v | 2.345 | 2.4 | 1.924 | 3.167 | 2.331 | 2.311 |
+| vce_bias_amp1_q3_peak_v | 1.424 | 1.768 | 1.488 | 1.727 | 1.42 | 1.764 |
+| vce_bias_amp1_q4_peak_v | 1.553 | 1.396 | 1.513 | 1.816 | 1.947 | 1.392 |
 | vce_bias_amp1_qa_peak_v | 1.326 | 1.705 | 1.369 | 1.675 | 1.318 | 1.701 |
 | vce_bias_amp1_qb_peak_v | 1.157 | 1.02 | 1.026 | 1.544 | 1.549 | 1.02 |
 | vce_bias_amp1_qf_peak_v | 1.62 | 1.44 | 1.6 | 1.853 | 2.02 | 1.44 |
-| vce_bias_amp2_q3_peak_v | 1.43 | 1.77 | 1.502 | 1.728 | 1.428 | 1.768 |
-| vce_bias_amp2_q4_peak_v | 1.548 | 1.392 | 1.499 | 1.818 | 1.942 | 1.39 |
+| vce_bias_amp2_q3_peak_v | 1.43 | 1.77 | 1.502 | 1.728 | 1.429 | 1.768 |
+| vce_bias_amp2_q4_peak_v | 1.549 | 1.393 | 1.5 | 1.819 | 1.943 | 1.391 |
 | vce_bias_amp2_qa_peak_v | 1.326 | 1.705 | 1.369 | 1.675 | 1.318 | 1.701 |
 | vce_bias_amp2_qb_peak_v | 1.157 | 1.02 | 1.026 | 1.544 | 1.549 | 1.02 |
 | vce_bias_amp2_qf_peak_v | 1.62 | 1.44 | 1.6 | 1.853 | 2.02 | 1.44 |
-| vce_bias_driver_q3_peak_v | 1.406 | 1.748 | 1.494 | 1.697 | 1.406 | 1.748 |
-| vce_bias_driver_q4_peak_v | 1.612 | 1.443 | 1.551 | 1.868 | 1.999 | 1.434 |
+| vce_bias_driver_q3_peak_v | 1.406 | 1.75 | 1.494 | 1.698 | 1.406 | 1.75 |
+| vce_bias_driver_q4_peak_v | 1.611 | 1.444 | 1.551 | 1.871 | 2 | 1.436 |
 | vce_bias_driver_qa_peak_v | 1.326 | 1.705 | 1.369 | 1.675 | 1.318 | 1.701 |
 | vce_bias_driver_qb_peak_v | 1.157 | 1.02 | 1.026 | 1.544 | 1.549 | 1.02 |
 | vce_bias_driver_qf_peak_v | 1.62 | 1.44 | 1.6 | 1.853 | 2.02 | 1.44 |
-| vce_driver_q1_peak_v | 1.341 | 1.13 | 1.248 | 1.487 | 1.657 | 1.152 |
-| vce_driver_q2_peak_v | 3.276 | 3.098 | 2.637 | 4 | 3.602 | 3.221 |
-| vce_tripler_peak_v | 1.051 | 1.21 | 1.054 | 1.179 | 1.047 | 1.2 |
+| vce_driver_q1_peak_v | 1.296 | 1.124 | 1.225 | 1.495 | 1.612 | 1.147 |
+| vce_driver_q2_peak_v | 2.898 | 2.767 | 2.443 | 3.46 | 3.152 | 2.825 |
+| vce_tripler_peak_v | 0.9927 | 1.143 | 0.9934 | 1.123 | 0.9878 | 1.134 |
 
 ## stab
 
 | figure | ff_hot_low | hbt_slow_rc_fast_cold | hbt_slow_rc_fast_hot | hbt_fast_rc_slow_cold | hbt_fast_rc_slow_hot | ss_cold |
 |---|---|---|---|---|---|---|
-| delta_amp75 | 0.464 | 0.4529 | 0.4425 | 0.5263 | 0.535 | 0.5199 |
-| delta_driver | 0.4042 | 0.4055 | 0.3616 | 0.5001 | 0.4552 | 0.4509 |
+| delta_amp75 | 0.4675 | 0.4507 | 0.4489 | 0.3467 | 0.5303 | 0.5227 |
+| delta_driver | 0.4107 | 0.877 | 0.3709 | 0.502 | 0.4565 | 0.4556 |
 | interstage_encirclements | 0 | 0 | 0 | 0 | 0 | 0 |
-| interstage_loop_max | 0.9042 | 0.9002 | 0.8817 | 0.9139 | 0.9079 | 0.9061 |
-| k_amp75 | 8.292e+04 | 8.073e+04 | 9.319e+04 | 9.622e+04 | 1.238e+05 | 9.226e+04 |
-| k_driver | 2.684 | 3.238 | 3.195 | 2.914 | 2.671 | 3.261 |
-| mu_amp75 | 1.144 | 1.145 | 1.145 | 1.117 | 1.116 | 1.117 |
-| mu_amp75_freq_ghz | 39 | 38 | 38 | 35 | 34 | 34 |
-| mu_driver | 1.129 | 1.152 | 1.146 | 1.114 | 1.104 | 1.121 |
-| mu_driver_freq_ghz | 15 | 14 | 14 | 14 | 14 | 13 |
+| interstage_loop_max | 0.9053 | 0.9014 | 0.8831 | 0.9148 | 0.9088 | 0.9071 |
+| k_amp75 | 4.361e+04 | 3.853e+04 | 5.091e+04 | 2.993 | 4.668e+04 | 5.335e+04 |
+| k_driver | 2.382 | 76.85 | 2.881 | 3.565 | 2.542 | 3.097 |
+| mu_amp75 | 1.142 | 1.144 | 1.144 | 1.065 | 1.115 | 1.116 |
+| mu_amp75_freq_ghz | 39 | 39 | 38 | 88 | 35 | 34 |
+| mu_driver | 1.123 | 1.117 | 1.139 | 1.112 | 1.103 | 1.117 |
+| mu_driver_freq_ghz | 15 | 134 | 14 | 13 | 14 | 13 |
 
 ## loop
 
@@ -163,16 +163,16 @@ printed and not judged: function_tt, pdc, pout_band.
 | dc_gain_amp1_db | 38.99 | 33.25 | 35.26 | 33.91 | 37.74 | 31.73 |
 | dc_gain_amp2_db | 33.97 | 29.21 | 30.16 | 29.37 | 32.55 | 27.64 |
 | dc_gain_driver_db | 33.5 | 28.86 | 29.3 | 29.25 | 32.1 | 27.27 |
-| dc_phase_amp1_deg | -14.23 | -6.365 | -11.76 | -7.002 | -15.03 | -6.572 |
-| dc_phase_amp2_deg | -8.753 | -4.398 | -7.595 | -4.5 | -9.203 | -4.571 |
-| dc_phase_driver_deg | -8.908 | -4.523 | -7.43 | -4.811 | -9.475 | -4.732 |
-| pm_amp1_deg | 78.65 | 78.55 | 82.16 | 76.44 | 79.51 | 79.66 |
-| pm_amp2_deg | 75.55 | 75.59 | 80.87 | 72.86 | 77.09 | 77.34 |
-| pm_deg | 73.56 | 75.06 | 80.62 | 72.86 | 75.31 | 76.94 |
-| pm_driver_deg | 73.56 | 75.06 | 80.62 | 73.26 | 75.31 | 76.94 |
-| ugf_amp1_mhz | 419 | 495.6 | 316.7 | 514.4 | 336.3 | 393.4 |
-| ugf_amp2_mhz | 354 | 423.4 | 261.2 | 442.2 | 281.1 | 333.5 |
-| ugf_driver_mhz | 321 | 384.4 | 242.8 | 385.7 | 252.3 | 299.8 |
+| dc_phase_amp1_deg | -14.23 | -6.365 | -11.76 | -7.002 | -15.03 | -6.573 |
+| dc_phase_amp2_deg | -8.753 | -4.398 | -7.595 | -4.501 | -9.204 | -4.571 |
+| dc_phase_driver_deg | -8.909 | -4.523 | -7.43 | -4.812 | -9.475 | -4.733 |
+| pm_amp1_deg | 78.62 | 78.54 | 82.15 | 76.43 | 79.49 | 79.65 |
+| pm_amp2_deg | 75.57 | 75.6 | 80.88 | 72.87 | 77.11 | 77.35 |
+| pm_deg | 73.57 | 75.08 | 80.6 | 72.87 | 75.32 | 76.96 |
+| pm_driver_deg | 73.57 | 75.08 | 80.6 | 73.29 | 75.32 | 76.96 |
+| ugf_amp1_mhz | 418.7 | 495.4 | 316.6 | 514.1 | 336.1 | 393.3 |
+| ugf_amp2_mhz | 353.9 | 423.3 | 261.1 | 442.1 | 281 | 333.5 |
+| ugf_driver_mhz | 320.5 | 384 | 242.6 | 385.4 | 252 | 299.5 |
 
 ## startup
 
