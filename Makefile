@@ -57,7 +57,7 @@ char: layout
 	$(PYTHON) tools/char_table.py build/char_ss_hot doc
 
 # each bench once at the crossings of the ranges, outside CI; the table is committed as doc/crossings.md
-# a missed row still gets its table, and a run that gave no figure stops the table script
+# a missed row still gets its table, and a run that ended without its figures is named in it
 crossings: layout
 	-signoff sim crossings/crossings.toml chain iq stab loop startup --corner $(crossing_corners) --samples 0 --out build/crossings
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md

@@ -235,7 +235,7 @@ is still open, signoff/pending lists it.
      - high: an oscillating chain behind met rows
      - The cascode cores are drawn (layout/cascode.py) with each bypass's bottom plate on a short
        return to its own pin, cret. The return's inductance stands outside the cell, set from the
-       drawn bypass loop: 7.44, 5.00 and 5.00 pH (carried as 7.5, 5.0 and 5.2 pH) for the driver and
+       drawn bypass loop: 7.44, 5.00 and 4.36 pH (carried as 7.5, 5.0 and 4.4 pH) for the driver and
        amp75's two stages.
      - mu_driver and mu_amp75 on the drawn cells; the locked mu rows of signoff/cascode_driver.toml,
        cascode_amp1.toml and cascode_amp2.toml
@@ -251,7 +251,9 @@ is still open, signoff/pending lists it.
      - high
      - The drawn return is short and wide with parallel via stacks (90 under the driver's
        capacitor, 66 under each of amp75's), so the bracket covers the estimate's tolerance, 0.7 to
-       1.4 times. A bypass may carry its own series resistor, and amp75's keep their 3 ohm.
+       1.4 times. A bypass may carry its own series resistor. amp75's stage 1 keeps 1 pF through
+       3 ohm, and stage 2 has 650 fF through 1.5 ohm, because its 1 pF fell to 0.94 at 1.4 times its
+       return with fast HBTs and slow passives at -40 C (``make crossings``).
      - mu_driver_lbase, mu_amp75_lbase and interstage_amp75_lbase at every corner
    * - 27
      - The gain and mu budgets conflict, because the gain enhancement is regeneration.

@@ -110,6 +110,37 @@ def main(build, corners):
         if any(cells):
             lines.append(f"| {row} | {f'{bound} {unit}'.strip()} | " + " | ".join(cells) + " |")
     lines += ["", "Missed: " + ("; ".join(misses) + "." if misses else "none."), ""]
+
+    # a run that ended without its figures leaves its rows out of values.csv, so it is named here
+    failed = []
+    for folder in sorted(glob.glob(os.path.join(build, "spec", "*", "*"))):
+        bench, run = folder.split(os.sep)[-2:]
+        if not os.path.isdir(folder) or run.split("_fin_")[0].split("_temp_")[0].split("_lbase_")[0] not in corners:
+            continue
+        figures = printed(folder)
+        if not figures or (bench == "chain" and "pout_dbm" not in figures):
+            reason = "no figures"
+            log = os.path.join(folder, "run.log")
+            if os.path.exists(log):
+                with open(log) as handle:
+                    errors = [line.strip() for line in handle if "too small" in line or "aborted" in line]
+                reason = errors[0] if errors else reason
+            failed.append(f"{bench} {run} ({reason})")
+    unmeasured = []
+    table = os.path.join(build, "spec", "table.md")
+    if os.path.exists(table):
+        about = {}
+        for path in CONFIGS:
+            with open(path, "rb") as handle:
+                about.update({spec.get("about", ""): spec["name"] for spec in tomllib.load(handle).get("spec", [])})
+        with open(table) as handle:
+            for line in handle:
+                cells = [cell.strip() for cell in line.split("|")]
+                if len(cells) > 2 and cells[-2].startswith("not measured") and cells[1] in about:
+                    unmeasured.append(about[cells[1]])
+    if failed or unmeasured:
+        lines += ["Not measured: " + ", ".join(sorted(unmeasured) or ["no row"]) + ", because these runs gave no "
+                  "figure: " + "; ".join(failed or ["none"]) + ".", ""]
     if unbound:
         lines += ["The specification bounds these rows at the typical corner alone, so their figures here are",
                   "printed and not judged: " + ", ".join(sorted(unbound)) + ".", ""]

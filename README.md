@@ -24,82 +24,95 @@ Each cell takes a flat 100 uA reference.
 
 Every figure below comes from `signoff run` on the configurations in signoff/, in the run of
 `.ci/run` on a clean clone of this version, at the corners that the locked limits name. Every bench
-simulates the extracted netlists of the drawn core (tripler_core and bias_cell, capacitance only)
-and the schematics of the driver, amp75, the tripler's networks and the top level; the model rows
-compare the model with a chain transient on the same netlists. The tt column is the typical corner
-(27 C, 2.5 V), and the worst column is the worst corner or sample of the row. All three
-configurations ended in SIGNOFF PASS.
+simulates the extracted netlists of the five drawn cells (cascode_driver, cascode_amp1,
+cascode_amp2, tripler_core and bias_cell, capacitance only) and the schematics of the blocks around
+them: the amplifiers' matching networks, dividers and bypass returns, the tripler's networks and the
+top level. The model rows compare the model with a chain transient on the same netlists. The tt
+column is the typical corner (27 C, 2.5 V), and the worst column is the worst corner or sample of
+the row. All six configurations ended in SIGNOFF PASS.
 
 | row | limit | tt | worst | status | source |
 |---|---|---|---|---|---|
-| function_tt: output at 75 GHz, tt | at least 0 dBm | 9.7 dBm | | met | chain, extracted core |
-| pout: output at 75 GHz, every corner | at least 0 dBm | 9.7 dBm | 3.7 dBm (ss_hot) | met | chain, extracted core |
-| rej_f1: 3 fin over fin | at least 25 dB | 53.2 dB | 43.4 dB (ff_cold) | met | chain, extracted core |
-| rej_f2: 3 fin over 2 fin | at least 25 dB | 42.9 dB | 33.4 dB (ff_cold) | met | chain, extracted core |
-| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 51.0 dB (sample 6) | met | chain, extracted core |
-| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 41.5 dB (sample 1) | met | chain, extracted core |
-| pdc: driven, references included, tt | at most 150 mW | 138.2 mW | | met | chain, extracted core |
-| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 9.4 and 9.7 dBm | | met | chain, extracted core |
-| iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | | 8.7 % (ff, 125 C, 2.7 V) | met | iq, extracted bias_cell |
-| iq_amp1: drift | at most 20 % | | 8.8 % (ff, 125 C, 2.7 V) | met | iq, extracted bias_cell |
-| iq_amp2: drift | at most 20 % | | 9.2 % (ff, 125 C, 2.7 V) | met | iq, extracted bias_cell |
-| headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | | 0.60 V (ss) | met | iq, extracted bias_cell |
-| mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.126 | 1.113 (ss_hot) | met | stab, extracted bias_cell |
-| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.129 | 1.117 (ss_hot) | met | stab, extracted bias_cell |
-| bias_loop: least phase margin of the bias loops | at least 45 deg | 75.7 deg | 71.3 deg (ff_cold) | met | loop, extracted bias_cell |
-| startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met | startup, extracted bias_cell |
-| model: model against transistors, every corner | at most 1.5 dB | 0.12 dB | 0.40 dB (ff_cold) | met | model bench |
+| function_tt: output at 75 GHz, tt | at least 0 dBm | 9.8 dBm | | met | chain, extracted cells |
+| pout: output at 75 GHz, every corner | at least 0 dBm | 9.8 dBm | 4.2 dBm (ss_hot) | met | chain, extracted cells |
+| rej_f1: 3 fin over fin | at least 25 dB | 54.9 dB | 40.7 dB (ff_cold) | met | chain, extracted cells |
+| rej_f2: 3 fin over 2 fin | at least 25 dB | 45.3 dB | 36.7 dB (ff_cold) | met | chain, extracted cells |
+| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 52.4 dB (sample 3) | met | chain, extracted cells |
+| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 42.7 dB (sample 9) | met | chain, extracted cells |
+| pdc: driven, references included, tt | at most 150 mW | 139.7 mW | | met | chain, extracted cells |
+| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 9.7 and 9.6 dBm | | met | chain, extracted cells |
+| iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | | 8.7 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
+| iq_amp1: drift | at most 20 % | | 8.8 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
+| iq_amp2: drift | at most 20 % | | 9.2 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
+| headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | | 0.60 V (ss) | met | iq, extracted cells |
+| mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.122 | 1.106 (ff_cold) | met | stab, extracted cells |
+| mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.129 | 1.117 (ss_hot) | met | stab, extracted cells |
+| bias_loop: least phase margin of the bias loops | at least 45 deg | 75.7 deg | 71.3 deg (ff_cold) | met | loop, extracted cells |
+| startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met | startup, extracted cells |
+| model: model against transistors, every corner | at most 1.5 dB | 0.06 dB | 0.26 dB (ff_cold) | met | model bench |
 | interstage_amp75 (project row): encirclements of +1 at amp75's interstage | 0 | 0 | 0 | met | stab |
-| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 72.5 dB | 71.3 dB (ss_hot) | met | chain, extracted core |
-| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 68.1 dB (sample 4) | met | chain, extracted core |
-| vcb_peak (project row): largest peak Vcb of the amplifier HBTs | at most 3.8 V | 2.70 V | 3.23 V (ff_cold) | met | chain, extracted core |
-| vcb_peak_mismatch (project row): 10 seeds at tt | at most 3.8 V | | 2.80 V (sample 10) | met | chain, extracted core |
-| model_band (project row): model at tt, 23 and 27 GHz in | at most 1.5 dB | | 0.27 dB (23 GHz) | met | model bench |
-| model_temp (project row): model at tt and 80 C, where no table is fitted | at most 1.5 dB | 0.10 dB | | met | model bench |
+| mu_driver_lbase (project row): mu_driver, returns at 0.7 and 1.4 times | at least 1.05 | 1.121 | 1.106 (ff_cold, 0.7 times) | met | stab, extracted cells |
+| mu_amp75_lbase (project row): mu_amp75, returns at 0.7 and 1.4 times | at least 1.05 | 1.129 | 1.117 (ss_hot, 1.4 times) | met | stab, extracted cells |
+| interstage_amp75_lbase (project row): encirclements, returns at 0.7 and 1.4 times | 0 | 0 | 0 | met | stab |
+| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 74.1 dB | 70.7 dB (ss_hot) | met | chain, extracted cells |
+| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 73.3 dB (sample 8) | met | chain, extracted cells |
+| vcb_peak (project row): largest peak Vcb of the amplifier HBTs | at most 3.8 V | 2.29 V | 2.94 V (ff_cold) | met | chain, extracted cells |
+| vcb_peak_mismatch (project row): 10 seeds at tt | at most 3.8 V | | 2.44 V (sample 9) | met | chain, extracted cells |
+| model_band (project row): model at tt, 23 and 27 GHz in | at most 1.5 dB | | 0.28 dB (27 GHz) | met | model bench |
+| model_temp (project row): model at tt and 80 C, where no table is fitted | at most 1.5 dB | 0.01 dB | | met | model bench |
 | model_tables (project row): committed tables against the fresh fit | at most 0.5 dB | 0 dB | 0 dB | met | model bench |
-| model_pout (project row): the model's own output power | at least 0 dBm | 9.9 dBm | 3.6 dBm (ss_hot) | met | model bench |
+| model_pout (project row): the model's own output power | at least 0 dBm | 9.9 dBm | 4.0 dBm (ss_hot) | met | model bench |
 
-The drawn cells' own configurations hold their locked rows on the extracted cells: rej_f2 of the
-chain at 42.9 dB (tt), 50.1 dB (ss_hot) and 33.3 dB (ff_cold) in signoff/tripler_core.toml, and the
-bias loops at 75.7 deg (tt), 76.9 deg (ss_cold) and 73.5 deg (ff_hot) in signoff/bias_cell.toml.
-signoff's tables of the models configuration label every row "on the schematic", although its notes
-name driver and amp75 as the only blocks simulated without a layout. Each configuration's planted
-faults were caught: the bias cell's pmos mirror with its output fingers' gates on their drains fails
-iq_driver, a decade slip in amp75's interstage capacitor takes the model's own output power under
-0 dBm (model_pout), and a tripler diode drawn with longer connections fails
-tests/test_tripler_layout.py.
+The drawn cells' own configurations hold their locked rows on the extracted cells with every other
+block as a schematic: rej_f2 of the chain at 42.7 dB (tt), 46.9 dB (ss_hot) and 33.4 dB (ff_cold) in
+signoff/tripler_core.toml, the bias loops at 75.7 deg (tt), 76.9 deg (ss_cold) and 73.5 deg (ff_hot)
+in signoff/bias_cell.toml, mu_driver at 1.122, 1.112 and 1.106 (tt, ss_hot, ff_cold) in
+signoff/cascode_driver.toml, and mu_amp75 at 1.130, 1.117 and 1.145 in signoff/cascode_amp1.toml and
+1.129, 1.117 and 1.145 in signoff/cascode_amp2.toml, each with its return at its drawn value.
+Each configuration's planted faults were caught: the bias cell's pmos mirror with its output fingers'
+gates on their drains fails iq_driver, a decade slip in amp75's interstage capacitor takes the
+model's own output power under 0 dBm (model_pout), a tripler diode drawn with longer connections
+fails tests/test_tripler_layout.py, and the cascode cores' bypass return drawn a capacitor's length
+too long fails tests/test_cascode_layout.py.
 
-Three items stay open on signoff/pending, each with its figure and three recorded attempts: the
-driver's cascode base moves 32.0 mV at ff_cold and 42.0 mV at tt with 23 GHz in against the plan's
-30 mV; amp75's stage 2 and the tripler diodes carry peak currents above 3.5 mA per emitter at the
-fast corners; and one chain run takes about 300 to 380 CPU-seconds against the plan's 2 CPU-minutes.
-bench/chain.sp prints, at each corner, each stage's quiescent and driven current, each cascode
-base's move under drive, the peak Vce and Vcb of every HBT (the bias cells' own included), each
-tripler diode's peak reverse voltage and every device's peak current per emitter
-(build/signoff/wesmul/spec/chain/CORNER/run.log). The chain at each corner, from the same run:
+Seven items stay open on signoff/pending, each with its figure: the driver's cascode base moves
+32.1 mV with fast HBTs at 125 C and 2.3 V with 23 GHz in (3.8 mV at tt, 20.3 mV at tt with 23 GHz in)
+against the plan's 30 mV; amp75's two stages carry peak currents above 3.5 mA per emitter at ff_cold,
+at ff_hot and with 23 GHz in at tt, and the tripler diodes at one crossing; one chain run takes 426 CPU-seconds against the plan's 2 CPU-minutes; the
+driver's gain is 13.3 dB against the plan's 14.0 dB; one model run takes up to 184 CPU-seconds at
+ff_cold against 3 CPU-minutes; CI takes 40 minutes against 35; and one chain run at a crossing
+corner stalled. bench/chain.sp prints, at each corner, each stage's quiescent and driven current,
+each cascode base's move under drive, the peak Vce and Vcb of every HBT (the bias cells' own
+included), each tripler diode's peak reverse voltage and every device's peak current per emitter,
+all read outside the drawn cells (build/signoff/wesmul/spec/chain/CORNER/run.log). The chain at each
+corner, from the same run:
 
 | corner | pout | rej_f1 | rej_f2 | spur | DC power | largest peak Vcb | stage 2 current, quiescent and driven | driver cascode base move |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.7 dBm | 53.2 dB | 42.9 dB | 72.5 dB | 138 mW | 2.70 V | 8.7 and 16.2 mA | 27.6 mV |
-| ss_cold | 9.3 dBm | 48.7 dB | 44.4 dB | 72.9 dB | 120 mW | 2.47 V | 8.1 and 15.5 mA | 18.9 mV |
-| ss_hot | 3.7 dBm | 54.3 dB | 50.1 dB | 71.3 dB | 100 mW | 2.19 V | 8.5 and 10.1 mA | 8.2 mV |
-| ff_cold | 12.0 dBm | 43.4 dB | 33.4 dB | 71.7 dB | 198 mW | 3.23 V | 9.0 and 26.9 mA | 32.0 mV |
-| ff_hot | 9.2 dBm | 46.7 dB | 35.9 dB | 74.4 dB | 158 mW | 2.99 V | 9.8 and 16.0 mA | 28.8 mV |
+| tt | 9.8 dBm | 54.9 dB | 45.3 dB | 74.1 dB | 140 mW | 2.29 V | 8.7 and 18.0 mA | 3.8 mV |
+| ss_cold | 9.5 dBm | 49.6 dB | 42.2 dB | 75.3 dB | 121 mW | 2.11 V | 8.1 and 17.2 mA | 1.6 mV |
+| ss_hot | 4.2 dBm | 54.4 dB | 44.4 dB | 70.7 dB | 100 mW | 1.91 V | 8.5 and 10.6 mA | 2.9 mV |
+| ff_cold | 11.7 dBm | 40.7 dB | 36.7 dB | 72.0 dB | 205 mW | 2.94 V | 9.0 and 31.3 mA | 2.5 mV |
+| ff_hot | 9.4 dBm | 52.5 dB | 37.4 dB | 74.2 dB | 158 mW | 2.55 V | 9.8 and 17.5 mA | 2.2 mV |
 
-At ff_cold the chain is driven hard: stage 2's mean current rises from 9.0 to 26.9 mA, and the chain
-draws 198 mW (the DC power row binds tt alone). No HBT exceeds 3.8 V of peak Vcb (BVCBO minimum,
-SG13G2 Process Specification, section 3.1). Each tripler diode is a collector-base junction with its
-base tied to its emitter, so its reverse drop, its twin's forward drop of 1.04 to 1.20 V, falls on
-that junction, and the emitter-base junction sees none. The peak current per emitter exceeds 3.5 mA
-in amp75's stage 2 at ff_cold (4.99 mA, 1.7 mA mean) and in the tripler diodes at tt and the fast
-corners (3.55 to 4.38 mA, junction charge included). doc/datasheet.md tabulates every HBT's stress,
-the bias cells' Q3, Q4, Qf, Qa and Qb included, with what each base sees.
+At ff_cold the chain is driven hard: stage 2's mean current rises from 9.0 to 31.3 mA, and the chain
+draws 205 mW (the DC power row binds tt alone). No HBT exceeds 3.8 V of peak Vcb (BVCBO minimum,
+SG13G2 Process Specification, section 3.1), now that each cascode base moves with its bypass's
+drawn return. Each tripler diode is a collector-base junction with its base tied to its emitter, so
+its reverse drop, its twin's forward drop, falls on that junction, and the emitter-base junction
+sees none. Read at the cells' pins, junction charge included, the peak current per emitter exceeds
+3.5 mA in amp75 at ff_cold (stage 2 at 5.44 mA, stage 1 at 4.04 mA), at ff_hot (stage 2's Q2 at
+3.57 mA) and at tt with 23 GHz in (stage 2's Q2 at 3.84 mA). The tripler diodes peak at 3.38 mA
+(ff_cold) and 3.73 mA with fast HBTs and slow passives at -40 C and 23 GHz in (make crossings),
+and the driver at 1.88 mA. doc/datasheet.md tabulates every HBT's stress, the bias cells'
+Q3, Q4, Qa and Qb included, with what each base sees; Qf's current cannot be read outside the drawn
+bias cell, and the datasheet says so.
 
-Every line of the output spectrum lies at a multiple of fin at every corner of that run. The
-largest after 3 fin is a harmonic above the band: 6 fin (150 GHz) 13.1 dB under the output at
-ff_cold, 4 fin (100 GHz) 17.2 dB under at ff_hot, and 6 fin 15.8 to 18.3 dB under at the other
-corners. No row bounds these lines. The 3 fin amplitude of the first and last four periods of each
-window agrees within 0.03 %.
+Every line of the output spectrum lies at a multiple of fin at every corner of that run, the
+largest other line 70.8 dB or more under the output. The largest after 3 fin is a harmonic above the
+band: 6 fin (150 GHz) 10.5 dB under the output at ff_cold and 18.3 to 24.8 dB under at ss_hot,
+ss_cold and tt, and 4 fin (100 GHz) 23.2 dB under at ff_hot. No row bounds these lines. The 3 fin
+amplitude of the first and last four periods of each window agrees within 0.02 %.
 
 chain.sp runs trapezoidal integration at reltol 1e-4, set as a card because the reset before each
 run drops options set in .control. The source rises over its first 1 ns, the driven window starts at
@@ -107,20 +120,44 @@ run drops options set in .control. The source rises over its first 1 ns, the dri
 ends in the middle of the trapezoid's flat top. At the default reltol of 1e-3 the chain read the
 driver cascode's base move low (28.6 against 47 to 49 mV at tt), moved rej_f1 by 1.2 dB and stalled
 at ff_cold (doc/failures.md). A start at 27 ns moved pout and both rejections by 0.08 dB or less at
-tt, ss_hot and ff_cold with the earlier core and tolerance, and was not repeated.
+tt, ss_hot and ff_cold with an earlier core and tolerance, and was not repeated.
 
 The crossings of the ranges (fast and hot at 2.3 V, slow HBTs with fast passives and the reverse at
 both ends of temperature, and ss_cold) were run once on this version with `make crossings`. Every row
-that they judge holds there, and doc/crossings.md gives each figure with its corner. DC power, which
-the specification bounds at tt alone, reaches 203.8 mW with fast HBTs and slow passives at -40 C.
-There the driver's cascode base moves 45.4 mV and amp75's stage 2 peaks at 5.30 mA per emitter, the
-worst figures of the two open stresses.
+that they judge holds there, the bracket rows included (mu_amp75_lbase 1.108 at worst, with fast
+HBTs and slow passives at -40 C), and doc/crossings.md gives each figure with its corner. One run
+gave no figure: the chain at ss_cold with 27 GHz in stopped on 'timestep too small' 0.1 ns before
+its end, so the stretch row has no figure there (signoff/pending). DC power, which the specification
+bounds at tt alone, reaches 210.8 mW with fast HBTs and slow passives at -40 C.
+
+## Cascode cores and their bypass
+
+Each cascode's base bypass sits inside its drawn core, and its return to the ground frame stands
+outside the cell at the inductance of the drawn loop. The bypass was chosen for stability first and
+gain second, from `make ctune` sweeps on the extracted cores (doc/ctune.md): mu at the drawn return
+is 1.106 or more for the driver and 1.117 or more for amp75 at every corner, and the same over 0.7 to
+1.4 times the return. amp75's stage 2 takes 650 fF through 1.5 ohm, because its earlier 1 pF fell to
+0.94 at 1.4 times its return with fast HBTs and slow passives at -40 C. The driver keeps its 2 pF,
+and an output damper (50 ohm through 30 fF) holds its mu above 100 GHz, where the drawn core's
+collector wiring left the output nearly lossless. The figures are from the CI run (stab, five cells
+extracted), and the gains are at tt.
+
+| stage | bypass | return | least mu, drawn return | least mu, 0.7 to 1.4 times | gain at tt |
+|---|---|---|---|---|---|
+| driver | 1950 fF through 3.1 ohm | 7.5 pH, 0.25 ohm | 1.106 (ff_cold, 146 GHz) | 1.106 (ff_cold) | S21 13.3 dB at 25 GHz |
+| amp75 stage 1 | 1004 fF through 3.1 ohm | 5.0 pH, 0.32 ohm | 1.117 (ss_hot, 34 GHz), amp75 | 1.117 (ss_hot), amp75 | MAG 10.1 dB at 75 GHz |
+| amp75 stage 2 | 650 fF through 1.5 ohm | 4.4 pH, 0.39 ohm | as stage 1 | as stage 1 | MAG 18.1 dB; amp75's S21 19.5 dB |
+
+![mu](doc/mu.png)
+
+The driver's S21 stays 0.7 dB under the 14.0 dB that its schematic gave on an ideal ground, and that
+budget stands on signoff/pending. amp75 gives 19.5 dB against its 17.2 dB.
 
 ## Model
 
 wesmul/model.py is a behavioural model of the chain with one table for each corner, fitted at that
 corner's own process, temperature and supply from block runs at 23, 25 and 27 GHz that the model
-bench makes on the same netlists as the chain (extracted tripler_core and bias_cell). It reads as its
+bench makes on the same netlists as the chain (the five drawn cells extracted). It reads as its
 equations: the driver's output power is a curve of the input's (P_drv = AMAM_drv(P_in)), the
 tripler's output at 3 fin a curve of the power that it takes (P_3 = C_trip(P_drv)), and amp75's
 output a curve of the power that it takes at 3 fin (P_out = AMAM_amp(P_3)). Each curve comes from
@@ -142,23 +179,24 @@ wesmul/tables/ are generated by `make model` (tools/model_tables.py), and each n
 made it.
 
 Model against the transistors, in the CI run (model bench, output power at 0 dBm in; the
-transistor figure is the bench's own chain transient on the extracted core):
+transistor figure is the bench's own chain transient on the five extracted cells):
 
 | point | model | transistors | difference | CPU of the run |
 |---|---|---|---|---|
-| tt, 25 GHz | 9.85 dBm | 9.74 dBm | 0.12 dB | 118 s |
-| ss_cold | 9.36 dBm | 9.37 dBm | 0.01 dB | 132 s |
-| ss_hot | 3.60 dBm | 3.65 dBm | 0.05 dB | 102 s |
-| ff_cold | 12.35 dBm | 11.95 dBm | 0.40 dB | 165 s |
-| ff_hot | 9.27 dBm | 9.24 dBm | 0.03 dB | 138 s |
-| tt, 23 and 27 GHz | 9.68 and 9.63 dBm | 9.40 and 9.69 dBm | 0.27 and 0.06 dB | 115 and 110 s |
-| tt, 80 C, no table there | 8.34 dBm | 8.24 dBm | 0.10 dB | 109 s |
+| tt, 25 GHz | 9.86 dBm | 9.81 dBm | 0.06 dB | 118 s |
+| ss_cold | 9.45 dBm | 9.54 dBm | 0.09 dB | 154 s |
+| ss_hot | 3.98 dBm | 4.12 dBm | 0.14 dB | 126 s |
+| ff_cold | 11.92 dBm | 11.66 dBm | 0.26 dB | 184 s |
+| ff_hot | 9.34 dBm | 9.30 dBm | 0.04 dB | 157 s |
+| tt, 23 and 27 GHz | 9.80 and 9.28 dBm | 9.63 and 9.56 dBm | 0.17 and 0.28 dB | 131 and 129 s |
+| tt, 80 C, no table there | 8.60 dBm | 8.60 dBm | 0.01 dB | 131 s |
 
-One model run took 102 to 165 CPU-seconds there (cpu_s, which the bench prints), within the plan's
-3 CPU-minutes, and 176 s at ff_cold while `make model` loaded every core. The model's rejections come
-from the linear leak path alone: against the bench's chain, rej_f1 reads 1.2 dB low to 13.5 dB high
-and rej_f2 1.7 to 7.4 dB high, because the driven amp75 also mixes fin and 2 fin with 3 fin. They
-are printed for the record and bound nothing; the chain's own rejections are the signed-off ones.
+One model run took 118 to 184 CPU-seconds there (cpu_s, which the bench prints), with the rest of CI
+and, for its first 30 minutes, `make crossings` beside it; ff_cold is over the plan's 3 CPU-minutes,
+which stays on signoff/pending. The model's rejections come from the linear leak path alone and
+read several dB above the bench's chain, because the driven amp75 also mixes fin and 2 fin with 3
+fin. They are printed for the record and bound nothing; the chain's own rejections are the
+signed-off ones.
 
 ## Phase noise
 
@@ -173,9 +211,9 @@ compressed HBTs and the switching diodes, and AM-to-PM conversion, none of which
 Both kit resistors make their full thermal noise in .noise: the model bench checks rppd and rsil
 against 4kTR at each corner's temperature and fails beyond 5 %.
 
-The model's floor at 0 dBm in and 25 GHz is -163.4 dBc/Hz at tt, -163.1 and -159.1 dBc/Hz at ss
-(-40 and 125 C) and -164.8 and -162.7 dBc/Hz at ff (-40 and 125 C), flat from 100 kHz to 10 MHz
-(`python -m wesmul.model`).
+The model's floor at 0 dBm in and 25 GHz is -161.2 dBc/Hz at tt, -160.7 and -157.0 dBc/Hz at ss
+(-40 and 125 C) and -162.7 and -160.8 dBc/Hz at ff (-40 and 125 C), flat from 100 kHz to 10 MHz
+(`python -m wesmul.model`, tables made on the five drawn cells).
 
 ## Bias networks compared
 
@@ -192,16 +230,17 @@ Over supply and process the difference shows:
 | amp75 stage 1 | 5.30 mA | 4.93 to 5.82 mA | 9.8 % | 4.39 mA | 3.14 to 5.93 mA | 35.0 % |
 | amp75 stage 2 | 8.75 mA | 8.08 to 9.78 mA | 11.8 % | 6.66 mA | 4.47 to 9.58 mA | 43.8 % |
 
-The cell's worst point is ff at 2.7 V and 125 C, the mirror's ff at 2.7 V and -40 C (schematic
-driver and amp75 with the extracted bias_cell). The sign-off rows iq_driver, iq_amp1 and iq_amp2
+The cell's worst point is ff at 2.7 V and 125 C, the mirror's ff at 2.7 V and -40 C (`make iq-sweep`
+on this version, the five drawn cells extracted, with the mirror as a schematic beside them). The sign-off rows iq_driver, iq_amp1 and iq_amp2
 take each process's own 27 C, 2.5 V current as their reference instead.
 
 ## Datasheet
 
 doc/datasheet.md is written by `make datasheet` (tools/datasheet.py) from the whole sign-off run of
 the CI run above, from `make iq-sweep` and from the model. It holds the pin table, operating conditions,
-every row with its minimum, typical and maximum and its source, DC power at each corner, the stress
-of every HBT against the kit's breakdown figures, the model's long records against input power,
+every row with its minimum, typical and maximum and its source, DC power at each corner, the cascode
+cores' bypass table with mu against frequency at the drawn returns and over 0.7 to 1.4 times them,
+the stress of every HBT against the kit's breakdown figures, the model's long records against input power,
 fin and temperature, the added phase noise and a comparison with the reference design's Table I.
 
 ## Drawn core
@@ -214,11 +253,11 @@ whose extracted netlists then run every bench. The figures are from the CI run.
 
 | cell | size | area | DRC | LVS | wiring capacitance | its own row, extracted |
 |---|---|---|---|---|---|---|
-| tripler_core | 52.3 x 12.2 um | 638 um² | clean | match | 13.8 fF | rej_f2 32.8 dB worst (ff_cold) |
+| tripler_core | 52.3 x 12.2 um | 638 um² | clean | match | 13.8 fF | rej_f2 33.4 dB worst (ff_cold) |
 | bias_cell | 114.4 x 41.6 um | 4757 um² | clean | match | 142.9 fF | bias_loop 73.5 deg worst (ff_hot) |
 | cascode_driver | 37.2 x 95.7 um | 3560 um² | clean | match | 152.2 fF | mu 1.106 worst (ff_cold) |
-| cascode_amp1 | 27.0 x 61.1 um | 1650 um² | clean | match | 62.8 fF | mu of amp75 1.116 worst (ss_hot) |
-| cascode_amp2 | 27.0 x 72.2 um | 1950 um² | clean | match | 82.0 fF | mu of amp75 1.115 worst (ss_hot) |
+| cascode_amp1 | 27.0 x 61.1 um | 1650 um² | clean | match | 62.8 fF | mu of amp75 1.117 worst (ss_hot) |
+| cascode_amp2 | 22.0 x 67.1 um | 1474 um² | clean | match | 79.9 fF | mu of amp75 1.117 worst (ss_hot) |
 
 ![tripler_core](doc/tripler_core.png)
 
@@ -264,16 +303,16 @@ instances, each device's copies in one row with balanced trees, so every copy's 
 collector connections are alike (within 0.01 um), inside a ring of substrate taps. The mid
 connection between the rows is 6.9 um. The base bypass sits above Q2, its bottom plate on a Metal5
 return that runs into a row of via stacks down to the pin cret on Metal1 (90 stacks under the
-driver's, 66 under each of amp75's). Extraction gives capacitance only, so the script prints each
+driver's, 66 and 53 under amp75's). Extraction gives capacitance only, so the script prints each
 return's length, width, inductance and resistance, the length and inductance of every RF connection
 (none is over 20 um), and each connection's mean current per um of width against the kit's rating
 for its metal (SG13G2 Process Specification, section 2.15, at most 1.97 against 2.0 mA/um in the
 driver's straps). The whole bypass loop, casc wiring and return together, stands outside the cell in
-driver.sp and amp75.sp as lreturn and rreturn: 7.44, 5.00 and 5.00 pH drawn, carried as 7.5, 5.0
-and 5.2 pH with 0.25, 0.32 and 0.32 ohm. tests/test_cascode_layout.py holds the copies' connections
+driver.sp and amp75.sp as lreturn and rreturn: 7.44, 5.00 and 4.36 pH drawn, carried as 7.5, 5.0
+and 4.4 pH with 0.25, 0.32 and 0.39 ohm. tests/test_cascode_layout.py holds the copies' connections
 within 0.5 um and each drawn loop within its schematic value. The layout fault of
 signoff/cascode_driver.toml draws the row of via stacks a capacitor's length too far in every core,
-which takes the returns to 20.1 pH in the driver and 14.6 pH in amp75's cores, and that test catches it.
+which takes the bypass loops to 23.2, 16.3 and 13.5 pH, and that test catches it.
 
 | pin | use |
 |---|---|
@@ -316,14 +355,16 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 The specification has no logic, so there is no OpenROAD flow and no Icarus bench.
 
-One chain run (bench/chain.sp at tt, 23.3 ns of transient at reltol 1e-4) took 380 CPU-seconds
-against the plan's budget of 2 CPU-minutes (ngspice alone on a copy of the CI run's tt folder, with
-`make crossings` running beside it; 315 s for the same deck on the base-emitter core with a lighter
-load), which stays on signoff/pending. One model run takes 102 to 165 CPU-seconds. `.ci/run` on a
-clean clone took 30 minutes 10 seconds of wall time and 150 CPU-minutes on 8 cores, against an aim
-of 30 minutes. Run again on a clean clone after the last change to a design file (a comment), it
-gave the same values.csv in 32 minutes 36 seconds and 163 CPU-minutes, and doc/datasheet.md is
-written from that run.
+One chain run (bench/chain.sp at tt, 23.3 ns of transient at reltol 1e-4, five drawn cells
+extracted) took 426 CPU-seconds of user time against the plan's budget of 2 CPU-minutes (ngspice
+alone on a copy of a tt run folder of the version before stage 2's bypass was resized, with `make
+model` and `make crossings` running beside it), which stays on signoff/pending. `.ci/run` on a clean
+clone of this version, with an empty HOME, took 39 minutes 50 seconds of wall time and 166
+CPU-minutes of user time on 8 cores, with `make crossings` running beside it for its first 30
+minutes, against an aim of 35 minutes. A clone with an empty HOME ran `make bench` with nothing
+installed by hand: make built .venv from requirements.txt, drew the cells and ran the chain at tt at
+23, 25 and 27 GHz (the version before stage 2's bypass was resized, 13 minutes of wall time).
+doc/datasheet.md is written from the CI run.
 
 ## Layout of the project
 

@@ -21,114 +21,115 @@ simulates: the five drawn cells extracted (cascode_driver, cascode_amp1, cascode
 
 | row | limit | ff_hot_low | hbt_slow_rc_fast_cold | hbt_slow_rc_fast_hot | hbt_fast_rc_slow_cold | hbt_fast_rc_slow_hot | ss_cold |
 |---|---|---|---|---|---|---|---|
-| function_tt | at least 0 dBm | 8.154 | 7.915 | 2.573 | 12.6 | 10.1 | 9.185 |
-| pout | at least 0 dBm | 8.154 | 7.915 | 2.573 | 12.6 | 10.1 | 9.185 |
-| rej_f1 | at least 25 dB | 53.56 | 47.46 | 52.45 | 56.23 | 53.38 | 49.63 |
-| rej_f2 | at least 25 dB | 37.43 | 43.97 | 45.41 | 40.43 | 37.88 | 41.99 |
-| pdc | at most 150 mW | 124.9 | 117.5 | 99.54 | 210.5 | 160.7 | 120.9 |
-| pout_band | at least -4 dBm | 7.879 | 7.691 | 1.58 | 12.29 | 9.579 | 8.01 |
+| function_tt | at least 0 dBm | 8.62 | 8.303 | 2.976 | 12.98 | 10.49 | 9.522 |
+| pout | at least 0 dBm | 8.62 | 8.303 | 2.976 | 12.98 | 10.49 | 9.522 |
+| rej_f1 | at least 25 dB | 52.63 | 47.83 | 52.96 | 56.13 | 54.1 | 49.58 |
+| rej_f2 | at least 25 dB | 37.86 | 45.29 | 46.53 | 40.18 | 37.88 | 42.17 |
+| pdc | at most 150 mW | 125.5 | 117.8 | 99.73 | 210.8 | 160.9 | 121 |
 | iq_driver | at most 20 % | 8.734 | 5.924 | 5.924 | 8.117 | 8.117 | 5.289 |
 | iq_amp1 | at most 20 % | 8.8 | 6.264 | 6.264 | 8.373 | 8.373 | 5.778 |
 | iq_amp2 | at most 20 % | 9.17 | 5.662 | 5.662 | 8.763 | 8.763 | 5.14 |
 | headroom | at least 0.3 V | 0.62 | 0.5952 | 0.5952 | 0.6242 | 0.6242 | 0.5995 |
 | mu_driver | at least 1.05 | 1.123 | 1.117 | 1.139 | 1.112 | 1.103 | 1.117 |
-| mu_amp75 | at least 1.05 | 1.142 | 1.144 | 1.144 | 1.065 | 1.115 | 1.116 |
+| mu_amp75 | at least 1.05 | 1.144 | 1.146 | 1.145 | 1.117 | 1.116 | 1.117 |
 | bias_loop | at least 45 deg | 73.57 | 75.08 | 80.6 | 72.87 | 75.32 | 76.96 |
 | startup | at most 5 % | 0 | 0 | 0 | 0 | 0 | 0 |
 | interstage_amp75 | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | mu_driver_lbase | at least 1.05 | 1.121 | 1.112 | 1.137 | 1.111 | 1.102 | 1.116 |
-| mu_amp75_lbase | at least 1.05 | 1.142 | 1.144 | 1.143 | 0.9366 (missed) | 1.033 (missed) | 1.116 |
+| mu_amp75_lbase | at least 1.05 | 1.144 | 1.146 | 1.145 | 1.108 | 1.116 | 1.117 |
 | interstage_amp75_lbase | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| spur | at least 40 dB | 78.3 | 68.74 | 78.8 | 78.57 | 78.36 | 79.22 |
-| vcb_peak | at most 3.8 V | 2.299 | 2.003 | 1.805 | 2.722 | 2.539 | 2.11 |
+| spur | at least 40 dB | 76.13 | 78.51 | 78.8 | 72.29 | 76.86 | 75.32 |
+| vcb_peak | at most 3.8 V | 2.299 | 2.003 | 1.805 | 2.722 | 2.54 | 2.11 |
 
-Missed: mu_amp75_lbase at hbt_fast_rc_slow_cold: 0.9366  against at least 1.05 ; mu_amp75_lbase at hbt_fast_rc_slow_hot: 1.033  against at least 1.05 .
+Missed: none.
+
+Not measured: pout_band, because these runs gave no figure: chain ss_cold_fin_27000000000.0 (doAnalyses: TRAN:  Timestep too small; time = 2.31944e-08, timestep = 7.71605e-25: trouble with xdut.xdriver.xcore.x6:npn13g2_nx_vbic-instance q.xdut.xdriver.xcore.x6.qnpn13g2).
 
 The specification bounds these rows at the typical corner alone, so their figures here are
-printed and not judged: function_tt, pdc, pout_band.
+printed and not judged: function_tt, pdc.
 
 ## chain at 25 GHz
 
 | figure | ff_hot_low | hbt_slow_rc_fast_cold | hbt_slow_rc_fast_hot | hbt_fast_rc_slow_cold | hbt_fast_rc_slow_hot | ss_cold |
 |---|---|---|---|---|---|---|
-| ib_q2_amp1_driven_ua | 7.011 | 9.551 | 23.77 | -1.116 | 3.228 | 9.705 |
+| ib_q2_amp1_driven_ua | 6.543 | 9.474 | 23.68 | -1.582 | 3.68 | 9.439 |
 | ib_q2_amp1_quiescent_ua | 5.361 | 5.122 | 20.5 | -0.936 | 3.231 | 5.276 |
-| ib_q2_amp2_driven_ua | 38.86 | 26.37 | 46.95 | 4.911 | 47.01 | 35 |
+| ib_q2_amp2_driven_ua | 45.88 | 28.28 | 47.73 | 14.55 | 53.34 | 34.87 |
 | ib_q2_amp2_quiescent_ua | 11.06 | 9.76 | 35.4 | 1.718 | 11 | 9.995 |
-| ib_q2_driver_driven_ua | 65.84 | 4.71 | 43.23 | 42.62 | -2.464 | 24.05 |
+| ib_q2_driver_driven_ua | 60.64 | 4.659 | 42.84 | 42.03 | 1.285 | 24.25 |
 | ib_q2_driver_quiescent_ua | 17.47 | 16.28 | 64.44 | -2.457 | 11.56 | 17.04 |
-| ic_amp1_q1_peak_ma_per_emitter | 2.527 | 2.409 | 1.686 | 3.026 | 2.242 | 2.265 |
-| ic_amp1_q2_peak_ma_per_emitter | 2.858 | 2.878 | 2.029 | 3.776 | 2.724 | 2.825 |
-| ic_amp2_q1_peak_ma_per_emitter | 2.724 | 2.521 | 1.383 | 5.716 | 3.373 | 2.895 |
-| ic_amp2_q2_peak_ma_per_emitter | 3.084 | 2.823 | 1.608 | 5 | 3.281 | 3.063 |
+| ic_amp1_q1_peak_ma_per_emitter | 2.507 | 2.392 | 1.682 | 3.073 | 2.229 | 2.267 |
+| ic_amp1_q2_peak_ma_per_emitter | 2.837 | 2.865 | 2.016 | 3.747 | 2.706 | 2.81 |
+| ic_amp2_q1_peak_ma_per_emitter | 2.707 | 2.453 | 1.341 | 5.703 | 3.297 | 2.854 |
+| ic_amp2_q2_peak_ma_per_emitter | 3.253 | 2.922 | 1.654 | 5.202 | 3.449 | 3.17 |
 | ic_bias_amp1_q3_peak_ma_per_emitter | 0.4989 | 0.479 | 0.4915 | 0.5002 | 0.5131 | 0.4778 |
-| ic_bias_amp1_q4_peak_ma_per_emitter | 0.1264 | 0.1652 | 0.1331 | 0.1347 | 0.1018 | 0.1309 |
+| ic_bias_amp1_q4_peak_ma_per_emitter | 0.1263 | 0.1651 | 0.1331 | 0.1348 | 0.1014 | 0.1305 |
 | ic_bias_amp1_qa_peak_ma_per_emitter | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 | ic_bias_amp2_q3_peak_ma_per_emitter | 0.4964 | 0.4763 | 0.4895 | 0.4979 | 0.5115 | 0.4762 |
-| ic_bias_amp2_q4_peak_ma_per_emitter | 0.1408 | 0.1782 | 0.1439 | 0.1795 | 0.1293 | 0.1595 |
+| ic_bias_amp2_q4_peak_ma_per_emitter | 0.1417 | 0.1788 | 0.1447 | 0.1789 | 0.1298 | 0.1596 |
 | ic_bias_amp2_qa_peak_ma_per_emitter | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 | ic_bias_driver_q3_peak_ma_per_emitter | 0.5292 | 0.5061 | 0.5094 | 0.5318 | 0.536 | 0.4975 |
-| ic_bias_driver_q4_peak_ma_per_emitter | 0.3543 | 0.4585 | 0.3825 | 0.426 | 0.3018 | 0.3992 |
+| ic_bias_driver_q4_peak_ma_per_emitter | 0.3545 | 0.4584 | 0.3821 | 0.4259 | 0.3021 | 0.3992 |
 | ic_bias_driver_qa_peak_ma_per_emitter | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| ic_diode1_peak_ma_per_emitter | 2.839 | 2.457 | 2.027 | 3.056 | 2.747 | 2.347 |
-| ic_diode2_peak_ma_per_emitter | 2.811 | 2.509 | 2.063 | 3.061 | 2.737 | 2.341 |
-| ic_driver_q1_peak_ma_per_emitter | 1.588 | 1.465 | 1.313 | 1.896 | 1.658 | 1.493 |
-| ic_driver_q2_peak_ma_per_emitter | 1.366 | 1.182 | 1.021 | 1.677 | 1.495 | 1.34 |
-| iq_amp1_driven_ma | 7.586 | 6.865 | 5.783 | 9.663 | 7.775 | 6.764 |
+| ic_diode1_peak_ma_per_emitter | 2.835 | 2.461 | 2.026 | 3.048 | 2.754 | 2.355 |
+| ic_diode2_peak_ma_per_emitter | 2.81 | 2.506 | 2.062 | 3.06 | 2.736 | 2.346 |
+| ic_driver_q1_peak_ma_per_emitter | 1.589 | 1.465 | 1.313 | 1.897 | 1.658 | 1.493 |
+| ic_driver_q2_peak_ma_per_emitter | 1.366 | 1.181 | 1.021 | 1.677 | 1.496 | 1.341 |
+| iq_amp1_driven_ma | 7.579 | 6.863 | 5.784 | 9.667 | 7.77 | 6.765 |
 | iq_amp1_quiescent_ma | 5.437 | 4.833 | 5.197 | 5.509 | 5.948 | 4.933 |
-| iq_amp2_driven_ma | 15.86 | 14.86 | 9.872 | 34.58 | 19.42 | 17.13 |
+| iq_amp2_driven_ma | 16.13 | 15 | 9.955 | 34.7 | 19.48 | 17.18 |
 | iq_amp2_quiescent_ma | 9.073 | 7.938 | 8.442 | 9.289 | 9.992 | 8.08 |
-| iq_driver_driven_ma | 22.85 | 21.16 | 19.59 | 25.71 | 24.46 | 21.36 |
+| iq_driver_driven_ma | 22.85 | 21.16 | 19.58 | 25.71 | 24.46 | 21.36 |
 | iq_driver_quiescent_ma | 17.76 | 15.63 | 16.71 | 18.21 | 19.6 | 16.14 |
-| p1_dbm | -45.4 | -39.54 | -49.88 | -43.63 | -43.28 | -40.45 |
-| p2_dbm | -29.27 | -36.05 | -42.84 | -27.84 | -27.78 | -32.8 |
-| pdc_mw | 124.9 | 117.5 | 99.54 | 210.5 | 160.7 | 120.9 |
-| pin_avail_dbm | 0.0021 | 0.0026 | 0.0038 | 0.0048 | 0.0046 | 0.0029 |
-| pout_dbm | 8.154 | 7.915 | 2.573 | 12.6 | 10.1 | 9.185 |
-| q2_base_shift_amp1_mv | 2.124 | 5.209 | 5.224 | 0.01 | 1.148 | 6.323 |
-| q2_base_shift_amp2_mv | 14.35 | 8.654 | 5.226 | 1.906 | 23.31 | 16.03 |
-| q2_base_shift_driver_mv | 8.109 | 1.867 | 3.126 | 8.968 | 2.17 | 1.426 |
-| rej_f1_db | 53.56 | 47.46 | 52.45 | 56.23 | 53.38 | 49.63 |
-| rej_f2_db | 37.43 | 43.97 | 45.41 | 40.43 | 37.88 | 41.99 |
-| rej_worst_db | 37.43 | 43.97 | 45.41 | 40.43 | 37.88 | 41.99 |
-| spur_db | 78.3 | 68.74 | 78.8 | 78.57 | 78.36 | 79.22 |
-| spur_ghz | 74.22 | 74.22 | 75.78 | 73.44 | 75.78 | 74.22 |
-| supply_driven_ma | 54.32 | 51.08 | 43.28 | 77.95 | 59.53 | 52.56 |
-| vcb_amp1_q1_peak_v | 0.3769 | 0.07169 | 0.2538 | 0.427 | 0.6402 | 0.05706 |
-| vcb_amp1_q2_peak_v | 1.36 | 1.423 | 1.18 | 1.753 | 1.483 | 1.396 |
-| vcb_amp2_q1_peak_v | 0.7192 | 0.3378 | 0.4563 | 0.9872 | 1.079 | 0.3921 |
-| vcb_amp2_q2_peak_v | 1.953 | 1.794 | 1.26 | 2.663 | 1.979 | 1.721 |
+| p1_dbm | -44.01 | -39.53 | -49.99 | -43.15 | -43.6 | -40.05 |
+| p2_dbm | -29.24 | -36.99 | -43.55 | -27.19 | -27.39 | -32.65 |
+| pdc_mw | 125.5 | 117.8 | 99.73 | 210.8 | 160.9 | 121 |
+| pin_avail_dbm | 0.0032 | 0.0027 | -0.0008 | 0.0049 | 0.0037 | 0.0045 |
+| pout_dbm | 8.62 | 8.303 | 2.976 | 12.98 | 10.49 | 9.522 |
+| q2_base_shift_amp1_mv | 2.316 | 5.284 | 5.282 | 0.501 | 1.678 | 6.36 |
+| q2_base_shift_amp2_mv | 16.11 | 9.246 | 5.288 | 6.036 | 27.02 | 16.5 |
+| q2_base_shift_driver_mv | 7.686 | 1.835 | 3.137 | 9.327 | 1.378 | 1.636 |
+| rej_f1_db | 52.63 | 47.83 | 52.96 | 56.13 | 54.1 | 49.58 |
+| rej_f2_db | 37.86 | 45.29 | 46.53 | 40.18 | 37.88 | 42.17 |
+| rej_worst_db | 37.86 | 45.29 | 46.53 | 40.18 | 37.88 | 42.17 |
+| spur_db | 76.13 | 78.51 | 78.8 | 72.29 | 76.86 | 75.32 |
+| spur_ghz | 83.59 | 63.28 | 75.78 | 75.78 | 72.66 | 68.75 |
+| supply_driven_ma | 54.58 | 51.21 | 43.36 | 78.07 | 59.59 | 52.62 |
+| vcb_amp1_q1_peak_v | 0.3774 | 0.0725 | 0.2532 | 0.4264 | 0.6395 | 0.05617 |
+| vcb_amp1_q2_peak_v | 1.351 | 1.417 | 1.171 | 1.723 | 1.47 | 1.389 |
+| vcb_amp2_q1_peak_v | 0.6847 | 0.318 | 0.4324 | 0.9439 | 1.037 | 0.3677 |
+| vcb_amp2_q2_peak_v | 1.997 | 1.811 | 1.268 | 2.693 | 2.024 | 1.735 |
 | vcb_bias_amp1_q3_peak_v | 0.6813 | 0.8648 | 0.7194 | 0.842 | 0.6755 | 0.8611 |
 | vcb_bias_amp1_q4_peak_v | 0.8667 | 0.5238 | 0.8031 | 0.9626 | 1.269 | 0.5259 |
 | vcb_bias_amp1_qa_peak_v | 0.6465 | 0.8453 | 0.6685 | 0.8285 | 0.6383 | 0.841 |
 | vcb_bias_amp1_qb_peak_v | 0.4767 | 0.1609 | 0.3263 | 0.6966 | 0.8692 | 0.1608 |
 | vcb_bias_amp1_qf_peak_v | 0.9737 | 0.5952 | 0.9314 | 1.025 | 1.382 | 0.5995 |
-| vcb_bias_amp2_q3_peak_v | 0.6868 | 0.8675 | 0.7332 | 0.8429 | 0.6841 | 0.8649 |
-| vcb_bias_amp2_q4_peak_v | 0.8586 | 0.5187 | 0.7869 | 0.9589 | 1.257 | 0.5195 |
+| vcb_bias_amp2_q3_peak_v | 0.687 | 0.8676 | 0.7333 | 0.843 | 0.6843 | 0.8649 |
+| vcb_bias_amp2_q4_peak_v | 0.8584 | 0.5187 | 0.7868 | 0.9588 | 1.257 | 0.5194 |
 | vcb_bias_amp2_qa_peak_v | 0.6465 | 0.8453 | 0.6685 | 0.8285 | 0.6383 | 0.841 |
 | vcb_bias_amp2_qb_peak_v | 0.4767 | 0.1609 | 0.3263 | 0.6966 | 0.8692 | 0.1608 |
 | vcb_bias_amp2_qf_peak_v | 0.9737 | 0.5952 | 0.9314 | 1.025 | 1.382 | 0.5995 |
 | vcb_bias_driver_q3_peak_v | 0.6652 | 0.8488 | 0.727 | 0.8148 | 0.663 | 0.8479 |
-| vcb_bias_driver_q4_peak_v | 0.8792 | 0.5356 | 0.7912 | 0.9843 | 1.276 | 0.5333 |
+| vcb_bias_driver_q4_peak_v | 0.8793 | 0.5356 | 0.7912 | 0.9843 | 1.276 | 0.5333 |
 | vcb_bias_driver_qa_peak_v | 0.6465 | 0.8453 | 0.6685 | 0.8285 | 0.6383 | 0.841 |
 | vcb_bias_driver_qb_peak_v | 0.4767 | 0.1609 | 0.3263 | 0.6966 | 0.8693 | 0.1608 |
 | vcb_bias_driver_qf_peak_v | 0.9737 | 0.5952 | 0.9314 | 1.025 | 1.382 | 0.5995 |
-| vcb_driver_q1_peak_v | 0.5878 | 0.2542 | 0.5051 | 0.6187 | 0.8976 | 0.2748 |
-| vcb_driver_q2_peak_v | 2.299 | 2.003 | 1.805 | 2.722 | 2.539 | 2.11 |
-| vcb_peak_v | 2.299 | 2.003 | 1.805 | 2.722 | 2.539 | 2.11 |
-| vcb_reverse_diode1_peak_v | 0.9813 | 1.142 | 0.9913 | 1.11 | 0.9766 | 1.129 |
-| vcb_reverse_diode2_peak_v | 0.9927 | 1.143 | 0.9934 | 1.123 | 0.9878 | 1.134 |
-| vce_amp1_q1_peak_v | 1.062 | 0.9045 | 0.9566 | 1.289 | 1.355 | 0.9082 |
-| vce_amp1_q2_peak_v | 2.03 | 2.226 | 1.876 | 2.513 | 2.113 | 2.191 |
-| vce_amp2_q1_peak_v | 1.365 | 1.142 | 1.133 | 1.737 | 1.681 | 1.136 |
-| vce_amp2_q2_peak_v | 2.345 | 2.4 | 1.924 | 3.167 | 2.331 | 2.311 |
+| vcb_driver_q1_peak_v | 0.5883 | 0.2541 | 0.5052 | 0.6183 | 0.897 | 0.2747 |
+| vcb_driver_q2_peak_v | 2.299 | 2.003 | 1.805 | 2.722 | 2.54 | 2.11 |
+| vcb_peak_v | 2.299 | 2.003 | 1.805 | 2.722 | 2.54 | 2.11 |
+| vcb_reverse_diode1_peak_v | 0.9817 | 1.143 | 0.9915 | 1.111 | 0.9761 | 1.13 |
+| vcb_reverse_diode2_peak_v | 0.995 | 1.14 | 0.993 | 1.122 | 0.9878 | 1.135 |
+| vce_amp1_q1_peak_v | 1.062 | 0.9039 | 0.9552 | 1.288 | 1.352 | 0.9068 |
+| vce_amp1_q2_peak_v | 2.022 | 2.22 | 1.867 | 2.484 | 2.1 | 2.183 |
+| vce_amp2_q1_peak_v | 1.324 | 1.109 | 1.12 | 1.678 | 1.625 | 1.098 |
+| vce_amp2_q2_peak_v | 2.435 | 2.454 | 1.924 | 3.169 | 2.433 | 2.378 |
 | vce_bias_amp1_q3_peak_v | 1.424 | 1.768 | 1.488 | 1.727 | 1.42 | 1.764 |
 | vce_bias_amp1_q4_peak_v | 1.553 | 1.396 | 1.513 | 1.816 | 1.947 | 1.392 |
 | vce_bias_amp1_qa_peak_v | 1.326 | 1.705 | 1.369 | 1.675 | 1.318 | 1.701 |
 | vce_bias_amp1_qb_peak_v | 1.157 | 1.02 | 1.026 | 1.544 | 1.549 | 1.02 |
 | vce_bias_amp1_qf_peak_v | 1.62 | 1.44 | 1.6 | 1.853 | 2.02 | 1.44 |
 | vce_bias_amp2_q3_peak_v | 1.43 | 1.77 | 1.502 | 1.728 | 1.429 | 1.768 |
-| vce_bias_amp2_q4_peak_v | 1.549 | 1.393 | 1.5 | 1.819 | 1.943 | 1.391 |
+| vce_bias_amp2_q4_peak_v | 1.549 | 1.393 | 1.5 | 1.819 | 1.944 | 1.391 |
 | vce_bias_amp2_qa_peak_v | 1.326 | 1.705 | 1.369 | 1.675 | 1.318 | 1.701 |
 | vce_bias_amp2_qb_peak_v | 1.157 | 1.02 | 1.026 | 1.544 | 1.549 | 1.02 |
 | vce_bias_amp2_qf_peak_v | 1.62 | 1.44 | 1.6 | 1.853 | 2.02 | 1.44 |
@@ -137,22 +138,22 @@ printed and not judged: function_tt, pdc, pout_band.
 | vce_bias_driver_qa_peak_v | 1.326 | 1.705 | 1.369 | 1.675 | 1.318 | 1.701 |
 | vce_bias_driver_qb_peak_v | 1.157 | 1.02 | 1.026 | 1.544 | 1.549 | 1.02 |
 | vce_bias_driver_qf_peak_v | 1.62 | 1.44 | 1.6 | 1.853 | 2.02 | 1.44 |
-| vce_driver_q1_peak_v | 1.296 | 1.124 | 1.225 | 1.495 | 1.612 | 1.147 |
-| vce_driver_q2_peak_v | 2.898 | 2.767 | 2.443 | 3.46 | 3.152 | 2.825 |
-| vce_tripler_peak_v | 0.9927 | 1.143 | 0.9934 | 1.123 | 0.9878 | 1.134 |
+| vce_driver_q1_peak_v | 1.296 | 1.124 | 1.225 | 1.495 | 1.612 | 1.146 |
+| vce_driver_q2_peak_v | 2.898 | 2.767 | 2.443 | 3.46 | 3.153 | 2.825 |
+| vce_tripler_peak_v | 0.995 | 1.143 | 0.993 | 1.122 | 0.9878 | 1.135 |
 
 ## stab
 
 | figure | ff_hot_low | hbt_slow_rc_fast_cold | hbt_slow_rc_fast_hot | hbt_fast_rc_slow_cold | hbt_fast_rc_slow_hot | ss_cold |
 |---|---|---|---|---|---|---|
-| delta_amp75 | 0.4675 | 0.4507 | 0.4489 | 0.3467 | 0.5303 | 0.5227 |
+| delta_amp75 | 0.4737 | 0.4567 | 0.4482 | 0.5312 | 0.5363 | 0.5221 |
 | delta_driver | 0.4107 | 0.877 | 0.3709 | 0.502 | 0.4565 | 0.4556 |
 | interstage_encirclements | 0 | 0 | 0 | 0 | 0 | 0 |
-| interstage_loop_max | 0.9053 | 0.9014 | 0.8831 | 0.9148 | 0.9088 | 0.9071 |
-| k_amp75 | 4.361e+04 | 3.853e+04 | 5.091e+04 | 2.993 | 4.668e+04 | 5.335e+04 |
+| interstage_loop_max | 0.9056 | 0.9017 | 0.8834 | 0.9151 | 0.909 | 0.9073 |
+| k_amp75 | 5.871e+04 | 4.505e+04 | 5.673e+04 | 7.091e+04 | 7.125e+04 | 5.139e+04 |
 | k_driver | 2.382 | 76.85 | 2.881 | 3.565 | 2.542 | 3.097 |
-| mu_amp75 | 1.142 | 1.144 | 1.144 | 1.065 | 1.115 | 1.116 |
-| mu_amp75_freq_ghz | 39 | 39 | 38 | 88 | 35 | 34 |
+| mu_amp75 | 1.144 | 1.146 | 1.145 | 1.117 | 1.116 | 1.117 |
+| mu_amp75_freq_ghz | 38 | 38 | 38 | 34 | 34 | 34 |
 | mu_driver | 1.123 | 1.117 | 1.139 | 1.112 | 1.103 | 1.117 |
 | mu_driver_freq_ghz | 15 | 134 | 14 | 13 | 14 | 13 |
 
@@ -167,7 +168,7 @@ printed and not judged: function_tt, pdc, pout_band.
 | dc_phase_amp2_deg | -8.753 | -4.398 | -7.595 | -4.501 | -9.204 | -4.571 |
 | dc_phase_driver_deg | -8.909 | -4.523 | -7.43 | -4.812 | -9.475 | -4.733 |
 | pm_amp1_deg | 78.62 | 78.54 | 82.15 | 76.43 | 79.49 | 79.65 |
-| pm_amp2_deg | 75.57 | 75.6 | 80.88 | 72.87 | 77.11 | 77.35 |
+| pm_amp2_deg | 75.57 | 75.6 | 80.87 | 72.87 | 77.11 | 77.35 |
 | pm_deg | 73.57 | 75.08 | 80.6 | 72.87 | 75.32 | 76.96 |
 | pm_driver_deg | 73.57 | 75.08 | 80.6 | 73.29 | 75.32 | 76.96 |
 | ugf_amp1_mhz | 418.7 | 495.4 | 316.6 | 514.1 | 336.1 | 393.3 |

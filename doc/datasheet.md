@@ -72,35 +72,35 @@ limit. The status is that of the sign-off run, which ended SIGNOFF PASS.
 
 | row | parameter | min | typ | max | limit | unit | status | source | worst run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in, typical corner | 9.449 | 9.449 | 9.449 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
-| pout | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in | 3.77 | 9.449 | 11.25 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
-| rej_f1 | output at 3 fin over output at fin (fundamental rejection) | 40.71 | 55.41 | 55.41 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| rej_f2 | output at 3 fin over output at 2 fin (second-harmonic rejection) | 36.14 | 44.63 | 44.63 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| rej_f1_mismatch | fundamental rejection in every fixed-seed mismatch sample, typical corner | 52.46 |  | 57.12 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| rej_f2_mismatch | second-harmonic rejection in every fixed-seed mismatch sample, typical corner | 42.12 |  | 47.39 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| pdc | DC power from the supply while driven, references included | 139.4 | 139.4 | 139.4 | at most 150 | mW | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
-| pout_band | output power at 69 and 81 GHz (23 and 27 GHz in) | 9.23 |  | 9.247 | at least -4 | dBm | stretch, met: | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_fin_27000000000.0 |
+| function_tt | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in, typical corner | 9.841 | 9.841 | 9.841 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
+| pout | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in | 4.155 | 9.841 | 11.7 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
+| rej_f1 | output at 3 fin over output at fin (fundamental rejection) | 40.7 | 54.89 | 54.89 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| rej_f2 | output at 3 fin over output at 2 fin (second-harmonic rejection) | 36.75 | 45.29 | 45.29 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| rej_f1_mismatch | fundamental rejection in every fixed-seed mismatch sample, typical corner | 52.35 |  | 56.72 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_3 |
+| rej_f2_mismatch | second-harmonic rejection in every fixed-seed mismatch sample, typical corner | 42.69 |  | 48.16 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
+| pdc | DC power from the supply while driven, references included | 139.7 | 139.7 | 139.7 | at most 150 | mW | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
+| pout_band | output power at 69 and 81 GHz (23 and 27 GHz in) | 9.592 |  | 9.653 | at least -4 | dBm | stretch, met: | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_fin_27000000000.0 |
 | iq_driver | 25 GHz driver quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 8.734 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
 | iq_amp1 | 75 GHz amplifier first-stage quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 8.8 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
 | iq_amp2 | 75 GHz amplifier second-stage quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 9.17 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
 | headroom | supply minus the highest bias-cell input node (two base-emitter drops), 2.3 V, -40 C | 0.5995 |  | 0.62 | at least 0.3 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ss_cold_temp_-40_vdd_2.3 |
 | mu_driver | least Edwards-Sinsky mu of the 25 GHz driver, 1 to 150 GHz | 1.106 | 1.122 | 1.127 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold |
-| mu_amp75 | least Edwards-Sinsky mu of the two-stage 75 GHz amplifier, 1 to 150 GHz | 1.115 | 1.128 | 1.143 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ss_hot |
+| mu_amp75 | least Edwards-Sinsky mu of the two-stage 75 GHz amplifier, 1 to 150 GHz | 1.117 | 1.129 | 1.145 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ss_hot |
 | bias_loop | least phase margin of the three bias-cell feedback loops | 71.33 | 75.67 | 82.69 | at least 45 | deg | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/loop/ff_cold |
 | startup | largest stage-current error at 2 us, after a 1 us supply ramp, against its final value | 0 |  | 0 | at most 5 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/startup/ss_cold |
-| model | model's output power against the transistor chain's at the same corner, absolute | 0.0397 | 0.0397 | 0.3307 | at most 1.5 | dB | met | model | wesmul/spec/model/ff_cold |
+| model | model's output power against the transistor chain's at the same corner, absolute | 0.0383 | 0.0584 | 0.2617 | at most 1.5 | dB | met | model | wesmul/spec/model/ff_cold |
 | interstage_amp75 | encirclements of +1 by the product of the reflections facing each other at amp75's interstage, 1 to 150 GHz | 0 | 0 | 0 | at most 0 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/tt |
 | mu_driver_lbase | least Edwards-Sinsky mu of the driver, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.106 |  | 1.128 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold_lbase_scale_0.7 |
-| mu_amp75_lbase | least Edwards-Sinsky mu of amp75, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.058 |  | 1.143 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold_lbase_scale_1.4 |
+| mu_amp75_lbase | least Edwards-Sinsky mu of amp75, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.117 |  | 1.145 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ss_hot_lbase_scale_1.4 |
 | interstage_amp75_lbase | encirclements of +1 at amp75's interstage, with each bypass return at 0.7 and 1.4 times its drawn inductance | 0 |  | 0 | at most 0 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/tt_lbase_scale_0.7 |
-| spur | output at 3 fin over the largest line at any other frequency of the window (every bin of fin/N up to 6 fin, DC and k fin left out) | 70.69 | 78.95 | 79.22 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
-| spur_mismatch | spur rejection in every fixed-seed mismatch sample, typical corner | 74.98 |  | 79.5 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_3 |
-| vcb_peak | largest peak collector-base voltage of any amplifier hbt while driven | 1.914 | 2.291 | 2.887 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| vcb_peak_mismatch | largest peak collector-base voltage in every fixed-seed mismatch sample, typical corner | 2.168 |  | 2.439 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| model_band | model's output power against the bench's own chain at 23 and 27 GHz in, absolute | 0.1739 |  | 0.2683 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_fin_27000000000.0 |
-| model_temp | model's output power against the bench's own chain at 80 C, tables at 27 C | 0.0066 |  | 0.0066 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_temp_80 |
+| spur | output at 3 fin over the largest line at any other frequency of the window (every bin of fin/N up to 6 fin, DC and k fin left out) | 70.74 | 74.12 | 75.32 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
+| spur_mismatch | spur rejection in every fixed-seed mismatch sample, typical corner | 73.3 |  | 80.47 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_8 |
+| vcb_peak | largest peak collector-base voltage of any amplifier hbt while driven | 1.914 | 2.291 | 2.935 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| vcb_peak_mismatch | largest peak collector-base voltage in every fixed-seed mismatch sample, typical corner | 2.167 |  | 2.44 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
+| model_band | model's output power against the bench's own chain at 23 and 27 GHz in, absolute | 0.171 |  | 0.2753 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_fin_27000000000.0 |
+| model_temp | model's output power against the bench's own chain at 80 C, tables at 27 C | 0.0058 |  | 0.0058 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_temp_80 |
 | model_tables | output power from the committed tables against this run's fresh fit, absolute | 0 | 0 | 0 | at most 0.5 | dB | met | model | wesmul/spec/model/tt |
-| model_pout | model's output power at 3 fin, 0 dBm in | 3.57 | 9.475 | 11.48 | at least 0 | dBm | met | model | wesmul/spec/model/ss_hot |
+| model_pout | model's output power at 3 fin, 0 dBm in | 3.979 | 9.865 | 11.92 | at least 0 | dBm | met | model | wesmul/spec/model/ss_hot |
 
 ## DC power
 
@@ -109,11 +109,11 @@ specification bounds DC power at tt alone.
 
 | corner | process | supply (V) | temperature (C) | supply current (mA) | DC power (mW) | quiescent driver, stage 1, stage 2 (mA) | driven (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 2.5 | 27 | 55.7 | 139.4 | 17.3, 5.3, 8.7 | 22.4, 7.4, 17.9 |
-| ss_cold | ss | 2.3 | -40 | 52.6 | 120.9 | 16.1, 4.9, 8.1 | 21.4, 6.8, 17.1 |
-| ss_hot | ss | 2.3 | 125 | 43.2 | 99.4 | 17.1, 5.3, 8.5 | 19.7, 5.8, 10.6 |
-| ff_cold | ff | 2.7 | -40 | 75.3 | 203.2 | 17.4, 5.4, 9.0 | 25.2, 10.4, 30.7 |
-| ff_hot | ff | 2.7 | 125 | 58.2 | 157.2 | 18.9, 5.8, 9.8 | 24.0, 8.1, 17.3 |
+| tt | tt | 2.5 | 27 | 55.9 | 139.7 | 17.3, 5.3, 8.7 | 22.4, 7.4, 18.0 |
+| ss_cold | ss | 2.3 | -40 | 52.6 | 121.0 | 16.1, 4.9, 8.1 | 21.4, 6.8, 17.2 |
+| ss_hot | ss | 2.3 | 125 | 43.3 | 99.5 | 17.1, 5.3, 8.5 | 19.7, 5.8, 10.6 |
+| ff_cold | ff | 2.7 | -40 | 75.8 | 204.6 | 17.4, 5.4, 9.0 | 25.2, 10.4, 31.3 |
+| ff_hot | ff | 2.7 | 125 | 58.5 | 157.8 | 18.9, 5.8, 9.8 | 24.0, 8.1, 17.5 |
 
 ## Device stress
 
@@ -128,10 +128,10 @@ the forward drop of its twin, falls on that junction. The bias cells' figures ar
 |---|---|---|---|---|---|---|---|
 | driver Q1 | 32 | **1.59** (ff_hot) | 0.88 (ff_hot) | | 1.88 (ff_cold) | 500 ohm choke to the bias follower, and the 50 ohm input match | chain, driven |
 | driver Q2 | 40 | **3.43** (ff_cold) | 2.71 (ff_cold) | | 1.61 (ff_cold) | divider of 259 and 607 ohm, and its bypass to cret (Cascode cores) | chain, driven |
-| amp75 stage 1 Q1 | 10 | 1.36 (ff_hot) | 0.67 (ff_hot) | | **3.73** (ff_cold) | 1 kohm choke to the bias follower, and the input match | chain, driven |
-| amp75 stage 1 Q2 | 10 | **2.59** (ff_cold) | 1.78 (ff_cold) | | **4.05** (ff_cold) | divider of 1.9 and 4.4 kohm, and its bypass to cret | chain, driven |
-| amp75 stage 2 Q1 | 16 | **1.71** (ff_hot) | 1.06 (ff_hot) | | **5.25** (ff_cold) | 1 kohm choke to the bias follower, and the interstage | chain, driven |
-| amp75 stage 2 Q2 | 16 | **3.63** (ff_cold) | 2.89 (ff_cold) | | **5.21** (ff_cold) | divider of 775 ohm and 2.3 kohm, and its bypass to cret | chain, driven |
+| amp75 stage 1 Q1 | 10 | 1.35 (ff_hot) | 0.67 (ff_hot) | | **3.74** (ff_cold) | 1 kohm choke to the bias follower, and the input match | chain, driven |
+| amp75 stage 1 Q2 | 10 | **2.58** (ff_cold) | 1.77 (ff_cold) | | **4.04** (ff_cold) | divider of 1.9 and 4.4 kohm, and its bypass to cret | chain, driven |
+| amp75 stage 2 Q1 | 16 | **1.68** (ff_cold) | 1.02 (ff_hot) | | **5.24** (ff_cold) | 1 kohm choke to the bias follower, and the interstage | chain, driven |
+| amp75 stage 2 Q2 | 16 | **3.69** (ff_cold) | 2.94 (ff_cold) | | **5.44** (ff_cold) | divider of 775 ohm and 2.3 kohm, and its bypass to cret | chain, driven |
 | tripler diode 1 | 8 | 1.13 (ff_cold) | 1.13 (ff_cold) | 0 | 3.32 (ff_cold) | its own emitter | chain, driven |
 | tripler diode 2 | 8 | 1.14 (ff_cold) | 1.14 (ff_cold) | 0 | 3.38 (ff_cold) | its own emitter | chain, driven |
 | bias cell Q3 | 1 | **1.77** (ss_cold, amp75 stage 2) | 0.86 (ss_cold, amp75 stage 2) | | 0.55 (ff_hot, driver) | its base resistor to vb (16 kohm driver and stage 2, 10 kohm stage 1) | chain, driven |
@@ -177,8 +177,8 @@ these choices.
 | stage | bypass as drawn | capacitance (fF) | series resistance (ohm) | return inductance (pH) | return resistance (ohm) | least mu, drawn returns | least mu, 0.7 to 1.4 times | amplifier S21 at tt (dB) | stage gain at tt (dB) |
 |---|---|---|---|---|---|---|---|---|---|
 | driver | cap_cmim 36 x 36 um, rsil 4 x 0.5 um | 1950 | 3.12 | 7.5 | 0.25 | 1.106 (ff_cold, 146 GHz) | 1.106 (ff_cold, drawn, 146 GHz) | 13.3 (driver at 25 GHz) | MAG 15.1 |
-| amp75 stage 1 | cap_cmim 25.82 x 25.82 um, rsil 4 x 0.5 um | 1004 | 3.12 | 5.0 | 0.32 | 1.115 (ss_hot, 34 GHz) | 1.058 (ff_cold, 1.4 times, 92 GHz) | 19.7 (amp75 at 75 GHz) | MAG 10.1 |
-| amp75 stage 2 | cap_cmim 20.76 x 20.76 um, rsil 8.33 x 0.5 um | 650 | 1.50 | 5.2 | 0.32 | 1.115 (ss_hot, 34 GHz) | 1.058 (ff_cold, 1.4 times, 92 GHz) | 19.7 (amp75 at 75 GHz) | MSG 20.9 |
+| amp75 stage 1 | cap_cmim 25.82 x 25.82 um, rsil 4 x 0.5 um | 1004 | 3.12 | 5.0 | 0.32 | 1.117 (ss_hot, 34 GHz) | 1.117 (ss_hot, 1.4 times, 34 GHz) | 19.5 (amp75 at 75 GHz) | MAG 10.1 |
+| amp75 stage 2 | cap_cmim 20.76 x 20.76 um, rsil 8.33 x 0.5 um | 650 | 1.50 | 4.4 | 0.39 | 1.117 (ss_hot, 34 GHz) | 1.117 (ss_hot, 1.4 times, 34 GHz) | 19.5 (amp75 at 75 GHz) | MAG 18.1 |
 
 ## Typical characteristics
 
@@ -202,9 +202,9 @@ these choices.
 
 ### Stability
 
-![Edwards-Sinsky mu of the driver and of amp75 from 1 to 150 GHz at the five corners with every bypass return as drawn (solid), and dashed at 0.7 times and dotted at 1.4 times that inductance at the corners of least mu, ff_cold for the driver, and ss_hot and ff_cold for amp75 (stab, extracted cascode cores and bias_cell); the grey line is 1.05.](mu.png)
+![Edwards-Sinsky mu of the driver and of amp75 from 1 to 150 GHz at the five corners with every bypass return as drawn (solid), and dashed at 0.7 times and dotted at 1.4 times that inductance at the corners of least mu, ff_cold for the driver, and ss_hot for amp75 (stab, extracted cascode cores and bias_cell); the grey line is 1.05.](mu.png)
 
-*Edwards-Sinsky mu of the driver and of amp75 from 1 to 150 GHz at the five corners with every bypass return as drawn (solid), and dashed at 0.7 times and dotted at 1.4 times that inductance at the corners of least mu, ff_cold for the driver, and ss_hot and ff_cold for amp75 (stab, extracted cascode cores and bias_cell); the grey line is 1.05.*
+*Edwards-Sinsky mu of the driver and of amp75 from 1 to 150 GHz at the five corners with every bypass return as drawn (solid), and dashed at 0.7 times and dotted at 1.4 times that inductance at the corners of least mu, ff_cold for the driver, and ss_hot for amp75 (stab, extracted cascode cores and bias_cell); the grey line is 1.05.*
 
 ### Bias loops
 
@@ -257,9 +257,9 @@ estimate from .noise at the operating points, because ngspice has no periodic no
 
 | corner | multiplication (dB) | floor at 100 kHz (dBc/Hz) | floor at 1 MHz (dBc/Hz) | floor at 10 MHz (dBc/Hz) |
 |---|---|---|---|---|
-| tt | 9.54 | -160.8 | -160.8 | -160.8 |
-| ss | 9.54 | -159.0 | -159.0 | -159.0 |
-| ff | 9.54 | -161.4 | -161.4 | -161.4 |
+| tt | 9.54 | -161.2 | -161.2 | -161.2 |
+| ss | 9.54 | -159.3 | -159.3 | -159.3 |
+| ff | 9.54 | -162.0 | -162.0 | -162.0 |
 
 ## Comparison with the reference design
 
@@ -268,11 +268,11 @@ marked, and WESMUL's are simulated.
 
 | figure | WESMUL | source | reference design | source |
 |---|---|---|---|---|
-| output power | 9.4 dBm at 75 GHz, tt (3.8 dBm at ss_hot) | chain, simulated, extracted cascode cores, tripler_core and bias_cell | 10.9 dBm at 77 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| output band | 9.2 dBm or more at 69 and 81 GHz, tt (nothing simulated beyond) | chain, simulated | 60 to 90 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| rejection of fin and 2 fin | 36.1 dB or more (ff_cold) | chain, simulated, five corners | more than 33.5 dBc within the 3 dB band | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| DC power | 139.4 mW at tt | chain, simulated | 137 mW | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| PAE, (P_out - P_in)/P_DC | 5.60 % at tt, 0 dBm in | chain, simulated | 8.25 % | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| output power | 9.8 dBm at 75 GHz, tt (4.2 dBm at ss_hot) | chain, simulated, extracted cascode cores, tripler_core and bias_cell | 10.9 dBm at 77 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| output band | 9.6 dBm or more at 69 and 81 GHz, tt (nothing simulated beyond) | chain, simulated | 60 to 90 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| rejection of fin and 2 fin | 36.7 dB or more (ff_cold) | chain, simulated, five corners | more than 33.5 dBc within the 3 dB band | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| DC power | 139.7 mW at tt | chain, simulated | 137 mW | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| PAE, (P_out - P_in)/P_DC | 6.19 % at tt, 0 dBm in | chain, simulated | 8.25 % | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
 | quiescent current of the output stage, compensated, -40 to 125 C | 8.51 to 9.07 mA at tt and 2.5 V, 8.08 to 9.78 mA over 2.3 to 2.7 V and process too | iq_sweep, simulated | 18.2 to 22.2 mA (Table I has no entry) | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, section III.C, simulated |
 | quiescent current of the output stage, uncompensated, -40 to 125 C | 6.38 to 7.03 mA at tt and 2.5 V, 4.47 to 9.58 mA over 2.3 to 2.7 V and process too (resistor-fed mirror) | iq_sweep, simulated | 4.73 to 44 mA | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, section III.C, simulated |
 
@@ -287,6 +287,7 @@ Runs of the sign-off run in /tmp/ci/main/build/signoff read for the figures abov
 - wesmul/spec/chain/tt
 - wesmul/spec/chain/tt_fin_27000000000.0
 - wesmul/spec/chain/tt_sample_3
+- wesmul/spec/chain/tt_sample_8
 - wesmul/spec/chain/tt_sample_9
 - wesmul/spec/iq/ff_cold_temp_125_vdd_2.7
 - wesmul/spec/iq/ss_cold_temp_-40_vdd_2.3
@@ -314,14 +315,14 @@ Runs of the sign-off run in /tmp/ci/main/build/signoff read for the figures abov
 - wesmul/spec/stab/tt_lbase_scale_1.4
 - wesmul/spec/startup/ss_cold
 
-These files read by the sign-off run differ from the ones of this version, so its figures may be stale: design/cascode_amp2.sp, design/cascode_driver.sp.
+Every design file, bench and fault patch that the sign-off run read equals the one of this version (the drawn cells' GDS is rebuilt by `make layout` and not compared).
 
 The quiescent-current sweep: every run under build/iq_sweep/spec/iq_sweep.
 
 The model's tables, with the first 12 digits of each file's SHA-256:
 
-- wesmul/tables/ff_cold.json (9bfe1641decc)
-- wesmul/tables/ff_hot.json (7b1e4238e18e)
-- wesmul/tables/ss_cold.json (3b9857dc5627)
-- wesmul/tables/ss_hot.json (1f6b93e9f410)
-- wesmul/tables/tt.json (0cbfa8c8bd34)
+- wesmul/tables/ff_cold.json (2823b5af78cb)
+- wesmul/tables/ff_hot.json (9758322cbd66)
+- wesmul/tables/ss_cold.json (69f9e026d938)
+- wesmul/tables/ss_hot.json (85642b6ddf02)
+- wesmul/tables/tt.json (9318750127f5)

@@ -266,3 +266,20 @@ bracket of the return, for 0.2 dB of gain at fin (stab on the extracted cells).
 Stage 2's bypass without its 3 ohm resistor gave 0.5 dB more gain at ss_hot on the schematic, but on
 the extracted core mu_amp75 fell to 1.019 at 150 GHz at ff_cold with the return at 1.4 times its
 drawn value. The resistor is back, and the same point gives 1.058.
+
+## amp75 unstable at a crossing with its 1 pF stage-2 bypass
+
+With 1 pF through 3 ohm under stage 2, `make crossings` found mu_amp75 at 0.937 near 89 GHz with
+fast HBTs and slow passives at -40 C and the returns at 1.4 times their drawn value, where amp75's
+gain at 75 GHz reaches 24.6 dB. More or less series resistance in either bypass did not help (0.90
+to 0.97). The bypass sweep on the extracted core (`make ctune STAGE=amp2`) pointed to 650 fF through
+1.5 ohm: its series resonance with the shorter drawn loop (4.36 pH) lies higher, and mu_amp75 holds
+1.11 or more at every corner and crossing over the whole bracket, with 0.4 dB more output at ss_hot.
+
+## Chain stalled at ss_cold with 27 GHz in
+
+In `make crossings`, the chain at ss_cold with 27 GHz in stopped 0.1 ns before its end with
+'timestep too small' in one copy of the driver's Q1 in the extracted cascode_driver. The crossings
+table left the stretch row out without a word, because the failed run wrote no figure to
+values.csv. tools/crossings_table.py now names every run that ended without its figures and every
+row that signoff reports as not measured. The stall itself stays open on signoff/pending.
