@@ -20,9 +20,9 @@ xlb match base ind_q l=100p ; series arm, tunes out the base capacitance
 xrchoke vb base gnd rppd w=1u l=3.58u ; 1k, about 7x the bias cell output
 
 * cascode core, drawn, and its bypass's return to the ground frame
-xcore base emit mid casc cret coll gnd cascode_amp1
-lreturn cret return {lbase_amp1*lbase_scale}
-rreturn return gnd {rbase_amp1}
+xcore base emit mid casc cret coll gnd cascode_amp1 ; q1 and q2 10 emitters each with the 1 pF bypass, drawn
+lreturn cret return {lbase_amp1*lbase_scale} ; drawn loop, a plain inductor because a strap has no substrate loss
+rreturn return gnd {rbase_amp1} ; metal and via stacks of the drawn loop
 xle emit ve ind_q l=30p ; degeneration sets the input resistance
 
 * cascode base at 0.7 vcc
@@ -47,9 +47,9 @@ xcin in base cap_cmim w=25.82u l=25.82u ; 1 pF dc block, near short at 75 GHz
 xrchoke vb base gnd rppd w=1u l=3.58u ; 1k, about 7x the bias cell output
 
 * cascode core, drawn, and its bypass's return to the ground frame
-xcore base emit mid casc cret coll gnd cascode_amp2
-lreturn cret return {lbase_amp2*lbase_scale}
-rreturn return gnd {rbase_amp2}
+xcore base emit mid casc cret coll gnd cascode_amp2 ; q1 and q2 16 emitters each with the 650 fF bypass, drawn
+lreturn cret return {lbase_amp2*lbase_scale} ; drawn loop, a plain inductor because a strap has no substrate loss
+rreturn return gnd {rbase_amp2} ; metal and via stacks of the drawn loop
 xle emit ve ind_q l=4.3p ; light degeneration, gain is needed at ss_hot
 
 * cascode base at 0.75 vcc

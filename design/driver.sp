@@ -18,9 +18,9 @@ xlin match base1 ind_q l=400p ; series arm, lifts the base to 50 ohm
 
 * cascode core, drawn, and its bypass's return to the ground frame
 xrchoke vb base1 gnd rppd w=1u l=1.65u ; 500 ohm, several times the bias cell output at fin and 3 fin
-xcore base1 emit1 mid base2 cret col gnd cascode_driver
-lreturn cret return {lbase_driver*lbase_scale}
-rreturn return gnd {rbase_driver}
+xcore base1 emit1 mid base2 cret col gnd cascode_driver ; q1 32 and q2 40 emitters with the 2 pF bypass, drawn
+lreturn cret return {lbase_driver*lbase_scale} ; drawn loop, a plain inductor because a strap has no substrate loss
+rreturn return gnd {rbase_driver} ; metal and via stacks of the drawn loop
 xlemit emit1 ve ind_q l=75p ; degeneration, holds driven current near 25 ma
 
 * cascode base divider
@@ -33,7 +33,7 @@ xcout col rfout cap_cmim w=11.5u l=11.5u ; 200 ff, lifts 50 ohm to the load line
 xrout rfout gnd gnd rppd w=1u l=1.65u ; 500 ohm, terminates the port below band
 
 * output damper: the drawn core's collector wiring leaves the output nearly lossless above 100 GHz,
-* where mu is 1/|s22|; 50 ohm through 30 fF loads it there and costs 0.2 dB at fin
+* where mu comes close to 1/|s22|; 50 ohm through 30 fF loads it there and costs 0.2 dB at fin
 xrdamp rfout damp gnd rsil w=1u l=6u ; 50 ohm
 xcdamp damp gnd cap_cmim w=4.47u l=4.47u ; 30 fF, 210 ohm at fin and 41 ohm at 130 GHz
 .ends driver
