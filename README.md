@@ -80,7 +80,7 @@ Seven items stay open on signoff/pending, each with its figure: the driver's cas
 against the plan's 30 mV; amp75's two stages carry peak currents above 3.5 mA per emitter at ff_cold,
 at ff_hot and with 23 GHz in at tt, and the tripler diodes at one crossing; one chain run takes 426 CPU-seconds against the plan's 2 CPU-minutes; the
 driver's gain is 13.3 dB against the plan's 14.0 dB; one model run takes up to 184 CPU-seconds at
-ff_cold against 3 CPU-minutes; CI takes 40 minutes against 35; and one chain run at a crossing
+ff_cold against 3 CPU-minutes; CI takes 35.4 minutes against 35; and one chain run at a crossing
 corner stalled. bench/chain.sp prints, at each corner, each stage's quiescent and driven current,
 each cascode base's move under drive, the peak Vce and Vcb of every HBT (the bias cells' own
 included), each tripler diode's peak reverse voltage and every device's peak current per emitter,
@@ -359,9 +359,10 @@ One chain run (bench/chain.sp at tt, 23.3 ns of transient at reltol 1e-4, five d
 extracted) took 426 CPU-seconds of user time against the plan's budget of 2 CPU-minutes (ngspice
 alone on a copy of a tt run folder of the version before stage 2's bypass was resized, with `make
 model` and `make crossings` running beside it), which stays on signoff/pending. `.ci/run` on a clean
-clone of this version, with an empty HOME, took 39 minutes 50 seconds of wall time and 166
-CPU-minutes of user time on 8 cores, with `make crossings` running beside it for its first 30
-minutes, against an aim of 35 minutes. A clone with an empty HOME ran `make bench` with nothing
+clone of this version, with an empty HOME, took 35 minutes 25 seconds of wall time and 172
+CPU-minutes of user time on 8 cores with no other simulation beside it, against an aim of 35
+minutes; the run before it, with `make crossings` beside it for 30 minutes, took 39 minutes 50
+seconds and gave the same figures. A clone with an empty HOME ran `make bench` with nothing
 installed by hand: make built .venv from requirements.txt, drew the cells and ran the chain at tt at
 23, 25 and 27 GHz (the version before stage 2's bypass was resized, 13 minutes of wall time).
 doc/datasheet.md is written from the CI run.
