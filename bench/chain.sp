@@ -9,6 +9,7 @@ wesmul chain, 0 dBm at fin from 50 ohm into 50 ohm
 .include ../design/tripler_core.sp
 .include ../design/amp75.sp
 .include ../design/tripler.sp
+.include ../design/detector.sp
 .include ../design/wesmul.sp
 
 * trapezoid with edges of 1/(3 fin) and 50 % duty, so no third harmonic; 0.601 V gives 0 dBm available
@@ -24,7 +25,14 @@ vcc vcc 0 {vdd}
 xref_driver vcc iref_driver ref100u
 xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
-xdut rfin rfout vcc iref_driver iref_amp1 iref_amp2 0 wesmul
+xref_det vcc iref_det ref100u
+xdut rfin rfout vcc iref_driver iref_amp1 iref_amp2 iref_det vdet vdet_ref 0 wesmul
+
+* the transceiver's adc input on each detector output
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
 
 * q4 also feeds its cell's standing load (rppd w=0.5u l=9u from vb to ve, and ve is gnd), which a
 * bench cannot name inside the drawn cell, so a copy across the same voltage carries that share

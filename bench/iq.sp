@@ -9,6 +9,7 @@ wesmul quiescent current drift and bias headroom
 .include ../design/tripler_core.sp
 .include ../design/amp75.sp
 .include ../design/tripler.sp
+.include ../design/detector.sp
 .include ../design/wesmul.sp
 
 vparam_vdd param_vdd 0 {vdd}
@@ -18,7 +19,14 @@ vcc vcc 0 {vdd}
 xref_driver vcc iref_drv ref100u
 xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
-xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
+xref_det vcc iref_det ref100u
+xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 iref_det vdet vdet_ref 0 wesmul
+
+* the transceiver's adc input on each detector output
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
 
 * a card, because the reset before the reference run drops options set in .control
 .options method=gear reltol=1e-4

@@ -10,6 +10,7 @@ wesmul quiescent current against temperature, compensated cell and the usual mir
 .include ../design/tripler_core.sp
 .include ../design/amp75.sp
 .include ../design/tripler.sp
+.include ../design/detector.sp
 .include ../design/wesmul.sp
 
 rsrc rfin 0 50
@@ -19,7 +20,14 @@ vparam_vdd param_vdd 0 {vdd}
 xref_driver vcc iref_driver ref100u
 xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
-xdut rfin rfout vcc iref_driver iref_amp1 iref_amp2 0 wesmul
+xref_det vcc iref_det ref100u
+xdut rfin rfout vcc iref_driver iref_amp1 iref_amp2 iref_det vdet vdet_ref 0 wesmul
+
+* the transceiver's adc input on each detector output
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
 
 * the same chain on resistor-fed mirrors
 rsrc_mirror rfin_mirror 0 50

@@ -9,6 +9,7 @@ wesmul bias start-up after a 1 us supply ramp
 .include ../design/tripler_core.sp
 .include ../design/amp75.sp
 .include ../design/tripler.sp
+.include ../design/detector.sp
 .include ../design/wesmul.sp
 
 * 10 ns flat at 0 V, then a 1 us ramp to the corner's supply
@@ -18,7 +19,14 @@ rload rfout 0 50
 xref_driver vcc iref_drv ref100u
 xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
-xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
+xref_det vcc iref_det ref100u
+xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 iref_det vdet vdet_ref 0 wesmul
+
+* the transceiver's adc input on each detector output
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
-* wesmul top level: driver, tripler and 75 GHz amplifier, each stage on its own bias cell
+* wesmul top level: driver, tripler and 75 GHz amplifier, each stage on its own bias cell, and
+* the lo power detector on rfin
 * every stage's q1 emitter return (ve) is tied to gnd here, where its bias cell's q3 returns too
 
 * q3's two resistors of each stage, outside the drawn bias cell
@@ -22,7 +23,7 @@ xremit emitter ve gnd rppd w=13.2u l=1u ; 25 ohm
 * bias lines run about 150 um from the bias cells beside the drawn core to the stages
 .param cwire_bias = 30f
 
-.subckt wesmul rfin rfout vcc iref_drv iref_amp1 iref_amp2 gnd
+.subckt wesmul rfin rfout vcc iref_drv iref_amp1 iref_amp2 iref_det vdet vdet_ref gnd
 xbias_driver vcc iref_drv vb_driver base_driver emitter_driver gnd gnd bias_cell ; driver q1 base current
 xtrim_driver vb_driver base_driver emitter_driver gnd gnd bias_trim_driver ; driver's q3 resistors
 xbias_amp1 vcc iref_amp1 vb_amp1 base_amp1 emitter_amp1 gnd gnd bias_cell ; stage 1 q1 base current
@@ -37,4 +38,5 @@ cwire_amp2 vb_amp2 gnd {cwire_bias} ; estimated wire load
 xdriver rfin drive vcc vb_driver gnd gnd driver ; 25 GHz, 50 ohm out
 xtripler drive third gnd tripler ; 75 GHz, 50 ohm out
 xamp third rfout vcc vb_amp1 gnd vb_amp2 gnd gnd amp75 ; 50 ohm in and out
+xdetector rfin vdet vdet_ref vcc iref_det gnd detector ; lo level, light tap on rfin
 .ends wesmul

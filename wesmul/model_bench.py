@@ -92,7 +92,7 @@ def table_header(header, folder, temp, vdd):
 def includes(header, netlist, vdd):
     """The listed cells, the blocks that place them, and the header last, because the last .param
     wins and driver.sp and amp75.sp set lbase_scale too."""
-    blocks = ("driver.sp", "amp75.sp", "tripler.sp", "wesmul.sp")
+    blocks = ("driver.sp", "amp75.sp", "tripler.sp", "detector.sp", "wesmul.sp")
     lines = [f".include {netlist}", f".include {os.path.join(ROOT, 'bench', 'ref100u.sp')}"]
     lines += [f".include {os.path.join(ROOT, 'design', name)}" for name in blocks]
     lines += [f".include {header}", f"vcc vcc 0 {vdd:g}"]
@@ -262,7 +262,12 @@ rload rfout 0 50
 xref_driver vcc iref_drv ref100u
 xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
-xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 0 wesmul
+xref_det vcc iref_det ref100u
+xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 iref_det vdet vdet_ref 0 wesmul
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
 {CLOCK}
 
 .control
