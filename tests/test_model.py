@@ -346,3 +346,181 @@ def test_truncated_block_run_fails(tmp_path):
     (tmp_path / "blocks.txt").write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
     with pytest.raises(harmonics.WaveformError):
         model_bench.fit_blocks(str(tmp_path / "blocks.txt"), fin, ends)
+
+
+DETECTOR_PIN = list(np.arange(-10.0, 6.5, 2.0))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def detector_curve(gain_db=0.0):
+    """A square-law detector reading 20 mV at 0 dBm, gain_db above that."""
+    return {"fin": 25e9, "zero_mv": 800.0, "pin_dbm": DETECTOR_PIN,
+            "reading_mv": [20.0 * 10 ** ((pin + gain_db) / 10) for pin in DETECTOR_PIN]}
+
+
+def with_detector(table, gain_db=0.0):
+    table["detector"] = detector_curve(gain_db)
+    return table
+
+
+def test_detector_reading_at_the_tables_own_point(tmp_path):
+    tested = write_tables(tmp_path, {"tt": with_detector(hand_table("tt"))})
+    reading = tested.predict(0.0, 25e9, "tt", 27.0)["detector"]
+    assert reading["reading_mv"] == pytest.approx(20.0, rel=1e-9)
+    assert reading["note"] == "the tt curve at 27 C, 2.5 V, 25 GHz"
+    between = tested.predict(-3.0, 25e9, "tt", 27.0)["detector"]["reading_mv"]
+    assert between == pytest.approx(20.0 * 10 ** -0.3, rel=1e-6)
+
+
+def test_detector_at_tt_away_from_27_c_uses_the_27_c_curve(tmp_path):
+    tested = write_tables(tmp_path, {"tt": with_detector(hand_table("tt"))})
+    reading = tested.predict(0.0, 25e9, "tt", 80.0)["detector"]
+    assert reading["reading_mv"] == pytest.approx(20.0, rel=1e-9)
+    assert "no table at 80 C, so the 27 C curve is used unchanged" in reading["note"]
+
+
+def test_detector_between_the_cold_and_hot_tables(tmp_path):
+    tables = {"ss_cold": with_detector(hand_table("ss_cold")), "ss_hot": with_detector(hand_table("ss_hot"), -3.0)}
+    tested = write_tables(tmp_path, tables)
+    assert tested.predict(0.0, 25e9, "ss", -40.0)["detector"]["reading_mv"] == pytest.approx(20.0, rel=1e-9)
+    assert tested.predict(0.0, 25e9, "ss", 125.0)["detector"]["reading_mv"] == pytest.approx(
+        20.0 * 10 ** -0.3, rel=1e-9)
+    # weighted in dB: 1.5 dB under the cold curve halfway
+    halfway = tested.predict(0.0, 25e9, "ss", 42.5)["detector"]
+    assert halfway["reading_mv"] == pytest.approx(20.0 * 10 ** -0.15, rel=1e-9)
+    assert "ss_cold and ss_hot curves" in halfway["note"]
+
+
+def test_detector_notes_another_supply_and_frequency(tmp_path):
+    tested = write_tables(tmp_path, {"tt": with_detector(hand_table("tt"))})
+    reading = tested.predict(0.0, 24e9, "tt", 27.0, 2.7)["detector"]
+    assert reading["reading_mv"] == pytest.approx(20.0, rel=1e-9)
+    assert "the 2.5 V curve is used unchanged at 2.7 V" in reading["note"]
+    assert "the 25 GHz curve is used unchanged at 24 GHz" in reading["note"]
+
+
+def test_detector_outside_its_curve_gives_no_figure(tmp_path):
+    tested = write_tables(tmp_path, {"tt": with_detector(hand_table("tt"))})
+    figures = tested.predict(7.0, 25e9, "tt", 27.0)
+    assert figures["pout_dbm"] == pytest.approx(16.0, abs=1e-6)
+    assert figures["detector"]["reading_mv"] is None
+    assert "outside the detector curve" in figures["detector"]["note"]
+
+
+def test_table_without_a_detector_curve(tmp_path):
+    reading = write_tables(tmp_path, {"tt": hand_table("tt")}).predict(0.0, 25e9, "tt", 27.0)["detector"]
+    assert reading["reading_mv"] is None
+    assert "holds no detector curve" in reading["note"]
+
+
+@pytest.mark.parametrize("how", ["folded", "text", "no fin", "short"])
+def test_damaged_detector_curve_fails(tmp_path, how):
+    table = with_detector(hand_table("tt"))
+    curve = table["detector"]
+    if how == "folded":
+        curve["reading_mv"][2], curve["reading_mv"][3] = curve["reading_mv"][3], curve["reading_mv"][2]
+    elif how == "text":
+        curve["reading_mv"][2] = "12,4"
+    elif how == "no fin":
+        del curve["fin"]
+    elif how == "short":
+        curve["pin_dbm"] = curve["pin_dbm"][:-1]
+    with pytest.raises(model.TableError):
+        write_tables(tmp_path, {"tt": table})
+
+
+def test_cli_prints_the_detector_line():
+    result = subprocess.run([sys.executable, "-m", "wesmul.model", "--corner", "ss", "--temp", "80"], cwd=ROOT,
+                            capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    assert "detector reading" in result.stdout
+
+
+def test_detector_deck_from_the_bench(tmp_path):
+    from wesmul import model_bench
+
+    deck = model_bench.detector_deck("/run/detector_header.spice", "/run/cells.spice",
+                                     os.path.join(CASES, "det_bench_deck.sp"))
+    lines = deck.splitlines()
+    assert lines[0] == "wesmul detector bench, a short stand-in for the include handling"
+    assert lines[1] == ".include /run/cells.spice"
+    includes = [line for line in lines if line.lower().startswith((".include", ".lib"))]
+    assert all(os.path.isabs(line.split()[1]) for line in includes)
+    assert not any(line.lower().startswith(".lib") for line in lines)
+    assert lines[-2:] == [".include /run/detector_header.spice", ".end"]
+    assert ".param amp = 0.601" in lines and ".control" in lines and ".endc" in lines
+
+
+def test_detector_deck_needs_its_end():
+    from wesmul import model_bench
+
+    with pytest.raises(model_bench.BenchError, match="no .end"):
+        model_bench.detector_deck("header", "netlist", os.path.join(CASES, "det_bench_deck_unended.sp"))
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.detector_deck("header", "netlist", os.path.join(CASES, "no_such_deck.sp"))
+
+
+def test_detector_curve_from_the_bench_log():
+    from wesmul import model_bench
+
+    with open(os.path.join(CASES, "det_cal_run.log"), encoding="ascii") as handle:
+        entry = model_bench.detector_curve(handle.read(), "det_cal_run.log")
+    sys.path.insert(0, CASES)
+    import make_detector_cases as cases
+
+    assert entry["fin"] == 25e9
+    assert entry["zero_mv"] == pytest.approx(cases.CAL_ZERO_MV, abs=1e-4)
+    assert entry["reading_mv"] == pytest.approx(cases.CAL_READING, abs=1e-4)
+    assert entry["pin_dbm"] == pytest.approx(cases.CAL_PIN, abs=1e-5)
+    with open(os.path.join(CASES, "det_missing_figure.log"), encoding="ascii") as handle:
+        with pytest.raises(model_bench.BenchError, match="det_read_p2_mv"):
+            model_bench.detector_curve(handle.read(), "det_missing_figure.log")
+
+
+@pytest.mark.parametrize("corner, fin, temp, vdd, expected", [
+    ("tt", 25e9, 27.0, 2.5, True),
+    ("tt", 23e9, 27.0, 2.5, False),
+    ("tt", 25e9, 80.0, 2.5, False),
+    ("ff_cold", 25e9, -40.0, 2.7, True),
+    ("ff_cold", 25e9, -40.0, 2.5, False),
+])
+def test_detector_runs_at_the_corners_own_point(corner, fin, temp, vdd, expected):
+    from wesmul import model_bench
+
+    assert model_bench.at_own_point(corner, fin, temp, vdd) is expected
+
+
+def model_run(folder, leave_out=None):
+    for corner in model.CORNERS:
+        run = folder / "spec" / "model" / corner
+        run.mkdir(parents=True)
+        table = hand_table(corner)
+        if corner != leave_out:
+            with_detector(table)
+        del table["generated"]
+        with open(run / f"table_{corner}.json", "w", encoding="ascii") as handle:
+            json.dump(table, handle)
+    return str(folder)
+
+
+def test_model_tables_keep_the_detector_curve(tmp_path, capsys):
+    sys.path.insert(0, os.path.join(ROOT, "tools"))
+    import model_tables
+
+    out = model_run(tmp_path / "run")
+    assert model_tables.main([out, str(tmp_path / "tables"), "make model (test)"]) == 0
+    with open(tmp_path / "tables" / "ff_hot.json", encoding="ascii") as handle:
+        table = json.load(handle)
+    assert table["detector"]["reading_mv"] == pytest.approx(detector_curve()["reading_mv"])
+    assert model.Model.from_tables(str(tmp_path / "tables")).predict(
+        0.0, 25e9, "ff", 125.0)["detector"]["reading_mv"] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_model_tables_refuse_a_run_without_the_detector_curve(tmp_path, capsys):
+    sys.path.insert(0, os.path.join(ROOT, "tools"))
+    import model_tables
+
+    out = model_run(tmp_path / "run", leave_out="ss_hot")
+    assert model_tables.main([out, str(tmp_path / "tables"), "make model (test)"]) == 1
+    assert "ss_hot: the run fitted no detector curve" in capsys.readouterr().err
+    assert not (tmp_path / "tables").exists()

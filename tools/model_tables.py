@@ -1,4 +1,5 @@
-"""Copy each corner's freshly fitted model table from a make model run into wesmul/tables."""
+"""Copy each corner's freshly fitted model table, with its detector curve, from a make model run
+into wesmul/tables."""
 
 import glob
 import json
@@ -32,6 +33,9 @@ def main(argv):
             model.check_table(table, corner)
         except (OSError, ValueError) as error:
             missing.append(f"{corner}: {error}")
+            continue
+        if "detector" not in table:
+            missing.append(f"{corner}: the run fitted no detector curve")
             continue
         table.pop("source", None)
         table["generated"] = {

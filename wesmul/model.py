@@ -18,6 +18,15 @@ goes with the square of its quiescent current and with its own share k of the ga
 one-stage driver and 1/2 for amp75, whose two stages lose about equal gain as fT falls. The tripler's
 conversion moves by its own change at a fixed drive. The output at fin and 2 fin is the tripler's
 leak, the voltage at amp75's input at that frequency, times amp75's small-signal voltage gain there.
+
+The LO detector's reading (vdet - vdet_ref less its zero reading, in mV) is a curve of the available
+input power at 25 GHz, from the detector bench at each table's own temperature and supply. No
+sensitivity record moves it. Between the two tables of ss or ff the reading is weighted in dB by
+temperature, as the other figures are. tt has its 27 C table alone, so at any other temperature the
+27 C curve is used unchanged and the printout says so; in the same way a table's own supply stands
+for any other supply, and the 25 GHz curve for any other fin. --vdet reads an input power back
+through the transceiver's one calibration curve, wesmul/tables/detector.json, made at tt, 27 C and
+2.5 V, and not through the model's curves.
 """
 
 import argparse
@@ -29,7 +38,7 @@ import sys
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from wesmul import phase_noise
+from wesmul import detector, phase_noise
 
 TABLE_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tables")
 TABLE_FINS = (23e9, 25e9, 27e9)
@@ -154,7 +163,22 @@ def check_table(table, corner):
             case["fin"][fin] = {key: _numbers([gains.get(key)], f"{where} {fin:g} Hz {key}")[0] for key in GAINS}
         cases.append(case)
     checked["sense"] = cases
+    checked["detector"] = detector_entry(table.get("detector"), corner)
     return checked
+
+
+def detector_entry(entry, corner):
+    """The detector's curve of a table, or None for a table made before it was fitted."""
+    if entry is None:
+        return None
+    if not isinstance(entry, dict):
+        raise TableError(f"{corner}: the detector entry is not an object")
+    fin = _numbers([entry.get("fin")], f"{corner} detector fin")[0]
+    try:
+        curve = detector.Curve(entry.get("pin_dbm"), entry.get("reading_mv"), f"the {corner} detector curve")
+    except detector.DetectorError as error:
+        raise TableError(f"{corner}: {error}") from None
+    return {"fin": fin, "curve": curve}
 
 
 def load_table(corner, folder=TABLE_DIR):
@@ -292,6 +316,14 @@ def check_point(pin_dbm, fin, process, temp, vdd):
     return vdd
 
 
+def temperature_weight(names, temp):
+    """Share of the hotter of two tables of one process, 0 for a single table."""
+    if len(names) == 1:
+        return 0.0
+    t_cold, t_hot = CORNERS[names[0]]["temp"], CORNERS[names[-1]]["temp"]
+    return min(max((temp - t_cold) / (t_hot - t_cold), 0.0), 1.0)
+
+
 def _blend(first, second, weight):
     """Figures, and the floor where both have one, weighted in dB."""
     result = {key: (1 - weight) * first[key] + weight * second[key] for key in first if key != "floor"}
@@ -334,20 +366,51 @@ class Model:
         if not names:
             raise ValueError(f"no table of process {process}")
         names.sort(key=lambda c: CORNERS[c]["temp"])
-        if len(names) == 1:
+        weight = temperature_weight(names, temp)
+        if weight == 0.0:
             result = self._at_corner(names[0], pin_dbm, fin, temp, vdd)
+        elif weight == 1.0:
+            result = self._at_corner(names[-1], pin_dbm, fin, temp, vdd)
         else:
             # two tables of one process: each is moved to the temperature, then weighted by distance
-            cold, hot = names[0], names[-1]
-            t_cold, t_hot = CORNERS[cold]["temp"], CORNERS[hot]["temp"]
-            weight = min(max((temp - t_cold) / (t_hot - t_cold), 0.0), 1.0)
-            if weight == 0.0:
-                return self._finish(self._at_corner(cold, pin_dbm, fin, temp, vdd))
-            if weight == 1.0:
-                return self._finish(self._at_corner(hot, pin_dbm, fin, temp, vdd))
-            result = _blend(self._at_corner(cold, pin_dbm, fin, temp, vdd),
-                            self._at_corner(hot, pin_dbm, fin, temp, vdd), weight)
+            result = _blend(self._at_corner(names[0], pin_dbm, fin, temp, vdd),
+                            self._at_corner(names[-1], pin_dbm, fin, temp, vdd), weight)
+        result["detector"] = self.detector_reading(pin_dbm, fin, names, temp, vdd)
         return self._finish(result)
+
+    def detector_reading(self, pin_dbm, fin, names, temp, vdd):
+        """The detector's reading less zero in mV, or None, with what the figure rests on."""
+        weight = temperature_weight(names, temp)
+        shares = (1.0,) if len(names) == 1 else (1 - weight, weight)
+        used = [(name, self.conditions[name]["detector"]) for name, share in zip(names, shares) if share > 0]
+        missing = [name for name, entry in used if entry is None]
+        if missing:
+            return {"reading_mv": None, "note": f"the {' and '.join(missing)} table{'s' * (len(missing) > 1)} "
+                                                f"hold{'s' * (len(missing) == 1)} no detector curve"}
+        first = max(entry["curve"].pin[0] for _, entry in used)
+        last = min(entry["curve"].pin[-1] for _, entry in used)
+        if not first - EDGE_DB <= pin_dbm <= last + EDGE_DB:
+            return {"reading_mv": None,
+                    "note": f"{pin_dbm:g} dBm is outside the detector curve's {first:.1f} to {last:.1f} dBm"}
+        point = min(max(pin_dbm, first), last)
+        logs = [math.log10(entry["curve"].reading_mv(point)) for _, entry in used]
+        reading = 10 ** logs[0] if len(used) == 1 else 10 ** ((1 - weight) * logs[0] + weight * logs[1])
+
+        temps = [self.conditions[name]["temp"] for name, _ in used]
+        supply = self.conditions[used[0][0]]["vdd"]
+        curve_fin = used[0][1]["fin"]
+        if len(used) == 2:
+            notes = [f"the {used[0][0]} and {used[1][0]} curves at {temps[0]:g} and {temps[1]:g} C, weighted in dB "
+                     f"by temperature"]
+        else:
+            notes = [f"the {used[0][0]} curve at {temps[0]:g} C"]
+            if abs(temp - temps[0]) > 1e-6:
+                notes.append(f"no table at {temp:g} C, so the {temps[0]:g} C curve is used unchanged")
+        notes.append(f"{supply:g} V" if abs(vdd - supply) < 1e-6
+                     else f"the {supply:g} V curve is used unchanged at {vdd:g} V")
+        notes.append(f"{curve_fin / 1e9:g} GHz" if abs(fin - curve_fin) < 1e-3
+                     else f"the {curve_fin / 1e9:g} GHz curve is used unchanged at {fin / 1e9:g} GHz")
+        return {"reading_mv": reading, "note": ", ".join(notes)}
 
     @staticmethod
     def _finish(result):
@@ -380,6 +443,15 @@ def report(figures, pin, fin, corner, temp, vdd):
         f"rejection of 2 fin      {figures['rej_f2_db']:7.2f} dB (model)",
         f"driver output at fin    {figures['p_drv_dbm']:7.2f} dBm (model)",
         f"tripler output at 3 fin {figures['p_third_dbm']:7.2f} dBm (model)",
+    ]
+    reading = figures["detector"]
+    if reading["reading_mv"] is None:
+        lines.append(f"detector reading: no figure, {reading['note']}")
+    else:
+        lines.append(f"detector reading        {reading['reading_mv']:7.2f} mV "
+                     f"(model, vdet - vdet_ref less the zero reading)")
+        lines.append(f"  from {reading['note']}")
+    lines += [
         f"added phase noise: the input's plus {MULTIPLICATION_DB:.2f} dB (multiplication by 3, model)",
     ]
     floor = figures["added_phase_noise"]["floor_dbc_hz"]
@@ -400,8 +472,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="process corner: tt, ss or ff (default tt)")
     parser.add_argument("--temp", type=float, help="temperature in C (default 27)")
     parser.add_argument("--vcc", type=float, help="supply in V (default tt 2.5, ss 2.3, ff 2.7)")
+    parser.add_argument("--vdet", metavar="MV",
+                        help="read an input power back from a detector reading less the zero reading, in mV, "
+                             "through the tt calibration curve (wesmul/tables/detector.json)")
     args = parser.parse_args(argv)
 
+    if args.vdet is not None:
+        return read_back(parser, args.vdet)
     temp = 27.0 if args.temp is None else args.temp
     try:
         vdd = check_point(args.pin, args.fin, args.corner, temp, args.vcc)
@@ -411,6 +488,32 @@ def main(argv=None):
     except ValueError as error:
         parser.exit(2, f"{parser.prog}: error: {error}\n")
     print(report(figures, args.pin, args.fin, args.corner, temp, vdd))
+    return 0
+
+
+def read_back(parser, text):
+    try:
+        reading = float(text)
+    except ValueError:
+        reading = math.nan
+    if not math.isfinite(reading):
+        parser.exit(2, f"{parser.prog}: error: --vdet {text!r} is not a number of mV\n")
+    if reading < 0:
+        parser.exit(2, f"{parser.prog}: error: --vdet {reading:g} mV is negative, and a reading less the zero "
+                       f"reading is zero or more\n")
+    try:
+        calibration = detector.load_table()
+    except detector.CalibrationError as error:
+        parser.exit(1, f"{parser.prog}: table error: {error}\n")
+    try:
+        power = calibration.curve.power_dbm(reading)
+    except detector.DetectorError as error:
+        parser.exit(2, f"{parser.prog}: error: {error}\n")
+    print("\n".join([
+        f"WESMUL detector read-back of {reading:g} mV, vdet - vdet_ref less the zero reading",
+        f"input power             {power:7.2f} dBm (read back through the tt calibration at 27 C and 2.5 V)",
+        f"  curve {calibration.where}, from {calibration.generated.get('run', 'an unnamed run')}",
+    ]))
     return 0
 
 

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from wesmul import harmonics, model, phase_noise
+from wesmul import detector, harmonics, model, phase_noise
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -55,6 +55,10 @@ cwire_{stage}1 vb_{stage}1 0 {{cwire_bias}}
 cwire_{stage}2 vb_{stage}2 0 {{cwire_bias}}
 """
 
+# the detector's deck, run at 25 GHz, where the transceiver's calibration is made
+DETECTOR_DECK = os.path.join(ROOT, "bench", "detector.sp")
+DETECTOR_FIN = 25e9
+
 TRAPEZOID = "max(-1, min(1, 1.5*(4*abs(time*{f:.6e} - 0.25 - floor(time*{f:.6e} + 0.25)) - 1)))"
 
 
@@ -66,37 +70,46 @@ class BenchError(RuntimeError):
     """A simulation of the model bench failed or gave no figure."""
 
 
-def table_header(header, folder, temp, vdd):
-    """The corner's header with the table's own temperature and supply in place of the run's."""
+def table_header(header, folder, temp, vdd, fin=None, name="table_header.spice"):
+    """The corner's header with the table's own temperature and supply in place of the run's, and fin
+    too where one is given."""
     with open(header, encoding="ascii") as handle:
         lines = handle.read().splitlines()
     replaced = []
     for line in lines:
         words = line.split()
+        squeezed = line.replace(" ", "").lower()
         if words and words[0].lower() == ".temp":
             line = f".temp {temp:g}"
-        elif words and words[0].lower() == ".param" and line.replace(" ", "").lower().startswith(".paramvdd="):
+        elif words and words[0].lower() == ".param" and squeezed.startswith(".paramvdd="):
             line = f".param vdd={vdd:g}"
+        elif fin is not None and words and words[0].lower() == ".param" and squeezed.startswith(".paramfin="):
+            line = f".param fin={fin:g}"
         replaced.append(line)
     if sum(1 for line in replaced if line == f".temp {temp:g}") != 1:
         raise BenchError(f"{header}: needs one .temp line")
     if sum(1 for line in replaced if line == f".param vdd={vdd:g}") != 1:
         raise BenchError(f"{header}: needs one .param vdd line")
+    if fin is not None and sum(1 for line in replaced if line == f".param fin={fin:g}") != 1:
+        raise BenchError(f"{header}: needs one .param fin line")
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "table_header.spice")
+    path = os.path.join(folder, name)
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(replaced) + "\n")
     return path
 
 
-def includes(header, netlist, vdd):
-    """The listed cells, the blocks that place them, and the header last, because the last .param
-    wins and driver.sp and amp75.sp set lbase_scale too."""
+def block_includes(netlist):
+    """The listed cells and the blocks that place them."""
     blocks = ("driver.sp", "amp75.sp", "tripler.sp", "detector.sp", "wesmul.sp")
     lines = [f".include {netlist}", f".include {os.path.join(ROOT, 'bench', 'ref100u.sp')}"]
-    lines += [f".include {os.path.join(ROOT, 'design', name)}" for name in blocks]
-    lines += [f".include {header}", f"vcc vcc 0 {vdd:g}"]
-    return "\n".join(lines) + "\n"
+    return lines + [f".include {os.path.join(ROOT, 'design', name)}" for name in blocks]
+
+
+def includes(header, netlist, vdd):
+    """The cells and blocks, and the header last, because the last .param wins and driver.sp and
+    amp75.sp set lbase_scale too."""
+    return "\n".join(block_includes(netlist) + [f".include {header}", f"vcc vcc 0 {vdd:g}"]) + "\n"
 
 
 def stepped_pwl(levels, volts_0dbm, period):
@@ -285,26 +298,72 @@ wrdata chain_wave.txt v(src) v(rfout)
 """
 
 
+def detector_deck(header, netlist, path=DETECTOR_DECK):
+    """bench/detector.sp on the model bench's cells, with its own includes taken out.
+
+    The header goes in just before .end, because the last .param wins over any default that the
+    deck holds for a run by hand.
+    """
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (FileNotFoundError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot read the detector bench ({error})") from None
+    if not lines or not lines[0].strip():
+        raise BenchError(f"{path}: no title line")
+    body = []
+    ended = False
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".end":
+            ended = True
+            break
+        if keyword not in (".include", ".inc", ".lib"):
+            body.append(line)
+    if not ended:
+        raise BenchError(f"{path}: no .end line")
+    if not any(line.strip().lower() == ".control" for line in body):
+        raise BenchError(f"{path}: no .control section")
+    return "\n".join([lines[0]] + block_includes(netlist) + body + [f".include {header}", ".end", ""])
+
+
+def detector_curve(log_text, where):
+    """The detector's curve from its deck's printed figures, as a table entry."""
+    figures = detector.figures_of(log_text)
+    try:
+        zero, pin, reading = detector.bench_steps(figures, where)
+        detector.Curve(pin, reading, f"{where}, detector curve")
+    except detector.DetectorError as error:
+        raise BenchError(str(error)) from None
+    return {"fin": DETECTOR_FIN, "zero_mv": round(zero, 5), "pin_dbm": [round(value, 5) for value in pin],
+            "reading_mv": [round(value, 5) for value in reading]}
+
+
 def write_spiceinit(folder):
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
         handle.write(phase_noise.spiceinit() + "set norefvalue\n")
 
 
-def run_deck(folder, name, text, temps):
-    """Run one deck in its own folder; any ngspice error, or an analysis at another temperature, fails."""
+def run_deck(folder, name, text, temps, cpu=None):
+    """Run one deck in its own folder; any ngspice error, or an analysis at another temperature, fails.
+    Its CPU-seconds go into cpu[name] where a dict is given."""
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
     with open(os.path.join(folder, f"{name}.sp"), "w", encoding="ascii") as handle:
         handle.write(text)
     with open(os.path.join(folder, f"{name}.log"), "w", encoding="ascii") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if cpu is not None:
+        cpu[name] = usage.ru_utime + usage.ru_stime
     with open(os.path.join(folder, f"{name}.log"), encoding="ascii", errors="replace") as handle:
         text = handle.read()
     failed = [line for line in text.splitlines()
               if line.lower().startswith("error") or "timestep too small" in line or "simulation(s) aborted" in line]
-    if result.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {result.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {process.returncode}"
         raise BenchError(f"{folder}/{name}.sp: {reason}")
     seen = {float(line.split("TEMP =")[1].split()[0]) for line in text.splitlines()
             if line.startswith("Doing analysis at TEMP =")}
@@ -449,15 +508,23 @@ def jsonable_noise(noise):
             for name, entry in noise.items()}
 
 
-def fit_corner(folder, header, netlist, corner, chain_job=None):
+def fit_corner(folder, header, netlist, corner, chain_job=None, with_detector=True, cpu=None):
     """Every block simulation of one corner at its table's temperature and supply, and the fitted table."""
     conditions = corner_of(corner)
     temp, vdd = conditions["temp"], conditions["vdd"]
+    detector_text = None
+    if with_detector:
+        detector_header = table_header(header, folder, temp, vdd, DETECTOR_FIN, "detector_header.spice")
+        detector_text = detector_deck(detector_header, netlist)
     header = table_header(header, folder, temp, vdd)
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         if chain_job is not None:
             jobs["chain"] = pool.submit(*chain_job)
+        # the detector's run is the longest, so it starts first
+        if with_detector:
+            jobs["detector"] = pool.submit(run_deck, os.path.join(folder, "detector"), "detector", detector_text,
+                                           [temp], cpu)
         ends = {}
         for fin in model.TABLE_FINS:
             deck, ends[fin] = blocks_deck(header, netlist, fin, vdd)
@@ -482,7 +549,16 @@ def fit_corner(folder, header, netlist, corner, chain_job=None):
         table["fin"][f"{fin:g}"] = curves
     table["sense"] = fit_sense(os.path.join(folder, "sense"), cases, done["sense"],
                                os.path.join(folder, "tripler"), tripler_temps, model.TABLE_FINS)
+    if with_detector:
+        table["detector"] = detector_curve(done["detector"], os.path.join(folder, "detector", "detector.log"))
     return table, settle, done.get("chain")
+
+
+def at_own_point(corner, fin, temp, vdd):
+    """Whether a run stands at its corner's table conditions and at the detector's fin."""
+    conditions = corner_of(corner)
+    return (abs(fin - DETECTOR_FIN) < 1e-3 and abs(temp - conditions["temp"]) < 1e-6
+            and abs(vdd - conditions["vdd"]) < 1e-6)
 
 
 def main():
@@ -501,7 +577,10 @@ def main():
     try:
         chain_folder = os.path.join(folder, "chain")
         chain_job = (run_deck, chain_folder, "chain", chain_deck(header, netlist, fin, vdd), [temp])
-        table, settle, _ = fit_corner(folder, header, netlist, corner, chain_job)
+        # the band and temperature runs would fit the same detector curve as the corner's own run
+        with_detector = at_own_point(corner, fin, temp, vdd)
+        cpu = {}
+        table, settle, _ = fit_corner(folder, header, netlist, corner, chain_job, with_detector, cpu)
         with open(os.path.join(folder, f"table_{corner}.json"), "w", encoding="ascii") as handle:
             json.dump(table, handle, indent=1)
         process = model.CORNERS[corner]["process"]
@@ -510,6 +589,10 @@ def main():
         stop = CHAIN_START + (CHAIN_PERIODS + 0.25) / fin
         chain = harmonics.measure(through(os.path.join(chain_folder, "chain_wave.txt"), stop), fin,
                                   periods=CHAIN_PERIODS)
+        detector_mv = None
+        if with_detector:
+            curve = fresh.conditions[corner]["detector"]["curve"]
+            detector_mv = curve.reading_mv(0.0)
     except (BenchError, phase_noise.NoiseError, harmonics.WaveformError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -527,6 +610,9 @@ def main():
     print(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
     print(f"step_settle_driver_db = {settle['driver']:.4f}")
     print(f"step_settle_amp_db = {settle['amp']:.4f}")
+    if detector_mv is not None:
+        print(f"det_model_mv = {detector_mv:.4f}")
+        print(f"detector_cpu_s = {cpu['detector']:.1f}")
 
     # the committed table last, so that a missing one still leaves the fresh figures printed
     try:
