@@ -2,51 +2,54 @@
 
 .subckt detector rfin vdet vdet_ref vcc iref gnd
 
-* ptat bias from the flat reference
+* wiring
+cwire_tap rfin gnd 5f ; estimated wire load, 50 um from rfin to the tap
+cwire_det vdet gnd 50f ; estimated wire load, 500 um to the adc
+cwire_ref vdet_ref gnd 50f ; estimated wire load, 500 um to the adc
+
+* ptat current from the flat reference
+* the rectified current also falls with temperature, so the law must be steeper than t and the
+* emitter resistor is mostly rhigh
 xqp1 iref iref gnd gnd npn13G2 Nx=1 ; iref diode
-xqp2 ptat iref widlar gnd npn13G2 Nx=1 m=8 ; ptat side, 8 times qp1
-xrph widlar wmid gnd rhigh w=1u l=1.41u ; 1.9k, falls with temperature
-xrpp wmid gnd gnd rppd w=1u l=5.1u ; 1.3k
-xmp1 ptat ptat vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ; ptat mirror, diode side
-xmp2 vbias ptat vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ; into the bias diode
-xqb vbias vbias gnd gnd npn13G2 Nx=1 ; bias diode
-xcb vbias gnd cap_cmim w=20u l=20u ; 600 ff
-xrbd vbias bdet gnd rppd w=0.5u l=19.2u ; 10k
-xrbr vbias bref gnd rppd w=0.5u l=19.2u ; 10k
+xqp2 ptat iref widlar gnd npn13G2 Nx=8 ; 8 times qp1 in one instance, 25 ua
+xrph widlar wmid gnd rhigh w=1u l=2.4u ; 3.7k, falls with temperature
+xrpp wmid gnd gnd rppd w=1u l=1u ; 330 ohm, trims the law
+xmp1 ptat ptat vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; ptat mirror input
+xmp2 vbias ptat vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 4 times xmp1 into the reference
+xmp3 oref ptat vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 4 times xmp1, the reference output's current
 
-* tap
-xct rfin bdet cap_cmim w=2.55u l=2.55u ; 10 ff
-xcs bdet gnd cap_cmim w=9u l=9u ; 122 ff
-xctr bref gnd cap_cmim w=2.55u l=2.55u ; as xct, to ground
-xcsr bref gnd cap_cmim w=9u l=9u ; as xcs
+* the reference carries the bias as a diode and sets the detector's base through an equal resistor
+xcvb vbias gnd cap_cmim w=20u l=20u ; 600 ff, 11 ohm at fin so the reference sees no rf
+xrbd vbias bdet gnd rppd w=1u l=0.9u ; 300 ohm, low so the rectified base current moves no bias
+xrbr vbias bref gnd rppd w=1u l=0.9u ; as xrbd
 
-* detector and reference, drawn interleaved A B B A A B B A
-xqd1 cdet bdet gnd gnd npn13G2 Nx=1 ; detector
-xqr1 cref bref gnd gnd npn13G2 Nx=1 ; reference
-xqr2 cref bref gnd gnd npn13G2 Nx=1 ; as xqr1
-xqd2 cdet bdet gnd gnd npn13G2 Nx=1 ; as xqd1
-xqd3 cdet bdet gnd gnd npn13G2 Nx=1 ; as xqd1
-xqr3 cref bref gnd gnd npn13G2 Nx=1 ; as xqr1
-xqr4 cref bref gnd gnd npn13G2 Nx=1 ; as xqr1
-xqd4 cdet bdet gnd gnd npn13G2 Nx=1 ; as xqd1
+* tap, 0.07 of rfin at the detector's base
+* both arms are large beside the hbts' own junctions, so the hbt corners barely move the ratio
+xct rfin bdet cap_cmim w=5.4u l=5.4u ; 45 ff series arm, also the shunt arm of the driver's match
+xcs bdet gnd cap_cmim w=19u l=19u ; 545 ff shunt arm
+xcr bref gnd cap_cmim w=19.8u l=19.8u ; 590 ff, the reference's base sees the tap's capacitance
 
-* detector output
-xmd cdet cdet vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; diode
-xcfd cdet vcc cap_cmim w=10u l=10u ; 150 ff filter
-xmdo odet cdet vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; mirror
-xrod odet ldet gnd rsil w=0.5u l=178u ; 2.5k
+* detector and reference, drawn in one row as d r r d d r r d so both share their centroid
+xqd1 cdet bdet gnd gnd npn13G2 Nx=2 ; detector, 25 ua in two emitters for less self-heating
+xqr1 vbias bref gnd gnd npn13G2 Nx=2 ; reference, as the detector
+xqr2 vbias bref gnd gnd npn13G2 Nx=2 ; reference
+xqd2 cdet bdet gnd gnd npn13G2 Nx=2 ; detector
+xqd3 cdet bdet gnd gnd npn13G2 Nx=2 ; detector
+xqr3 vbias bref gnd gnd npn13G2 Nx=2 ; reference
+xqr4 vbias bref gnd gnd npn13G2 Nx=2 ; reference
+xqd4 cdet bdet gnd gnd npn13G2 Nx=2 ; detector
+
+* detector current mirrored down to the output
+xmd cdet cdet vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ; wide for headroom at 2.3 v, short for speed
+xmdo odet cdet vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 ; as xmd
+
+* outputs, each a diode and rsil under a follower, so the output sits at about r times i
+xrod odet ldet gnd rsil w=0.5u l=370u ; 4.9k, its rise with temperature is part of the compensation
+xror oref lref gnd rsil w=0.5u l=370u ; as xrod
 xqld ldet ldet gnd gnd npn13G2 Nx=1 ; level diode
-xcod odet gnd cap_cmim w=8u l=8u ; 100 ff filter
-xqfd vcc odet vdet gnd npn13G2 Nx=1 ; follower
-xred vdet gnd gnd rsil w=0.5u l=178u ; 2.5k
-
-* reference output
-xmr cref cref vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; diode
-xcfr cref vcc cap_cmim w=10u l=10u ; 150 ff filter
-xmro oref cref vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; mirror
-xror oref lref gnd rsil w=0.5u l=178u ; 2.5k
 xqlr lref lref gnd gnd npn13G2 Nx=1 ; level diode
-xcor oref gnd cap_cmim w=8u l=8u ; 100 ff filter
-xqfr vcc oref vdet_ref gnd npn13G2 Nx=1 ; follower
-xrer vdet_ref gnd gnd rsil w=0.5u l=178u ; 2.5k
+xqfd vcc odet vdet gnd npn13G2 Nx=4 ; follower into the adc's 2 pf, four emitters for less self-heating
+xqfr vcc oref vdet_ref gnd npn13G2 Nx=1 ; follower, the reference output never steps
+xred vdet gnd gnd rsil w=0.5u l=160u ; 2.2k, 220 ua settles the 2 pf in 0.25 ns
+xrer vdet_ref gnd gnd rsil w=0.5u l=800u ; 10.8k, a fifth of xred's current
 .ends detector

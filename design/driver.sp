@@ -11,10 +11,11 @@
 .subckt driver rfin rfout vcc vb ve gnd
 
 * input match
-xrin rfin gnd gnd rppd w=1u l=1.65u ; 500 ohm, terminates the port below band
-xcshunt rfin gnd cap_cmim w=8.5u l=8.5u ; 110 ff, shunt arm of the l-section
-xcin rfin match cap_cmim w=26u l=26u ; 1 pf dc block
-xlin match base1 ind_q l=400p ; series arm, lifts the base to 50 ohm
+* the detector's tap on rfin is most of the shunt arm, so the match holds only with the path attached
+xrin rfin gnd gnd rppd w=1u l=1.3u ; 400 ohm, terminates the port below band
+xcshunt rfin gnd cap_cmim w=2u l=2u ; 6 ff, with the tap's 50 ff the shunt arm of the l-section
+xcin rfin match cap_cmim w=32u l=32u ; 1.5 pf dc block
+xlin match base1 ind_q l=380p ; series arm, lifts the base to 50 ohm
 
 * cascode core, drawn, and its bypass's return to the ground frame
 xrchoke vb base1 gnd rppd w=1u l=1.65u ; 500 ohm, several times the bias cell output at fin and 3 fin
