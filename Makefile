@@ -19,7 +19,7 @@ at_options = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VCC),--at vdd=$(VCC))
 
 crossing_corners := ff_hot_low,hbt_slow_rc_fast_cold,hbt_slow_rc_fast_hot,hbt_fast_rc_slow_cold,hbt_fast_rc_slow_hot,ss_cold
 
-.PHONY: bench iq-sweep stability char crossings model layout extract test pytest signoff datasheet
+.PHONY: bench iq-sweep stability char crossings model detector-cal layout extract test pytest signoff datasheet
 
 $(environment): requirements.txt
 	python3 -m venv $(VENV)
@@ -59,7 +59,7 @@ char: layout
 # each bench once at the crossings of the ranges, outside CI; the table is committed as doc/crossings.md
 # a missed row still gets its table, and a run that ended without its figures is named in it
 crossings: layout
-	-signoff sim crossings/crossings.toml chain iq stab loop startup --corner $(crossing_corners) --samples 0 --out build/crossings
+	-signoff sim crossings/crossings.toml chain iq stab loop startup detector --corner $(crossing_corners) --samples 0 --out build/crossings
 	$(PYTHON) tools/crossings_table.py build/crossings $(crossing_corners) > doc/crossings.md
 
 # one stage's base bypass swept over capacitance, series resistance and its return's inductance, at tt
@@ -84,6 +84,16 @@ model_run = signoff sim -j 3 $(CONFIG) model --corner $(model_corners) --at fin=
 model: layout
 	-$(model_run)
 	$(PYTHON) tools/model_tables.py build/model wesmul/tables "$(model_run)"
+
+# the detector's calibration curve, from one run at tt, 27 C and 2.5 V, committed as
+# wesmul/tables/detector.json; the bench's own post script fails while the committed curve is
+# missing or stale, so the generator judges the run itself
+detector_cal_run = signoff sim $(CONFIG) detector --corner tt --samples 0 --out build/detector_cal
+
+detector-cal: layout
+	rm -rf build/detector_cal
+	-$(detector_cal_run)
+	$(PYTHON) tools/detector_cal.py build/detector_cal wesmul/tables/detector.json "$(detector_cal_run)"
 
 # the drawn core, and its pictures for the README (doc/*.png are generated here)
 drawn_cells := tripler_core bias_cell cascode_driver cascode_amp1 cascode_amp2

@@ -3,16 +3,13 @@ wesmul lo detector, stepped 25 GHz drive from 50 ohm into the driver and the tri
 .include ref100u.sp
 .include ../design/bias_cell.sp
 .include ../design/cascode_driver.sp
-.include ../design/cascode_amp1.sp
-.include ../design/cascode_amp2.sp
 .include ../design/driver.sp
 .include ../design/tripler_core.sp
-.include ../design/amp75.sp
 .include ../design/tripler.sp
 .include ../design/detector.sp
 .include ../design/wesmul.sp
 
-* run 1 holds the lo off for the zero reading, then steps from -10 to +6 dBm in 2 dB steps, and run 2
+* run 1 holds the lo off for the zero reading, then steps from -12 to +8 dBm in 2 dB steps, and run 2
 * steps from -10 to 0 dBm for the settling time; no run has a falling step, because the output's
 * resistive pull-down would take ten times longer to settle it
 .param run = 1
@@ -23,6 +20,7 @@ wesmul lo detector, stepped 25 GHz drive from 50 ohm into the driver and the tri
 .param t_level = {floor(100*step_scale + 0.5)*period}
 .param t_before = {floor(48*step_scale + 0.5)*period}
 .param t_after = {floor(64*step_scale + 0.5)*period}
+.param a_m12 = {amp*pow(10, -12/20)}
 .param a_m10 = {amp*pow(10, -10/20)}
 .param a_m8 = {amp*pow(10, -8/20)}
 .param a_m6 = {amp*pow(10, -6/20)}
@@ -32,6 +30,7 @@ wesmul lo detector, stepped 25 GHz drive from 50 ohm into the driver and the tri
 .param a_p2 = {amp*pow(10, 2/20)}
 .param a_p4 = {amp*pow(10, 4/20)}
 .param a_p6 = {amp*pow(10, 6/20)}
+.param a_p8 = {amp*pow(10, 8/20)}
 .csparam fin = {fin}
 .csparam period = {period}
 .csparam t_off = {t_off}
@@ -42,16 +41,18 @@ wesmul lo detector, stepped 25 GHz drive from 50 ohm into the driver and the tri
 * envelopes in b-sources, each step ramped over one period, because a pwl source's breakpoints
 * collapsed the time step at the step edges
 .if (run == 1)
-benv env 0 v = pwl(time, 0, 0, {t_off}, 0, {t_off + period}, {a_m10},
-+ {t_off + t_level}, {a_m10}, {t_off + t_level + period}, {a_m8},
-+ {t_off + 2*t_level}, {a_m8}, {t_off + 2*t_level + period}, {a_m6},
-+ {t_off + 3*t_level}, {a_m6}, {t_off + 3*t_level + period}, {a_m4},
-+ {t_off + 4*t_level}, {a_m4}, {t_off + 4*t_level + period}, {a_m2},
-+ {t_off + 5*t_level}, {a_m2}, {t_off + 5*t_level + period}, {a_0},
-+ {t_off + 6*t_level}, {a_0}, {t_off + 6*t_level + period}, {a_p2},
-+ {t_off + 7*t_level}, {a_p2}, {t_off + 7*t_level + period}, {a_p4},
-+ {t_off + 8*t_level}, {a_p4}, {t_off + 8*t_level + period}, {a_p6},
-+ {t_off + 10*t_level}, {a_p6})
+benv env 0 v = pwl(time, 0, 0, {t_off}, 0, {t_off + period}, {a_m12},
++ {t_off + t_level}, {a_m12}, {t_off + t_level + period}, {a_m10},
++ {t_off + 2*t_level}, {a_m10}, {t_off + 2*t_level + period}, {a_m8},
++ {t_off + 3*t_level}, {a_m8}, {t_off + 3*t_level + period}, {a_m6},
++ {t_off + 4*t_level}, {a_m6}, {t_off + 4*t_level + period}, {a_m4},
++ {t_off + 5*t_level}, {a_m4}, {t_off + 5*t_level + period}, {a_m2},
++ {t_off + 6*t_level}, {a_m2}, {t_off + 6*t_level + period}, {a_0},
++ {t_off + 7*t_level}, {a_0}, {t_off + 7*t_level + period}, {a_p2},
++ {t_off + 8*t_level}, {a_p2}, {t_off + 8*t_level + period}, {a_p4},
++ {t_off + 9*t_level}, {a_p4}, {t_off + 9*t_level + period}, {a_p6},
++ {t_off + 10*t_level}, {a_p6}, {t_off + 10*t_level + period}, {a_p8},
++ {t_off + 12*t_level}, {a_p8})
 .else
 benv env 0 v = pwl(time, 0, 0, {t_off}, 0, {t_off + period}, {a_m10},
 + {t_off + t_before}, {a_m10}, {t_off + t_before + period}, {a_0},
@@ -85,14 +86,14 @@ cadc_ref vdet_ref 0 2p
 
 .control
 set num_threads=1
-set levels = ( m10 m8 m6 m4 m2 0 p2 p4 p6 )
+set levels = ( m12 m10 m8 m6 m4 m2 0 p2 p4 p6 p8 )
 
 * lo off, then the levels, each read over its last 8 periods
 * a largest step of period/40 moved no reading by more than 0.02 dB against period/60, and the
 * default reltol none by more than 0.02 dB against 1e-4
 let tstep = period/120
 let tmax = period/40
-let tstop = t_off + 9*t_level
+let tstop = t_off + 11*t_level
 save v(src) v(env) v(vdet) v(vdet_ref) i(vcc_det)
 tran $&tstep $&tstop 0 $&tmax
 let reading = 1000*(v(vdet) - v(vdet_ref))
@@ -130,7 +131,8 @@ foreach level $levels
   let value = read_{$level}
   echo "det_read_{$level}_mv = $&value"
   echo "det_pin_{$level}_dbm = $&pin"
-  if index > 1
+  * the least step of the range, -10 to +6 dbm; the curve's outer steps only widen the read-back
+  if index > 2 and index < 11
     let rise = read_{$level} - previous
     if rise < step_least
       let step_least = rise

@@ -6,6 +6,7 @@ wesmul noise of the driver and amp75 at their operating points
 .include @ROOT@/design/driver.sp
 .include @ROOT@/design/amp75.sp
 .include @ROOT@/design/tripler.sp
+.include @ROOT@/design/detector.sp
 .include @ROOT@/design/wesmul.sp
 
 * the header last, because the last .param wins and driver.sp and amp75.sp set lbase_scale too
@@ -13,7 +14,7 @@ wesmul noise of the driver and amp75 at their operating points
 
 vcc vcc 0 {vdd}
 
-* driver from 50 ohm into the tripler and its 50 ohm load
+* driver from 50 ohm, with the detect path on its input, into the tripler and its 50 ohm load
 * the loads are noiseless so that each block's density holds its own noise and its source's alone
 vsource_driver source_driver 0 dc 0 ac 1
 rsource_driver source_driver rfin_driver 50
@@ -22,6 +23,13 @@ xbias_driver vcc iref_drv vb_driver base_driver emitter_driver 0 0 bias_cell
 xtrim_driver vb_driver base_driver emitter_driver 0 0 bias_trim_driver
 cwire_driver vb_driver 0 {cwire_bias}
 xdriver rfin_driver drive vcc vb_driver 0 0 driver
+* the detect path's tap is part of the driver's input match
+xref_det vcc iref_det ref100u
+xdetector rfin_driver vdet vdet_ref vcc iref_det 0 detector
+radc_det vdet 0 100k noisy=0
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k noisy=0
+cadc_ref vdet_ref 0 2p
 vprobe_driver drive tripler_in dc 0
 xtripler tripler_in third 0 tripler
 rload_driver third 0 50 noisy=0

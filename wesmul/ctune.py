@@ -51,7 +51,11 @@ xtrim_{name} vb_{name} base_{name} emitter_{name} 0 0 bias_trim_{name}
 cwire_{name} vb_{name} 0 {{cwire_bias}}
 """
 
-DRIVER_PARTS = {"stage": "xdriver port1 port2 vcc vb_driver 0 0 driver"}
+# the detect path's tap is part of the driver's input match
+DRIVER_PARTS = {"stage": "xdriver port1 port2 vcc vb_driver 0 0 driver\n"
+                         "xref_det vcc iref_det ref100u\n"
+                         "xdetector port1 vdet vdet_ref vcc iref_det 0 detector\n"
+                         "radc_det vdet 0 100k\ncadc_det vdet 0 2p\nradc_ref vdet_ref 0 100k\ncadc_ref vdet_ref 0 2p"}
 AMP_PARTS = {
     "amp1": "xstage1 port1 port2 vcc vb_amp1 0 0 amp75_stage1",
     "amp2": "xstage2 port1 port2 vcc vb_amp2 0 0 amp75_stage2",
@@ -246,6 +250,7 @@ def deck(name, stage, header, netlist, vdd, points, inductance):
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'bench', 'ref100u.sp')}",
         f".include {os.path.join(ROOT, 'design', stage.design)}",
+        f".include {os.path.join(ROOT, 'design', 'detector.sp')}",
         f".include {os.path.join(ROOT, 'design', 'wesmul.sp')}",
         "",
         ".param part = 0",

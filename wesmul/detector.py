@@ -8,7 +8,7 @@ straight line where the detector is square-law.
 
 As the detector bench's post script, this reads $SIGNOFF_DIR/run.log and prints det_err_db, the
 largest read-back error at -6, 0 and +6 dBm, and at the curve's own conditions det_table_db, the
-committed curve against this run's own over all nine steps. With --chain it reads chain.sp's zero
+committed curve against this run's own over every step. With --chain it reads chain.sp's zero
 and 0 dBm readings and the available input power of chain_wave.txt, and prints det_err_db there.
 """
 
@@ -40,9 +40,6 @@ SOURCES = (
     "design/wesmul.sp",
     "design/tripler.sp",
     "design/tripler_core.sp",
-    "design/amp75.sp",
-    "design/cascode_amp1.sp",
-    "design/cascode_amp2.sp",
     "design/ind_q.sp",
     "layout/cascode.py",
     "layout/bias_cell.py",
@@ -50,8 +47,10 @@ SOURCES = (
     "layout/kit.py",
 )
 
-LEVELS = {"m10": -10.0, "m8": -8.0, "m6": -6.0, "m4": -4.0, "m2": -2.0, "0": 0.0, "p2": 2.0, "p4": 4.0,
-          "p6": 6.0}
+# the curve reaches 2 dB past the range on each side, so a corner that reads up to about 2 dB off the
+# tt curve at -6 or +6 dBm is still read back
+LEVELS = {"m12": -12.0, "m10": -10.0, "m8": -8.0, "m6": -6.0, "m4": -4.0, "m2": -2.0, "0": 0.0, "p2": 2.0,
+          "p4": 4.0, "p6": 6.0, "p8": 8.0}
 ACCURACY_LEVELS = ("m6", "0", "p6")
 CONDITIONS = {"corner": "tt", "process": "tt", "temp": 27.0, "vdd": 2.5}
 

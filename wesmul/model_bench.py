@@ -37,11 +37,18 @@ AC_STOP = 85e9
 TRIPLER_DRIVE_DBM = 12.0
 TRIPLER_PERIODS = 10
 
+# the detect path's tap is part of the driver's input match, so the driver's node rfin carries it
 CIRCUIT_DRIVER = """\
 xref_driver vcc iref_drv ref100u
 xbias_driver vcc iref_drv vb_driver base_driver emitter_driver 0 0 bias_cell
 xtrim_driver vb_driver base_driver emitter_driver 0 0 bias_trim_driver
 cwire_driver vb_driver 0 {cwire_bias}
+xref_det vcc iref_det ref100u
+xdetector rfin vdet vdet_ref vcc iref_det 0 detector
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
 """
 
 CIRCUIT_AMP = """\
@@ -223,8 +230,8 @@ def sense_deck(header, netlist, temp, vdd):
     lines = ["wesmul model sensitivities",
              includes(header, netlist, vdd).replace(f"vcc vcc 0 {vdd:g}", "vcc vcc 0 {vsupply}"),
              f".param vsupply = {vdd:g}",
-             "vport_drv port_drv 0 dc 0 ac 1", "rport_drv port_drv drv_in 50", CIRCUIT_DRIVER,
-             "xdriver drv_in drv_out vcc vb_driver 0 0 driver", "rdrv_out drv_out 0 50",
+             "vport_drv port_drv 0 dc 0 ac 1", "rport_drv port_drv rfin 50", CIRCUIT_DRIVER,
+             "xdriver rfin drv_out vcc vb_driver 0 0 driver", "rdrv_out drv_out 0 50",
              "vport_amp port_amp 0 dc 0 ac 1", "rport_amp port_amp amp_in 50", CIRCUIT_AMP.format(stage="amp"),
              "xamp amp_in amp_out vcc vb_amp1 0 vb_amp2 0 0 amp75", "ramp_out amp_out 0 50",
              ".control", "set wr_singlescale", "set wr_vecnames"]

@@ -15,9 +15,12 @@ Each cell takes a flat 100 uA reference.
               |                    |                  |
          [bias_cell]          [bias_cell]        [bias_cell]
               | vb                 | vb1              | vb2
- rfin ---> [driver] ---> [tripler] -------------> [amp75] ---> rfout
- 50 ohm     25 GHz     low-pass, diodes,          75 GHz       50 ohm
-                       high-pass T
+ rfin -+-> [driver] ---> [tripler] -------------> [amp75] ---> rfout
+ 50 ohm|    25 GHz     low-pass, diodes,          75 GHz       50 ohm
+       |               high-pass T
+       +-> [detector] ---> vdet, vdet_ref          to the transceiver's ADC
+              |
+           iref_det        100 uA
 ```
 
 ## Results
