@@ -78,6 +78,7 @@ foreach stage driver amp1 amp2
   save v({$block}.{$cascode}) @r.{$block}.{$degeneration}.rseries[i] @r.{$block}.{$degeneration}.rshunt[i]
   save @n.{$block}.xrtop.nr1[ibody] @n.{$block}.{$lower}.nr1[ibody] @r.{$block}.rreturn[i]
 end
+save v(vdet) v(vdet_ref)
 tran 10p 2n
 let fin = v(param_fin)[0]
 let vsupply = v(param_vdd)[0]
@@ -98,6 +99,10 @@ foreach stage driver amp1 amp2
   meas tran cascode_{$stage}_quiescent avg v({$block}.{$cascode}) from=1n to=2n
 end
 
+* detector's zero reading, the lo off
+let det_mv = 1000*(v(vdet) - v(vdet_ref))
+meas tran det_zero avg det_mv from=1n to=2n
+
 * driven: the window starts after four thermal time constants (5.2 ns each), then 32 periods
 alterparam amp = 0.601
 reset
@@ -111,10 +116,14 @@ let tmax = period/60
 let window = tstop - 32*period
 set window_start = $&window
 set window_stop = $&tstop
+let quarter_stop = window + 8*period
+let quarter_start = tstop - 8*period
+set quarter_stop = $&quarter_stop
+set quarter_start = $&quarter_start
 set supply_volts = $&vsupply
 
 * probes, every one outside the drawn cells
-save v(src) v(rfout) i(vcc) v(vcc) v(xdut.xtripler.core) v(xdut.xtripler.core_gnd)
+save v(src) v(rfout) i(vcc) v(vcc) v(xdut.xtripler.core) v(xdut.xtripler.core_gnd) v(vdet) v(vdet_ref)
 save @r.xdut.xtripler.xlcore.rseries[i] @r.xdut.xtripler.xlcore.rshunt[i]
 let index = 0
 foreach stage driver amp1 amp2
@@ -219,6 +228,13 @@ let supply_ma = -1000*i(vcc)
 meas tran supply_driven avg supply_ma from=$window_start to=$window_stop
 let pdc = $supply_volts*supply_driven
 
+* detector's reading at 0 dbm, and its drift from the window's first quarter to its last
+let det_mv = 1000*(v(vdet) - v(vdet_ref))
+meas tran det_read avg det_mv from=$window_start to=$window_stop
+meas tran det_read_first avg det_mv from=$window_start to=$quarter_stop
+meas tran det_read_last avg det_mv from=$quarter_start to=$window_stop
+let det_drift = det_read_last - det_read_first
+
 * tripler diodes, across the drawn core: each is a collector-base junction with base and emitter tied,
 * diode one's collector on core_gnd and diode two's on core
 let diode_voltage = v(xdut.xtripler.core) - v(xdut.xtripler.core_gnd)
@@ -285,6 +301,10 @@ foreach stage driver amp1 amp2
 end
 echo "supply_driven_ma = $&supply_driven"
 echo "pdc_mw = $&pdc"
+let value = tran1.det_zero
+echo "det_zero_mv = $&value"
+echo "det_read_mv = $&det_read"
+echo "det_read_drift_mv = $&det_drift"
 linearize v(src) v(rfout)
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-wesmul amplifier stability, each amplifier alone between 50 ohm ports
+wesmul amplifier stability between 50 ohm ports, the driver with and without the detect path
 
 .include ref100u.sp
 .include ../design/bias_cell.sp
@@ -7,9 +7,11 @@ wesmul amplifier stability, each amplifier alone between 50 ohm ports
 .include ../design/cascode_amp2.sp
 .include ../design/driver.sp
 .include ../design/amp75.sp
+.include ../design/detector.sp
 .include ../design/wesmul.sp
 
-* 1 driver, 2 amp75, 3 amp75 up to the interstage, 4 amp75 from the interstage
+* 1 driver with the detect path on its input, 2 amp75, 3 amp75 up to the interstage, 4 amp75 from
+* the interstage, 5 driver without the path
 .param dut = 1
 
 vcc vcc 0 {vdd}
@@ -30,18 +32,27 @@ vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
 .if (dut == 1)
 xdriver port1 port2 vcc vb_driver 0 0 driver
+xref_det vcc iref_det ref100u
+xdetector port1 vdet vdet_ref vcc iref_det 0 detector
+* the transceiver's adc input on each detector output
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
 .elseif (dut == 2)
 xamp port1 port2 vcc vb_amp1 0 vb_amp2 0 0 amp75
 .elseif (dut == 3)
 xstage1 port1 port2 vcc vb_amp1 0 0 amp75_stage1
-.else
+.elseif (dut == 4)
 xstage2 port1 port2 vcc vb_amp2 0 0 amp75_stage2
+.else
+xdriver port1 port2 vcc vb_driver 0 0 driver
 .endif
 
 .control
 set num_threads=1
 let Rbase = 50
-foreach part 1 2 3 4
+foreach part 1 2 3 4 5
   alterparam dut = $part
   reset
   sp lin 150 1e9 150e9
@@ -57,6 +68,9 @@ foreach part 1 2 3 4
   end
   if $part = 4
     wrs2p amp75_stage2.s2p
+  end
+  if $part = 5
+    wrs2p driver_alone.s2p
   end
 end
 .endc

@@ -65,3 +65,64 @@ def test_interstage_loop_inside_the_unit_circle():
 def test_command_line_exits_nonzero_on_a_bad_file(capsys):
     assert stability.main(["--dir", CASES, "s2p_garbled"]) == 1
     assert "not numeric" in capsys.readouterr().err
+
+
+# input match and loading of the driver by the detect path
+
+@pytest.mark.parametrize("name, loss, frequency", [
+    ("match_worst_low.s2p", -20 * np.log10(0.25), 23e9),
+    ("match_worst_high.s2p", -20 * np.log10(0.3), 27e9),
+])
+def test_least_return_loss_in_band_at_either_edge(name, loss, frequency):
+    # |s11| is 0.8 just outside 23 to 27 GHz, so a band read wider would give 1.9 dB
+    value, where = stability.input_return_loss(load(name), 23e9, 27e9)
+    assert value == pytest.approx(loss, rel=1e-6)
+    assert where == pytest.approx(frequency)
+
+
+def test_return_loss_band_must_lie_on_the_sweep():
+    with pytest.raises(stability.TouchstoneError, match="no point at 23.5 GHz"):
+        stability.input_return_loss(load("match_worst_low.s2p"), 23.5e9, 27e9)
+    with pytest.raises(stability.TouchstoneError, match="no two points"):
+        stability.input_return_loss(load("match_worst_low.s2p"), 27e9, 23e9)
+
+
+@pytest.mark.parametrize("loaded, bare", [("match_worst_high.s2p", "match_worst_low.s2p"),
+                                          ("match_worst_low.s2p", "match_worst_high.s2p")])
+def test_loading_is_a_magnitude_in_both_orders(loaded, bare):
+    assert stability.loading_db(load(loaded), load(bare), 25e9) == pytest.approx(20 * np.log10(4.0 / 3.8), rel=1e-6)
+
+
+def test_loading_needs_one_sweep():
+    with pytest.raises(stability.TouchstoneError, match="different frequencies"):
+        stability.loading_db(load("match_worst_low.s2p"), load("match_worst_high.s2p")["10-40ghz"], 25e9)
+
+
+def test_command_line_prints_the_match_and_the_loading(capsys):
+    assert stability.main(["--dir", CASES, "--input-match", "match_worst_high", "23e9", "27e9",
+                           "--loading", "match_worst_high", "match_worst_low", "25e9", "mu_low_end"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rl_in_db"]) == pytest.approx(10.4576, abs=1e-4)
+    assert float(printed["rl_in_freq_ghz"]) == pytest.approx(27.0)
+    assert float(printed["det_loading_db"]) == pytest.approx(0.4455, abs=1e-4)
+    assert float(printed["mu_mu_low_end"]) == pytest.approx(1.25, rel=1e-4)
+
+
+@pytest.mark.parametrize("option, words", [
+    (["--input-match", "s2p_garbled", "23e9", "27e9"], "not numeric"),
+    (["--input-match", "no_such_file", "23e9", "27e9"], "no such"),
+    (["--loading", "match_worst_high", "no_such_file", "25e9"], "no such"),
+    (["--loading", "s2p_truncated", "match_worst_low", "25e9"], "truncated"),
+])
+def test_command_line_fails_on_a_bad_match_or_loading_file(capsys, option, words):
+    assert stability.main(["--dir", CASES, *option, "mu_low_end"]) == 1
+    captured = capsys.readouterr()
+    assert words in captured.err
+    assert "rl_in_db" not in captured.out and "det_loading_db" not in captured.out
+
+
+def test_command_line_refuses_a_frequency_that_is_no_number(capsys):
+    with pytest.raises(SystemExit) as stop:
+        stability.main(["--dir", CASES, "--loading", "match_worst_high", "match_worst_low", "25GHz", "mu_low_end"])
+    assert stop.value.code == 2
+    assert "not a number" in capsys.readouterr().err

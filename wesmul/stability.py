@@ -2,7 +2,9 @@
 
 scikit-rf reads the file and gives Rollet's K; mu is computed here from
 the S-matrix. The least mu over the sweep, its frequency, and K and
-|delta| at that frequency are reported.
+|delta| at that frequency are reported, and on request the least input
+return loss over a band and the drop of S21 that a load on the input
+costs.
 """
 
 import argparse
@@ -109,6 +111,29 @@ def gain_at(network, frequency):
     return float(10 * np.log10(gain[0])), bool(available[0]), float(20 * np.log10(s21))
 
 
+def s21_db(network, frequency):
+    """S21 in dB at one frequency of the sweep."""
+    index = index_at(network, frequency)
+    return float(20 * np.log10(abs(network.s[index, 1, 0])))
+
+
+def input_return_loss(network, start, stop):
+    """(least input return loss in dB, its frequency in Hz) from start to stop, both on the sweep."""
+    first, last = index_at(network, start), index_at(network, stop)
+    if last <= first:
+        raise TouchstoneError(f"the band {start / 1e9:g} to {stop / 1e9:g} GHz holds no two points of the sweep")
+    reflection = np.abs(network.s[first:last + 1, 0, 0])
+    index = int(np.argmax(reflection))
+    return float(-20 * np.log10(reflection[index])), float(network.f[first + index])
+
+
+def loading_db(loaded, bare, frequency):
+    """S21 of the bare two-port less that of the loaded one at a frequency, as a magnitude in dB."""
+    if loaded.f.shape != bare.f.shape or np.any(loaded.f != bare.f):
+        raise TouchstoneError("the two-ports with and without the load were swept over different frequencies")
+    return abs(s21_db(bare, frequency) - s21_db(loaded, frequency))
+
+
 def least_mu(network):
     """(mu, frequency in Hz, K, |delta|) at the frequency of least mu."""
     values = mu(network.s)
@@ -153,26 +178,48 @@ def report(name, path):
     }
 
 
+def frequencies(parser, option, values):
+    try:
+        return [float(value) for value in values]
+    except ValueError:
+        parser.error(f"{option}: {' '.join(values)} holds a frequency that is not a number of Hz")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", help="folder of the Touchstone files (default: $SIGNOFF_DIR)")
     parser.add_argument("--cut", nargs=2, metavar=("FIRST", "SECOND"),
                         help="two halves of a cut amplifier, named like the files")
+    parser.add_argument("--input-match", nargs=3, metavar=("NAME", "START", "STOP"),
+                        help="print rl_in_db, the least input return loss of NAME from START to STOP Hz")
+    parser.add_argument("--loading", nargs=3, metavar=("LOADED", "BARE", "FREQUENCY"),
+                        help="print det_loading_db, S21 of BARE less that of LOADED at FREQUENCY Hz, as a magnitude")
     parser.add_argument("names", nargs="+", help="two-ports, read from NAME.s2p")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         parser.error("give --dir or set SIGNOFF_DIR")
+    band = frequencies(parser, "--input-match", args.input_match[1:]) if args.input_match else None
+    point = frequencies(parser, "--loading", args.loading[2:])[0] if args.loading else None
+
+    def two_port(name):
+        return load(os.path.join(folder, f"{name}.s2p"))
+
     try:
         figures = {}
         for name in args.names:
             figures.update(report(name, os.path.join(folder, f"{name}.s2p")))
         if args.cut:
-            halves = [load(os.path.join(folder, f"{name}.s2p")) for name in args.cut]
-            largest, turns = interstage(*halves)
+            largest, turns = interstage(*[two_port(name) for name in args.cut])
             figures["interstage_loop_max"] = largest
             figures["interstage_encirclements"] = turns
+        if band:
+            loss, frequency = input_return_loss(two_port(args.input_match[0]), *band)
+            figures["rl_in_db"] = loss
+            figures["rl_in_freq_ghz"] = frequency / 1e9
+        if args.loading:
+            figures["det_loading_db"] = loading_db(two_port(args.loading[0]), two_port(args.loading[1]), point)
     except (TouchstoneError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
