@@ -306,13 +306,14 @@ def test_missing_bracket_run_stops_the_datasheet(tmp_path, monkeypatch):
 def test_datasheet_names_the_drawn_cells(tmp_path, monkeypatch):
     sheet = stab_sheet(tmp_path, monkeypatch)
     for name in ("plot_spectrum", "plot_pout", "plot_iq", "plot_loop", "plot_startup", "model_records",
-                 "electrical", "power", "noise"):
+                 "electrical", "power", "noise", "detect_path"):
         setattr(sheet, name, lambda name=name: f"{name}\n")
     sheet.stress = lambda: ("stress\n", True)
     sheet.comparison = lambda: ("comparison\n", 8.0)
     sheet.changed_inputs = lambda: []
     sheet.model_tables = lambda: ["- wesmul/tables/tt.json"]
     sheet.report = {"verdict": "PASS"}
+    sheet.calibration_digest = "0123456789ab"
     sheet.sweep, sheet.sweep_folder = {}, "iq_sweep"
     monkeypatch.setattr(datasheet.iq_table, "comparison", lambda sweep: [])
 
@@ -325,3 +326,157 @@ def test_datasheet_names_the_drawn_cells(tmp_path, monkeypatch):
         assert f"![{cell}]({cell}.png)" in text
     assert "schematic driver" not in text and "extracted core," not in text
     assert "wesmul/spec/stab/tt_lbase_scale_0.7" in text
+    assert "## Detect path\n\ndetect_path\n" in text
+    assert "| vdet_ref | output |" in text
+    assert "wesmul/tables/detector.json (0123456789ab)" in text
+
+
+# detect path: the detector runs at the five corners, stab's loading and match, and the committed curve
+
+from wesmul import detector  # noqa: E402
+
+# a square-law reading of 10 mV at 0 dBm at tt, scaled at each corner, so each read-back error is
+# 10 log10 of the scale wherever the reading lies on the tt curve
+DETECTOR_SCALE = {"tt": 1.0, "ss_cold": 1.2, "ss_hot": 0.8, "ff_cold": 1.1, "ff_hot": 0.9}
+DETECTOR_LEVELS = dict(detector.LEVELS)
+
+
+def write_detector_run(folder, corner, wave=True):
+    folder.mkdir(parents=True)
+    scale = DETECTOR_SCALE[corner]
+    zero = 0.25 if corner == "ss_hot" else -0.5
+    lines = [f"det_zero_mv = {zero:g}"]
+    for level, pin in DETECTOR_LEVELS.items():
+        lines += [f"det_read_{level}_mv = {zero + scale * 10 * 10 ** (pin / 10):.15g}", f"det_pin_{level}_dbm = {pin:g}"]
+    lines += [f"det_step_mv = {scale * 10 * (10 ** -0.8 - 10 ** -1):.6g}", "det_settle_ns = 6.5",
+              f"det_idd_ma = {1.2 + scale / 10:g}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    accuracy = abs(10 * math.log10(scale))
+    post = [f"det_err_db = {accuracy:.4f}"] + (["det_table_db = 0.0000"] if corner == "tt" else [])
+    (folder / "post.log").write_text("\n".join(post) + "\n")
+    if wave:
+        time = np.linspace(0, 60e-9, 121)
+        envelope = np.where(time < 20e-9, -10.0, 0.0)
+        vdet = 0.9 + 1e-3 * np.where(time < 20e-9, 1.0, 10.0 - 9.0 * np.exp(-(time - 20e-9) / 2e-9))
+        rows = ["time v(vdet) v(vdet_ref) v(envelope)"] + [f"{t:.6e} {v:.9e} 0.9 {e:g}"
+                                                          for t, v, e in zip(time, vdet, envelope)]
+        (folder / "detector_wave.txt").write_text("\n".join(rows) + "\n")
+
+
+class StubCalibration:
+    def __init__(self):
+        pins = list(DETECTOR_LEVELS.values())
+        self.curve = detector.Curve(pins, [10 * 10 ** (pin / 10) for pin in pins], "the test curve")
+
+
+def detector_sheet(tmp_path, monkeypatch):
+    sheet = stab_sheet(tmp_path, monkeypatch)
+    spec = tmp_path / "signoff" / "wesmul" / "spec"
+    for corner in datasheet.CORNERS:
+        write_detector_run(spec / "detector" / corner, corner, wave=corner == "tt")
+        loading = 0.05 + 0.01 * datasheet.CORNERS.index(corner)
+        (spec / "stab" / corner / "post.log").write_text(f"mu_driver = 1.1\nrl_in_db = {11.5 - loading:.4f}\n"
+                                                         f"det_loading_db = {loading:.4f}\n")
+    (tmp_path / "wesmul" / "tables").mkdir(parents=True)
+    (tmp_path / "wesmul" / "tables" / "detector.json").write_text("{}\n")
+    sheet.detector = detector
+    sheet.detector_runs = {}
+    sheet.calibration = StubCalibration
+    return sheet
+
+
+def test_detector_wave(tmp_path):
+    write_detector_run(tmp_path / "tt", "tt")
+    time, reading, name, envelope = datasheet.read_detector_wave(str(tmp_path / "tt" / "detector_wave.txt"))
+    assert name == "v(envelope)"
+    assert reading[0] == pytest.approx(1.0) and reading[-1] == pytest.approx(10.0, abs=1e-3)
+    assert set(envelope) == {-10.0, 0.0}
+    path = tmp_path / "tt" / "detector_wave.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 1)[0]]) + "\n")
+    with pytest.raises(datasheet.InputError, match="truncated"):
+        datasheet.read_detector_wave(str(path))
+    path.write_text("\n".join([lines[0].replace("v(vdet_ref)", "v(other)")] + lines[1:]) + "\n")
+    with pytest.raises(datasheet.InputError, match="expected time, v\\(vdet\\), v\\(vdet_ref\\)"):
+        datasheet.read_detector_wave(str(path))
+    with pytest.raises(datasheet.InputError, match="missing.*make signoff"):
+        datasheet.read_detector_wave(str(tmp_path / "ss_hot" / "detector_wave.txt"))
+
+
+def test_detect_path_section(tmp_path, monkeypatch):
+    sheet = detector_sheet(tmp_path, monkeypatch)
+    text = sheet.detect_path()
+    assert (tmp_path / "detector_curve.png").stat().st_size > 0
+    assert (tmp_path / "detector_step.png").stat().st_size > 0
+    assert "| iref | iref_det | input |" in text
+    rows = {line.split(" | ")[0]: line for line in text.splitlines() if line.startswith("| ")}
+    # per corner: zero, least step, det_err_db, settling, current, loading, return loss
+    cells = [cell.strip() for cell in rows["| ss_hot"].split("|")[1:-1]]
+    assert cells == ["ss_hot", "2.5", "27", "0.250", f"{0.8 * 10 * (10 ** -0.8 - 10 ** -1):.2f}", "0.97", "6.5",
+                     "1.280", "0.070", "11.4"]
+    # read-back errors: 10 log10(1.2) at ss_cold, and +6 dBm reads above the tt curve there
+    errors = [line for line in text.split("### Read-back error")[1].splitlines() if line.startswith("| 0 |")][0]
+    assert [cell.strip() for cell in errors.split("|")[1:-1]] == ["0", "+0.00", "+0.79", "-0.97", "+0.41", "-0.46"]
+    assert "no input power at -10 dBm at ss_hot, -10 dBm at ff_hot, +6 dBm at ss_cold, +6 dBm at ff_cold." in text
+    assert "| 6 | +0.00 | outside the curve |" in text
+    assert "steps at -6, 0 and +6 dBm" in text
+    # readings less the zero reading, so the zero offset drops out
+    readings = [line for line in text.split("### Detector curve")[1].split("###")[0].splitlines()
+                if line.startswith("| 0 |")][0]
+    assert "| 10.00 | 12.00 | 8.00 | 11.00 | 9.00 |" in readings
+    assert "within 0.00 dB at every corner" in text
+    assert "within 0.00 dB over every step (det_table_db)" in text
+    assert "6.5 ns after the step from -10 to 0 dBm" in text
+    assert text.count(datasheet.DETECT_PATH) >= 3
+    for corner in datasheet.CORNERS:
+        assert f"wesmul/spec/detector/{corner}" in sheet.sources
+    assert "wesmul/spec/stab/ss_hot" in sheet.sources
+
+
+@pytest.mark.parametrize("missing, words", [
+    ("detector/ff_cold/run.log", "ff_cold/run.log is missing.*make signoff"),
+    ("detector/tt/detector_wave.txt", "detector_wave.txt is missing.*make signoff"),
+    ("detector/ss_cold", "detector/ss_cold is missing.*make signoff"),
+])
+def test_missing_detector_run_names_its_target(tmp_path, monkeypatch, missing, words):
+    sheet = detector_sheet(tmp_path, monkeypatch)
+    path = tmp_path / "signoff" / "wesmul" / "spec" / missing
+    if path.is_dir():
+        for child in path.iterdir():
+            child.unlink()
+        path.rmdir()
+    else:
+        path.unlink()
+    with pytest.raises(datasheet.InputError, match=words):
+        sheet.detect_path()
+
+
+def test_detector_figures_that_are_not_printed_fail(tmp_path, monkeypatch):
+    sheet = detector_sheet(tmp_path, monkeypatch)
+    stab = tmp_path / "signoff" / "wesmul" / "spec" / "stab" / "ff_hot" / "post.log"
+    stab.write_text("mu_driver = 1.1\nrl_in_db = 11.0\n")
+    with pytest.raises(datasheet.InputError, match="stab at ff_hot printed no det_loading_db.*make signoff"):
+        sheet.detect_path()
+    sheet.detector_runs = {}
+    log = tmp_path / "signoff" / "wesmul" / "spec" / "detector" / "ss_cold" / "run.log"
+    log.write_text(log.read_text().replace("det_pin_m4_dbm = -4\n", ""))
+    with pytest.raises(datasheet.InputError, match="det_pin_m4_dbm.*make signoff"):
+        sheet.detect_path()
+
+
+def test_run_read_through_another_curve_fails(tmp_path, monkeypatch):
+    sheet = detector_sheet(tmp_path, monkeypatch)
+    post = tmp_path / "signoff" / "wesmul" / "spec" / "detector" / "ss_hot" / "post.log"
+    post.write_text("det_err_db = 0.1000\n")
+    with pytest.raises(datasheet.InputError, match="ss_hot printed det_err_db = 0.1.*make signoff"):
+        sheet.detect_path()
+
+
+def test_missing_or_damaged_curve_names_make_detector_cal(tmp_path, monkeypatch):
+    sheet = detector_sheet(tmp_path, monkeypatch)
+    del sheet.calibration
+    with pytest.raises(datasheet.InputError, match="wesmul/tables/detector.json.*make detector-cal"):
+        sheet.detect_path()
+    (tmp_path / "wesmul" / "tables" / "detector.json").unlink()
+    with pytest.raises(datasheet.InputError, match="wesmul/tables/detector.json.*make detector-cal"):
+        sheet.detect_path()

@@ -30,6 +30,10 @@ BIAS_DEVICES = ["q3", "q4", "qf", "qa", "qb"]
 DRAWN_CELLS = ["cascode_driver", "cascode_amp1", "cascode_amp2", "tripler_core", "bias_cell"]
 EXTRACTED = "extracted cascode cores, tripler_core and bias_cell"
 SOURCES = {"stab": "extracted cascode cores and bias_cell", "model": "model"}
+DETECT_PATH = "schematic of the detect path, with the drawn cells extracted"
+DETECTOR_ROWS = ("rl_in",)
+DETECTOR_WAVE = ("time", "v(vdet)", "v(vdet_ref)")
+CALIBRATION = "wesmul/tables/detector.json"
 TRANSISTORS = EXTRACTED
 # each cascode stage's amplifier and its own two-port in the stab runs
 CASCODES = {"driver": ("driver", "driver"), "amp1": ("amp75", "amp75_stage1"), "amp2": ("amp75", "amp75_stage2")}
@@ -204,6 +208,11 @@ def worst(entries, sense):
     return pick(entries, key=lambda entry: entry[1])
 
 
+def dbm(value):
+    """A power level as the specification writes it, with the sign of a positive one."""
+    return f"{value:+g}" if value > 0 else f"{value:g}"
+
+
 def pae_pct(pout_dbm, pin_dbm, pdc_mw):
     """Power-added efficiency in %, (P_out - P_in)/P_DC."""
     return 100.0 * (10 ** (pout_dbm / 10) - 10 ** (pin_dbm / 10)) / pdc_mw
@@ -233,6 +242,36 @@ def read_loop(path):
     """Frequency and complex loop gain from the wrdata file of bench/loop.sp."""
     data = read_columns(path, 3)
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def read_detector_wave(path):
+    """Time, the reading vdet - vdet_ref in mV, and the source envelope's name and values."""
+    try:
+        with open(need(path, "make signoff"), encoding="ascii") as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text waveform file") from None
+    if len(lines) < 11:
+        raise InputError(f"{path}: {len(lines)} lines, too short for a waveform")
+    names = lines[0]
+    missing = [name for name in DETECTOR_WAVE if name not in names]
+    others = [name for name in names if name not in DETECTOR_WAVE]
+    if missing or len(others) != 1:
+        raise InputError(f"{path}: columns {' '.join(names)}, expected {', '.join(DETECTOR_WAVE)} and the source "
+                         "envelope")
+    try:
+        data = np.array([[float(field) for field in fields] for fields in lines[1:] if len(fields) == len(names)])
+    except ValueError:
+        raise InputError(f"{path}: holds a line that is not numeric") from None
+    if len(data) != len(lines) - 1:
+        raise InputError(f"{path}: a line has not {len(names)} fields (truncated file?)")
+    if not np.all(np.isfinite(data)):
+        raise InputError(f"{path}: holds a value that is not finite")
+    column = {name: data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(column["time"]) <= 0):
+        raise InputError(f"{path}: time does not increase")
+    reading = 1000.0 * (column["v(vdet)"] - column["v(vdet_ref)"])
+    return column["time"], reading, others[0], column[others[0]]
 
 
 def phase_noise_points(noise, offsets=(1e5, 1e6, 1e7)):
@@ -301,6 +340,13 @@ class Datasheet:
             raise InputError(f"wesmul.model cannot be imported ({error}); it is the package's model, "
                              "whose tables `make model` fits") from None
         self.model = model
+        try:
+            from wesmul import detector
+        except ImportError as error:
+            raise InputError(f"wesmul.detector cannot be imported ({error}); it reads the detector back through "
+                             "the curve that `make detector-cal` writes") from None
+        self.detector = detector
+        self.detector_runs = {}
         self.bracket = bracket_scales(self.config)
         self.networks = {}
         self.sources = []
@@ -517,6 +563,211 @@ class Datasheet:
                    "0 dBm and 25 GHz for tt, ss and ff at their own supply.")
         return self.save(figure, "model_pout.png", caption) + "".join(f"\n{gap}\n" for gap in gaps)
 
+    def plot_detector_curve(self, records):
+        figure, axes = self.figure(2)
+        for color, corner in enumerate(CORNERS):
+            pin, reading, errors = records[corner]
+            label = f"{corner}, {self.corners[corner]['temp']:g} C"
+            axes[0].semilogy(pin, reading, "o-", color=f"C{color}", markersize=3, label=label)
+            shown = [(power, error) for power, error in zip(pin, errors.values()) if error is not None]
+            axes[1].plot([power for power, _ in shown], [error for _, error in shown], "o-", color=f"C{color}",
+                         markersize=3)
+        axes[0].set_ylabel("reading less zero (mV)")
+        axes[1].set_ylabel("read-back error (dB)")
+        for bound in (-2, 2):
+            axes[1].axhline(bound, color="grey", linewidth=1.2)
+        for axis in axes:
+            axis.set_xlabel("available input power at 25 GHz (dBm)")
+            axis.grid(alpha=0.3)
+        axes[0].legend(fontsize=6)
+        runs = ", ".join(os.path.relpath(self.detector_run(corner)[2], self.signoff) for corner in CORNERS)
+        caption = ("Detector reading less its zero reading against available input power, and the input power read "
+                   f"back through the committed tt curve less the true one, at the five corners (detector, {runs}, "
+                   f"{DETECT_PATH}); the grey lines are 2 dB either side.")
+        return self.save(figure, "detector_curve.png", caption)
+
+    def plot_detector_step(self):
+        folder = self.detector_run("tt")[2]
+        time, reading, envelope_name, envelope = read_detector_wave(os.path.join(folder, "detector_wave.txt"))
+        figure, axes = self.figure()
+        axis = axes[0]
+        axis.plot(time * 1e9, reading, color="C0", linewidth=0.9, label="vdet - vdet_ref")
+        axis.set_xlabel("time (ns)")
+        axis.set_ylabel("reading (mV)")
+        axis.grid(alpha=0.3)
+        source = axis.twinx()
+        source.plot(time * 1e9, envelope, color="C3", linewidth=0.8, linestyle="--")
+        source.set_ylabel(f"source envelope, {envelope_name}", color="C3")
+        settle = self.detector_figure("tt", "det_settle_ns")
+        caption = (f"Detector reading at tt as the LO steps (dashed, the source envelope {envelope_name}); it is "
+                   f"within 10 % of its final value {settle:.1f} ns after the step from -10 to 0 dBm (detector, "
+                   f"{self.source(folder)}, {DETECT_PATH}).")
+        return self.save(figure, "detector_step.png", caption)
+
+    # detect path
+
+    def detector_run(self, corner):
+        """(run.log figures, post.log figures, folder) of the detector run at a corner."""
+        if corner not in self.detector_runs:
+            folder = need(os.path.join(self.spec, "detector", corner), "make signoff")
+            run = read_figures(os.path.join(folder, "run.log"))
+            post = read_figures(os.path.join(folder, "post.log"))
+            self.source(folder)
+            self.detector_runs[corner] = (run, post, folder)
+        return self.detector_runs[corner]
+
+    def detector_figure(self, corner, name, log="run"):
+        run, post, _ = self.detector_run(corner)
+        figures = run if log == "run" else post
+        if name not in figures:
+            raise InputError(f"detector at {corner} printed no {name} in its {log}.log; `make signoff` reruns it")
+        return figures[name]
+
+    def stab_figure(self, corner, name):
+        folder = stab_folder(self.spec, corner)
+        figures = read_figures(os.path.join(folder, "post.log"))
+        if name not in figures:
+            raise InputError(f"stab at {corner} printed no {name}; `make signoff` reruns it")
+        self.source(folder)
+        return figures[name]
+
+    def calibration(self):
+        """The committed tt curve, through the detector's own reader, which refuses a stale one."""
+        try:
+            return self.detector.load_table(os.path.join(ROOT, CALIBRATION), ROOT)
+        except self.detector.DetectorError as error:
+            message = str(error)
+            if "make detector-cal" not in message:
+                message += "; `make detector-cal` writes the curve"
+            raise InputError(message) from None
+
+    def read_back(self, curve, corner):
+        """Available input power, reading less zero and read-back error of each step at a corner.
+
+        The error is None where the reading lies outside the curve, which the transceiver cannot read back.
+        """
+        folder = self.detector_run(corner)[2]
+        log = os.path.join(folder, "run.log")
+        try:
+            _, pin, reading = self.detector.bench_steps(self.detector.read_figures(log), log)
+        except self.detector.DetectorError as error:
+            raise InputError(f"{error}; `make signoff` reruns the detector bench") from None
+        errors = {}
+        for level in self.detector.LEVELS:
+            try:
+                errors[level] = self.detector.read_back_errors(curve, pin, reading, [level])[level]
+            except self.detector.DetectorError:
+                errors[level] = None
+        return pin, reading, errors
+
+    def detect_path(self):
+        calibration = self.calibration()
+        levels = list(self.detector.LEVELS)
+        nominal = dict(self.detector.LEVELS)
+        records = {corner: self.read_back(calibration.curve, corner) for corner in CORNERS}
+        judged = list(self.detector.ACCURACY_LEVELS)
+        for corner in CORNERS:
+            errors = records[corner][2]
+            printed = self.detector_figure(corner, "det_err_db", "post")
+            if any(errors[level] is None for level in judged):
+                continue
+            if abs(max(abs(errors[level]) for level in judged) - printed) > 0.01:
+                raise InputError(f"detector at {corner} printed det_err_db = {printed:g}, but its steps read back "
+                                 "through the committed curve give another figure, so the curve has changed since "
+                                 "the run; `make signoff` reruns it")
+        curve_plot = self.plot_detector_curve(records)
+        step_plot = self.plot_detector_step()
+
+        heading = " | ".join(f"{corner}, {self.corners[corner]['temp']:g} C" for corner in CORNERS)
+        rule = "|---|" + "---|" * len(CORNERS)
+        readings = [f"| step (dBm) | {heading} |", rule]
+        errors = [f"| step (dBm) | {heading} |", rule]
+        outside = []
+        for index, level in enumerate(levels):
+            readings.append(f"| {nominal[level]:g} | " +
+                            " | ".join(f"{records[corner][1][index]:.2f}" for corner in CORNERS) + " |")
+            cells = []
+            for corner in CORNERS:
+                error = records[corner][2][level]
+                if error is None:
+                    cells.append("outside the curve")
+                    outside.append(f"{dbm(nominal[level])} dBm at {corner}")
+                else:
+                    cells.append(f"{round(error, 2) + 0.0:+.2f}")
+            errors.append(f"| {nominal[level]:g} | " + " | ".join(cells) + " |")
+        offset = max(abs(records[corner][0][index] - nominal[level])
+                     for corner in CORNERS for index, level in enumerate(levels))
+
+        figures = ["| corner | supply (V) | temperature (C) | zero reading (mV) | least rise of a 2 dB step (mV) | "
+                   "read-back error at -6, 0 and +6 dBm (dB) | settling (ns) | current from vcc (mA) | "
+                   "driver S21 lost to the path (dB) | input return loss, 23 to 27 GHz (dB) |",
+                   "|---|---|---|---|---|---|---|---|---|---|"]
+        for corner in CORNERS:
+            setting = self.corners[corner]
+            figures.append(f"| {corner} | {setting['vdd']:g} | {setting['temp']:g} | "
+                           f"{self.detector_figure(corner, 'det_zero_mv'):.3f} | "
+                           f"{self.detector_figure(corner, 'det_step_mv'):.2f} | "
+                           f"{self.detector_figure(corner, 'det_err_db', 'post'):.2f} | "
+                           f"{self.detector_figure(corner, 'det_settle_ns'):.1f} | "
+                           f"{self.detector_figure(corner, 'det_idd_ma'):.3f} | "
+                           f"{self.stab_figure(corner, 'det_loading_db'):.3f} | "
+                           f"{self.stab_figure(corner, 'rl_in_db'):.1f} |")
+        table = self.detector_figure("tt", "det_table_db", "post")
+        with open(os.path.join(ROOT, CALIBRATION), "rb") as handle:
+            self.calibration_digest = hashlib.sha256(handle.read()).hexdigest()[:12]
+        detector_folders = os.path.relpath(os.path.join(self.spec, "detector", "CORNER"), self.signoff)
+        stab_folders = os.path.relpath(os.path.join(stab_folder(self.spec, "tt"), os.pardir, "CORNER"), self.signoff)
+        note = ""
+        if outside:
+            note = ("\nA reading outside the curve cannot be read back, so the transceiver gets no input power at "
+                    f"{', '.join(outside)}.")
+
+        return f"""The detect path samples the 25 GHz input at rfin and gives a DC voltage that rises with the input
+power. A matched reference, biased alike with no RF, gives vdet_ref, so the reading, vdet - vdet_ref
+in mV, cancels the base-emitter drop. The transceiver takes a zero reading with its LO off and reads
+the input power back from the reading less the zero reading, through one curve made at tt, 27 C and
+2.5 V ({CALIBRATION}, written by `make detector-cal`). Each output drives an ADC input of
+2 pF in parallel with 100 kohm.
+
+| pin | top-level net | direction | function |
+|---|---|---|---|
+| rfin | rfin | input | the LO at the driver's input, tapped lightly |
+| vdet | vdet | output | detector output, into its ADC input |
+| vdet_ref | vdet_ref | output | reference output, biased as vdet with no RF, into its own ADC input |
+| vcc | vcc | supply | 2.3 to 2.7 V |
+| iref | iref_det | input | 100 uA reference current, flat in temperature, sunk into the path |
+| gnd | gnd | ground | every return and the substrate |
+
+The detector bench starts with the LO off for the zero reading, then steps the input from -10 to
++6 dBm at 25 GHz in 2 dB steps from 50 ohm, with the driver, its bias cell and its load behind rfin.
+The stab bench gives the loss of the driver's S21 at 25 GHz to the path and the input return loss
+with the path attached. Every figure of this section comes from the detector runs {detector_folders}
+and the stab runs {stab_folders}, on the {DETECT_PATH}.
+
+{chr(10).join(figures)}
+
+At tt the committed curve agrees with the run's own within {table:.2f} dB over every step (det_table_db).
+
+### Detector curve
+
+{curve_plot}
+The reading less the zero reading at each step, in mV. The available input power of each step is its
+nominal level within {offset:.2f} dB at every corner (det_pin_LEVEL_dbm).
+
+{chr(10).join(readings)}
+
+### Read-back error
+
+The input power read back through the committed curve ({CALIBRATION}, {self.calibration_digest}) by the
+detector's own reader (wesmul.detector), less the available input power, in dB. The row det_err
+judges the steps at {", ".join(dbm(nominal[level]) for level in judged[:-1])} and {dbm(nominal[judged[-1]])} dBm.{note}
+
+{chr(10).join(errors)}
+
+### LO step
+
+{step_plot}"""
+
     # tables
 
     def electrical(self):
@@ -542,6 +793,8 @@ class Datasheet:
                     raise InputError(f"the sign-off report has no verdict for row {name}; `make signoff` renews it")
                 status = "stretch, " + stretch[0].split(",", 1)[1].split()[0]
             source = SOURCES.get(bench, TRANSISTORS)
+            if name.startswith("det_") or name in DETECTOR_ROWS:
+                source = DETECT_PATH
             if entries:
                 values = [value for _, value, _ in entries]
                 typical = [value for where, value, _ in entries if where in ("tt", "tt temp=27 vdd=2.5")]
@@ -694,7 +947,7 @@ class Datasheet:
             raise InputError("the model names no folder of tables; `make model` fits them")
         lines = []
         for name in sorted(os.listdir(folder)):
-            if name.endswith(".json"):
+            if name.endswith(".json") and os.path.join("wesmul", "tables", name) != os.path.normpath(CALIBRATION):
                 with open(os.path.join(folder, name), "rb") as handle:
                     digest = hashlib.sha256(handle.read()).hexdigest()[:12]
                 lines.append(f"- {os.path.relpath(os.path.join(folder, name), ROOT)} ({digest})")
@@ -781,6 +1034,7 @@ class Datasheet:
         power = self.power()
         stress, driven = self.stress()
         cascodes = self.cascodes()
+        detect_path = self.detect_path()
         noise = self.noise()
         comparison, _ = self.comparison()
         rows = iq_table.comparison(self.sweep)
@@ -829,7 +1083,7 @@ cascode driver feeds a passive tripler of anti-parallel npn13G2 collector-base d
 cascode amplifier restores the level into 50 ohm. Each amplifier stage is biased by a
 temperature-compensated cell, in which a bias HBT (Q3) shares the stage's emitter return and an emitter
 follower (Q4) supplies both base currents. Each cell takes a 100 uA reference that is flat in
-temperature.
+temperature. A detect path on rfin gives the transceiver a DC reading of the LO's level.
 
 ## Block diagram
 
@@ -838,9 +1092,12 @@ temperature.
               |                    |                  |
          [bias_cell]          [bias_cell]        [bias_cell]
               | vb                 | vb1              | vb2
- rfin ---> [driver] ---> [tripler] -------------> [amp75] ---> rfout
- 50 ohm     25 GHz     low-pass, diodes,          75 GHz       50 ohm
-                       high-pass T
+ rfin -+-> [driver] ---> [tripler] -------------> [amp75] ---> rfout
+ 50 ohm |   25 GHz     low-pass, diodes,          75 GHz       50 ohm
+        |              high-pass T
+   [detector] ---> vdet, vdet_ref
+        |
+     iref_det
 ```
 
 ## Pins
@@ -853,6 +1110,9 @@ temperature.
 | iref_drv | input | 100 uA reference current of the driver's bias cell, sunk into the cell |
 | iref_amp1 | input | 100 uA reference current of amp75 stage 1's bias cell |
 | iref_amp2 | input | 100 uA reference current of amp75 stage 2's bias cell |
+| iref_det | input | 100 uA reference current of the detect path |
+| vdet | output | the detector's DC output, into the transceiver's ADC |
+| vdet_ref | output | the detector's matched reference output, into the transceiver's ADC |
 | gnd | ground | every emitter return and the substrate |
 
 ## Operating conditions
@@ -887,8 +1147,8 @@ limit. The status is that of the sign-off run, which ended SIGNOFF {verdict}.
 {electrical}
 ## DC power
 
-The chain draws this from vcc while driven with 0 dBm, the three references included. The
-specification bounds DC power at tt alone.
+The chain draws this from vcc while driven with 0 dBm, the four references and the detect path
+included. The specification bounds DC power at tt alone.
 
 {power}
 ## Device stress
@@ -932,6 +1192,9 @@ inductance at tt and ff_cold, and doc/ctune.md (Cascode base bypass sweep) gives
 these choices.
 
 {cascodes}
+## Detect path
+
+{detect_path}
 ## Typical characteristics
 
 ### Output spectrum
@@ -1006,6 +1269,8 @@ The quiescent-current sweep: every run under {os.path.join(self.sweep_folder, "s
 The model's tables, with the first 12 digits of each file's SHA-256:
 
 {chr(10).join(self.model_tables())}
+
+The detector's calibration curve, read through wesmul.detector: {CALIBRATION} ({self.calibration_digest}).
 """
         with open(os.path.join(self.staging, "datasheet.md"), "w") as handle:
             handle.write(text)
