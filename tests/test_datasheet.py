@@ -480,3 +480,21 @@ def test_missing_or_damaged_curve_names_make_detector_cal(tmp_path, monkeypatch)
     (tmp_path / "wesmul" / "tables" / "detector.json").unlink()
     with pytest.raises(datasheet.InputError, match="wesmul/tables/detector.json.*make detector-cal"):
         sheet.detect_path()
+
+
+def test_read_back_that_the_post_script_refused_is_shown_with_its_reason(tmp_path, monkeypatch):
+    sheet = detector_sheet(tmp_path, monkeypatch)
+    post = tmp_path / "signoff" / "wesmul" / "spec" / "detector" / "ss_cold" / "post.log"
+    post.write_text("detector: reading 47.77 mV is outside the tt calibration curve, 1 to 39.81 mV\n")
+    text = sheet.detect_path()
+    assert "| ss_cold | 2.5 | 27 | -0.500 | 0.70 | none | 6.5 |" in text
+    assert ("The post script gave no det_err_db at ss_cold (detector: reading 47.77 mV is outside the tt "
+            "calibration curve, 1 to 39.81 mV).") in text
+    post.write_text("")
+    sheet.detector_runs = {}
+    assert "no det_err_db at ss_cold (its post.log gives no reason)" in sheet.detect_path()
+    (post.parent.parent / "tt" / "post.log").write_text("detector: no figure det_read_p6_mv\n")
+    sheet.detector_runs = {}
+    text = sheet.detect_path()
+    assert "At tt the committed curve is not compared with the run's own. The post script gave no det_err_db at tt" in text
+    assert "no det_table_db at tt (detector: no figure det_read_p6_mv)" in text

@@ -129,6 +129,11 @@ def main(build, corners):
                 with open(log) as handle:
                     errors = [line.strip() for line in handle if "too small" in line or "aborted" in line]
                 reason = errors[0] if errors else reason
+            post = os.path.join(folder, "post.log")
+            if figures and os.path.exists(post):
+                with open(post) as handle:
+                    errors = [line.strip() for line in handle if line.strip() and not FIGURE.match(line.strip())]
+                reason = f"no {key}: {errors[0]}" if errors else reason
             failed.append(f"{bench} {run} ({reason})")
     unmeasured = []
     table = os.path.join(build, "spec", "table.md")

@@ -580,7 +580,9 @@ class Datasheet:
             axis.set_xlabel("available input power at 25 GHz (dBm)")
             axis.grid(alpha=0.3)
         axes[0].legend(fontsize=6)
-        runs = ", ".join(os.path.relpath(self.detector_run(corner)[2], self.signoff) for corner in CORNERS)
+        for corner in CORNERS:
+            self.detector_run(corner)
+        runs = os.path.relpath(os.path.join(self.spec, "detector", "CORNER"), self.signoff)
         caption = ("Detector reading less its zero reading against available input power, and the input power read "
                    f"back through the committed tt curve less the true one, at the five corners (detector, {runs}, "
                    f"{DETECT_PATH}); the grey lines are 2 dB either side.")
@@ -622,6 +624,17 @@ class Datasheet:
         if name not in figures:
             raise InputError(f"detector at {corner} printed no {name} in its {log}.log; `make signoff` reruns it")
         return figures[name]
+
+    def post_figure(self, corner, name, refused):
+        """A figure of the detector's post script to two decimals, or "none" with the script's reason kept."""
+        post = self.detector_run(corner)[1]
+        if name in post:
+            return f"{post[name]:.2f}"
+        path = os.path.join(self.detector_run(corner)[2], "post.log")
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip() and not FIGURE.match(line.strip())]
+        refused.append((corner, name, lines[0].rstrip(".") if lines else "its post.log gives no reason"))
+        return "none"
 
     def stab_figure(self, corner, name):
         folder = stab_folder(self.spec, corner)
@@ -668,8 +681,8 @@ class Datasheet:
         judged = list(self.detector.ACCURACY_LEVELS)
         for corner in CORNERS:
             errors = records[corner][2]
-            printed = self.detector_figure(corner, "det_err_db", "post")
-            if any(errors[level] is None for level in judged):
+            printed = self.detector_runs[corner][1].get("det_err_db")
+            if printed is None or any(errors[level] is None for level in judged):
                 continue
             if abs(max(abs(errors[level]) for level in judged) - printed) > 0.01:
                 raise InputError(f"detector at {corner} printed det_err_db = {printed:g}, but its steps read back "
@@ -702,21 +715,27 @@ class Datasheet:
                    "read-back error at -6, 0 and +6 dBm (dB) | settling (ns) | current from vcc (mA) | "
                    "driver S21 lost to the path (dB) | input return loss, 23 to 27 GHz (dB) |",
                    "|---|---|---|---|---|---|---|---|---|---|"]
+        refused = []
         for corner in CORNERS:
             setting = self.corners[corner]
             figures.append(f"| {corner} | {setting['vdd']:g} | {setting['temp']:g} | "
                            f"{self.detector_figure(corner, 'det_zero_mv'):.3f} | "
                            f"{self.detector_figure(corner, 'det_step_mv'):.2f} | "
-                           f"{self.detector_figure(corner, 'det_err_db', 'post'):.2f} | "
+                           f"{self.post_figure(corner, 'det_err_db', refused)} | "
                            f"{self.detector_figure(corner, 'det_settle_ns'):.1f} | "
                            f"{self.detector_figure(corner, 'det_idd_ma'):.3f} | "
                            f"{self.stab_figure(corner, 'det_loading_db'):.3f} | "
                            f"{self.stab_figure(corner, 'rl_in_db'):.1f} |")
-        table = self.detector_figure("tt", "det_table_db", "post")
+        table = self.post_figure("tt", "det_table_db", refused)
         with open(os.path.join(ROOT, CALIBRATION), "rb") as handle:
             self.calibration_digest = hashlib.sha256(handle.read()).hexdigest()[:12]
         detector_folders = os.path.relpath(os.path.join(self.spec, "detector", "CORNER"), self.signoff)
         stab_folders = os.path.relpath(os.path.join(stab_folder(self.spec, "tt"), os.pardir, "CORNER"), self.signoff)
+        agreement = "At tt the committed curve is not compared with the run's own."
+        if table != "none":
+            agreement = f"At tt the committed curve agrees with the run's own within {table} dB over every step (det_table_db)."
+        refusals = "".join(f" The post script gave no {name} at {corner} ({reason})."
+                           for corner, name, reason in refused)
         note = ""
         if outside:
             note = ("\nA reading outside the curve cannot be read back, so the transceiver gets no input power at "
@@ -746,7 +765,7 @@ and the stab runs {stab_folders}, on the {DETECT_PATH}.
 
 {chr(10).join(figures)}
 
-At tt the committed curve agrees with the run's own within {table:.2f} dB over every step (det_table_db).
+{agreement}{refusals}
 
 ### Detector curve
 
