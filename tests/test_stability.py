@@ -87,10 +87,12 @@ def test_return_loss_band_must_lie_on_the_sweep():
         stability.input_return_loss(load("match_worst_low.s2p"), 27e9, 23e9)
 
 
-@pytest.mark.parametrize("loaded, bare", [("match_worst_high.s2p", "match_worst_low.s2p"),
-                                          ("match_worst_low.s2p", "match_worst_high.s2p")])
-def test_loading_is_a_magnitude_in_both_orders(loaded, bare):
-    assert stability.loading_db(load(loaded), load(bare), 25e9) == pytest.approx(20 * np.log10(4.0 / 3.8), rel=1e-6)
+# match_worst_low has |s21| of 4.0 at 25 GHz and match_worst_high 3.8
+@pytest.mark.parametrize("loaded, bare, sign", [("match_worst_high.s2p", "match_worst_low.s2p", 1),
+                                                ("match_worst_low.s2p", "match_worst_high.s2p", -1)])
+def test_loading_keeps_its_sign_in_both_orders(loaded, bare, sign):
+    expected = sign * 20 * np.log10(4.0 / 3.8)
+    assert stability.loading_db(load(loaded), load(bare), 25e9) == pytest.approx(expected, rel=1e-6)
 
 
 def test_loading_needs_one_sweep():

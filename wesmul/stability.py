@@ -128,10 +128,14 @@ def input_return_loss(network, start, stop):
 
 
 def loading_db(loaded, bare, frequency):
-    """S21 of the bare two-port less that of the loaded one at a frequency, as a magnitude in dB."""
+    """S21 of the bare two-port less that of the loaded one at a frequency, in dB.
+
+    It keeps its sign: a load that is part of the two-port's match raises S21, and the figure is then
+    negative, which no magnitude would show.
+    """
     if loaded.f.shape != bare.f.shape or np.any(loaded.f != bare.f):
         raise TouchstoneError("the two-ports with and without the load were swept over different frequencies")
-    return abs(s21_db(bare, frequency) - s21_db(loaded, frequency))
+    return s21_db(bare, frequency) - s21_db(loaded, frequency)
 
 
 def least_mu(network):
@@ -193,7 +197,7 @@ def main(argv=None):
     parser.add_argument("--input-match", nargs=3, metavar=("NAME", "START", "STOP"),
                         help="print rl_in_db, the least input return loss of NAME from START to STOP Hz")
     parser.add_argument("--loading", nargs=3, metavar=("LOADED", "BARE", "FREQUENCY"),
-                        help="print det_loading_db, S21 of BARE less that of LOADED at FREQUENCY Hz, as a magnitude")
+                        help="print det_loading_db, S21 of BARE less that of LOADED at FREQUENCY Hz, in dB with its sign")
     parser.add_argument("names", nargs="+", help="two-ports, read from NAME.s2p")
     args = parser.parse_args(argv)
 
