@@ -283,3 +283,57 @@ In `make crossings`, the chain at ss_cold with 27 GHz in stopped 0.1 ns before i
 table left the stretch row out without a word, because the failed run wrote no figure to
 values.csv. tools/crossings_table.py now names every run that ended without its figures and every
 row that signoff reports as not measured. The stall itself stays open on signoff/pending.
+
+## Detector base fed through 10 kohm
+
+The first cut fed the detector's and the reference's bases from the bias node through 10 kohm. Under
+drive the detector's net base current changes, and 10 kohm turned that into a shift of its base
+voltage, so the curve ran from 2 % above to 18 % below the square law and the base took about 3 ns
+to recover after a step (a level near 1 mV at -10 and -8 dBm that did not scale with the input).
+Both bases are now fed through 300 ohm, with 600 fF holding the bias node quiet at fin, and the
+curve follows the square law within the Bessel term.
+
+## Detector under-compensated over temperature
+
+With the detector's current rising about as T, its 0 dBm reading still fell 0.5 dB from 27 to 125 C and
+rose 0.4 dB at -40 C (first cut, detector on a 50 ohm tap, tt), because the HBT's rectification falls short
+of the ideal exponential by an amount that grows with temperature. The Widlar resistor that sets the
+current is now mostly rhigh, whose resistance falls with temperature, so the current rises about as
+T to the power 1.33, and the detector alone reads within 0.14 dB at 0 dBm at -40 and 125 C.
+
+## Narrow detector mirror
+
+A 10 um wide pmos mirror, tried for a faster collector node, left too little headroom at 2.3 V and
+read 1.0 dB low at ss_hot. The mirror is 40 um wide and 0.5 um long.
+
+## Detector steps not settled
+
+The mirror node, the output node and the follower into the ADC's 2 pF each have a time constant of
+0.25 to 0.3 ns at ss_hot, so with steps of 64 periods a step half as long again still moved the
+readings by 1.1 to 2.5 %. Single-emitter detectors also carried a self-heating tail of 2.6 % over
+about 5 ns, and a single-emitter follower 0.9 %. The detectors are now Nx=2 and the follower Nx=4,
+and each step holds 100 periods, so a step half as long again moves no reading by more than 0.23 %.
+The tripler drives 50 ohm in the detector bench instead of amp75's first stage, which moved no
+reading by more than 0.02 dB at tt and saved a third of the run.
+
+## Driver input detuned by the tap
+
+The detector's 45 fF tap took the driver's input return loss to 7.3 dB at ff_cold. The input match
+was retuned around the tap (400 ohm, 6 fF, 1.5 pF and 380 pH), so the tap is now most of the match's
+shunt arm and the return loss with the path is 14.0 dB or more at every corner. The driver without
+the path is therefore detuned, and every bench that places the driver by itself (the model's block
+runs, the noise bench and the bypass sweep) now places the path on its input as wesmul.sp does.
+
+## Detector curve ending at +6 dBm
+
+A curve made from -10 to +6 dBm at tt could not read back the +6 dBm step at ss_cold and ff_cold,
+where the path reads about 0.5 dB high and the reading lay above the curve's last point, so the post
+script refused it and the run gave no figure. The bench now steps from -12 to +8 dBm, the curve
+reaches 2 dB past the range on each side, and det_step is still taken over -10 to +6 dBm.
+
+## Detector loading taken as a magnitude
+
+det_loading_db was printed as the magnitude of the change in the driver's S21, so the path failed the
+0.3 dB row at ss_hot (0.37 dB) where it raises the driver's gain, because its tap is part of the
+match. The figure now keeps its sign, S21 without the path less S21 with it, and the stab bench
+lists it under as_printed so that a negative figure is judged as printed.
