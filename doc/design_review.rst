@@ -5,9 +5,10 @@ The plan of WESMUL was reviewed by reading and hand calculation before any circu
 second reading of the plan raised two more cases. Findings 13 to 18 come from a review of the first
 cut's waveforms and of the plan for the drawn core, and 19 and 20 from the review of the plan for the
 model and the bias comparison. Findings 21 to 29 come from the review of the signed-off design and
-of the plan for the drawn amplifier cores. Figures quoted for findings 1 to 12 are from the
+of the plan for the drawn amplifier cores, and 30 to 32 from the review of the plan for the 25 GHz
+power-detect path. Figures quoted for findings 1 to 12 are from the
 schematic, those for 13 to 20 from the chain with the extracted tripler_core and bias_cell, and those
-for 21 to 29 from benches with all five drawn cells extracted, from the bench that each row names
+for 21 to 32 from benches with all five drawn cells extracted, from the bench that each row names
 (for 19, ``make iq-sweep``). Each finding below gives the failing case, its
 severity, the change made and the test or run of this project that covers it. Where a covering run
 is still open, signoff/pending lists it.
@@ -276,9 +277,42 @@ is still open, signoff/pending lists it.
      - Each core has the pin cret, and the return's inductance sits outside the cell in driver.sp
        and amp75.sp, so every configuration that places the extracted core has it.
      - the locked mu rows of the three cascode configurations
+   * - 30
+     - One detector curve made at 27 C cannot hold 2 dB over temperature: vdet - vdet_ref removes
+       the base-emitter drop but not the conversion gain, which at a flat bias goes as 1/V_T or
+       1/V_T squared, 2.2 to 3.7 dB off at the temperature ends. The tap reads the incident wave
+       times (1 + Gamma_in), so the input match enters the reading, and a committed curve goes stale
+       when the driver or the path changes.
+     - high
+     - The collector-loaded detector's rise goes as R I / V_T squared, so its current comes from a
+       Widlar pair on iref whose emitter resistor is mostly rhigh (the current rises about as T to
+       the power 1.33, because the rectification itself falls with temperature), and its output
+       resistor is rsil, which rises with temperature. The input match was retuned around the tap
+       and is held with the path attached. The curve records the sha256 of every file its circuit
+       comes from, and the post script fails on a stale curve with a message that names
+       ``make detector-cal``.
+     - det_err and det_table (detector bench at every corner); rl_in and det_loading (stab)
+   * - 31
+     - A detector designed to 2 mV a step fails its mismatch row: a pair of single instances has
+       about 3.7 mV of offset sigma (10 % area sigma per instance), more than the step at -10 dBm.
+     - high
+     - The detector and its reference are four interleaved instances each, and the reading is taken
+       less the path's own reading with the LO off (the zero reading), so each sample's offset
+       drops out and only its gain error stays.
+     - det_err_mismatch, from the chain's 0 dBm reading in its 10 fixed seeds at tt
+   * - 32
+     - A stepped detector run of about 70 ns cannot fit 90 CPU-seconds, and the cost budget rested
+       on a chain figure taken under load.
+     - high
+     - The path settles within about 1.6 ns (a follower into the ADC's 2 pF), so each step holds
+       100 periods, and the tripler drives 50 ohm in that bench. The mismatch and 0 dBm readings come
+       from the chain's own runs, and the loading from the driver's S21 in stab. One detector run
+       stays under 3 CPU-minutes.
+     - the CPU figures of signoff/pending and the README
 
 Smaller points were taken into the design as they stood. Every drift, error and margin is printed
-as a magnitude. iq.sp names the measures of its two analyses apart, because a failed measure keeps
+as a magnitude; det_loading_db, a change of gain, keeps its sign, because the path's tap is part of
+the driver's match and raises its gain at most corners. iq.sp names the measures of its two analyses apart, because a failed measure keeps
 its old value. The collector-substrate junction of the tripler diode on node x is simulated, and the
 second harmonic is measured rather than assumed to cancel. amp75's small-signal gain at tt is 17.4 dB at
 75 GHz, -20.8 dB at 25 GHz and -6.8 dB at 50 GHz (stab.sp on the schematic), 38 dB of selectivity at fin against
