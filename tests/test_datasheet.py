@@ -414,11 +414,12 @@ def test_detect_path_section(tmp_path, monkeypatch):
     cells = [cell.strip() for cell in rows["| ss_hot"].split("|")[1:-1]]
     assert cells == ["ss_hot", "2.5", "27", "0.250", f"{0.8 * 10 * (10 ** -0.8 - 10 ** -1):.2f}", "0.97", "6.5",
                      "1.280", "0.070", "11.4"]
-    # read-back errors: 10 log10(1.2) at ss_cold, and +6 dBm reads above the tt curve there
+    # read-back errors: 10 log10(1.2) at ss_cold, and +8 dBm reads above the tt curve there
     errors = [line for line in text.split("### Read-back error")[1].splitlines() if line.startswith("| 0 |")][0]
     assert [cell.strip() for cell in errors.split("|")[1:-1]] == ["0", "+0.00", "+0.79", "-0.97", "+0.41", "-0.46"]
-    assert "no input power at -10 dBm at ss_hot, -10 dBm at ff_hot, +6 dBm at ss_cold, +6 dBm at ff_cold." in text
-    assert "| 6 | +0.00 | outside the curve |" in text
+    assert "no input power at -12 dBm at ss_hot, -12 dBm at ff_hot, +8 dBm at ss_cold, +8 dBm at ff_cold." in text
+    assert "| 8 | +0.00 | outside the curve |" in text
+    assert "| 6 | +0.00 | +0.79 | -0.97 | +0.41 | -0.46 |" in text
     assert "steps at -6, 0 and +6 dBm" in text
     # readings less the zero reading, so the zero offset drops out
     readings = [line for line in text.split("### Detector curve")[1].split("###")[0].splitlines()
