@@ -30,61 +30,70 @@ Every figure below comes from `signoff run` on the configurations in signoff/, i
 simulates the extracted netlists of the five drawn cells (cascode_driver, cascode_amp1,
 cascode_amp2, tripler_core and bias_cell, capacitance only) and the schematics of the blocks around
 them: the amplifiers' matching networks, dividers and bypass returns, the tripler's networks and the
-top level. The model rows compare the model with a chain transient on the same netlists. The tt
+top level, with the detect path's schematic. The model rows compare the model with a chain transient on the same netlists. The tt
 column is the typical corner (27 C, 2.5 V), and the worst column is the worst corner or sample of
 the row. All six configurations ended in SIGNOFF PASS.
 
 | row | limit | tt | worst | status | source |
 |---|---|---|---|---|---|
 | function_tt: output at 75 GHz, tt | at least 0 dBm | 9.8 dBm | | met | chain, extracted cells |
-| pout: output at 75 GHz, every corner | at least 0 dBm | 9.8 dBm | 4.2 dBm (ss_hot) | met | chain, extracted cells |
-| rej_f1: 3 fin over fin | at least 25 dB | 54.9 dB | 40.7 dB (ff_cold) | met | chain, extracted cells |
-| rej_f2: 3 fin over 2 fin | at least 25 dB | 45.3 dB | 36.7 dB (ff_cold) | met | chain, extracted cells |
-| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 52.4 dB (sample 3) | met | chain, extracted cells |
-| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 42.7 dB (sample 9) | met | chain, extracted cells |
-| pdc: driven, references included, tt | at most 150 mW | 139.7 mW | | met | chain, extracted cells |
-| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 9.7 and 9.6 dBm | | met | chain, extracted cells |
+| pout: output at 75 GHz, every corner | at least 0 dBm | 9.8 dBm | 4.1 dBm (ss_hot) | met | chain, extracted cells |
+| rej_f1: 3 fin over fin | at least 25 dB | 56.1 dB | 40.7 dB (ff_cold) | met | chain, extracted cells |
+| rej_f2: 3 fin over 2 fin | at least 25 dB | 45.7 dB | 36.5 dB (ff_cold) | met | chain, extracted cells |
+| rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 52.8 dB (sample 9) | met | chain, extracted cells |
+| rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 42.5 dB (sample 9) | met | chain, extracted cells |
+| pdc: driven, references and detect path included, tt | at most 150 mW | 141.7 mW | | met | chain, extracted cells |
+| pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 9.6 and 9.6 dBm | | met | chain, extracted cells |
 | iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | | 8.7 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
 | iq_amp1: drift | at most 20 % | | 8.8 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
 | iq_amp2: drift | at most 20 % | | 9.2 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
 | headroom: supply minus iref node, 2.3 V, -40 C | at least 0.3 V | | 0.60 V (ss) | met | iq, extracted cells |
 | mu_driver: least mu, 1 to 150 GHz | at least 1.05 | 1.122 | 1.106 (ff_cold) | met | stab, extracted cells |
 | mu_amp75: least mu, 1 to 150 GHz | at least 1.05 | 1.129 | 1.117 (ss_hot) | met | stab, extracted cells |
-| bias_loop: least phase margin of the bias loops | at least 45 deg | 75.7 deg | 71.3 deg (ff_cold) | met | loop, extracted cells |
+| bias_loop: least phase margin of the bias loops | at least 45 deg | 76.6 deg | 71.3 deg (ff_cold) | met | loop, extracted cells |
 | startup: stage-current error at 2 us after a 1 us ramp, ss_cold | at most 5 % | | below 0.001 % | met | startup, extracted cells |
-| model: model against transistors, every corner | at most 1.5 dB | 0.06 dB | 0.26 dB (ff_cold) | met | model bench |
+| model: model against transistors, every corner | at most 1.5 dB | 0.07 dB | 0.26 dB (ff_cold) | met | model bench |
 | interstage_amp75 (project row): encirclements of +1 at amp75's interstage | 0 | 0 | 0 | met | stab |
 | mu_driver_lbase (project row): mu_driver, returns at 0.7 and 1.4 times | at least 1.05 | 1.121 | 1.106 (ff_cold, 0.7 times) | met | stab, extracted cells |
 | mu_amp75_lbase (project row): mu_amp75, returns at 0.7 and 1.4 times | at least 1.05 | 1.129 | 1.117 (ss_hot, 1.4 times) | met | stab, extracted cells |
 | interstage_amp75_lbase (project row): encirclements, returns at 0.7 and 1.4 times | 0 | 0 | 0 | met | stab |
-| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 74.1 dB | 70.7 dB (ss_hot) | met | chain, extracted cells |
-| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 73.3 dB (sample 8) | met | chain, extracted cells |
+| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 68.6 dB | 67.6 dB (ff_cold) | met | chain, extracted cells |
+| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 72.8 dB (sample 10) | met | chain, extracted cells |
 | vcb_peak (project row): largest peak Vcb of the amplifier HBTs | at most 3.8 V | 2.29 V | 2.94 V (ff_cold) | met | chain, extracted cells |
 | vcb_peak_mismatch (project row): 10 seeds at tt | at most 3.8 V | | 2.44 V (sample 9) | met | chain, extracted cells |
-| model_band (project row): model at tt, 23 and 27 GHz in | at most 1.5 dB | | 0.28 dB (27 GHz) | met | model bench |
-| model_temp (project row): model at tt and 80 C, where no table is fitted | at most 1.5 dB | 0.01 dB | | met | model bench |
+| model_band (project row): model at tt, 23 and 27 GHz in | at most 1.5 dB | | 0.27 dB (27 GHz) | met | model bench |
+| model_temp (project row): model at tt and 80 C, where no table is fitted | at most 1.5 dB | 0.00 dB | | met | model bench |
 | model_tables (project row): committed tables against the fresh fit | at most 0.5 dB | 0 dB | 0 dB | met | model bench |
 | model_pout (project row): the model's own output power | at least 0 dBm | 9.9 dBm | 4.0 dBm (ss_hot) | met | model bench |
+| det_step (project row): least rise of a 2 dB step, -10 to +6 dBm | at least 2 mV | 3.73 mV | 3.54 mV (ss_cold) | met | detector, path schematic, extracted cells |
+| det_err (project row): power read back through the tt curve at -6, 0 and +6 dBm | at most 2 dB | 0.00 dB | 0.66 dB (ss_hot) | met | detector, path schematic, extracted cells |
+| det_err_mismatch (project row): the chain's 0 dBm reading, 10 seeds at tt | at most 2 dB | | 0.88 dB (sample 9) | met | chain, path schematic, extracted cells |
+| det_table (project row): committed curve against the run's own, tt | at most 0.5 dB | 0.00 dB | | met | detector, path schematic, extracted cells |
+| det_settle (project row): within 10 % after a step from -10 to 0 dBm | at most 20 ns | 1.2 ns | 1.6 ns (ss_hot) | met | detector, path schematic, extracted cells |
+| det_current (project row): the path's supply current, its reference included | at most 2 mA | 1.40 mA | 1.82 mA (ff_hot, +8 dBm) | met | detector, path schematic, extracted cells |
+| det_loading (project row): driver's S21 at 25 GHz without the path less with it | at most 0.3 dB | -0.14 dB | 0.05 dB (ff_cold) | met | stab, path schematic, extracted cells |
+| rl_in (project row): input return loss with the path, 23 to 27 GHz | at least 10 dB | 16.4 dB | 14.0 dB (ff_cold) | met | stab, path schematic, extracted cells |
 
 The drawn cells' own configurations hold their locked rows on the extracted cells with every other
-block as a schematic: rej_f2 of the chain at 42.7 dB (tt), 46.9 dB (ss_hot) and 33.4 dB (ff_cold) in
-signoff/tripler_core.toml, the bias loops at 75.7 deg (tt), 76.9 deg (ss_cold) and 73.5 deg (ff_hot)
-in signoff/bias_cell.toml, mu_driver at 1.122, 1.112 and 1.106 (tt, ss_hot, ff_cold) in
+block as a schematic: rej_f2 of the chain at 42.7 dB (tt), 47.0 dB (ss_hot) and 33.3 dB (ff_cold) in
+signoff/tripler_core.toml, the bias loops at 76.6 deg (tt), 77.3 deg (ss_cold) and 74.5 deg (ff_hot)
+in signoff/bias_cell.toml, mu_driver at 1.122, 1.111 and 1.106 (tt, ss_hot, ff_cold) in
 signoff/cascode_driver.toml, and mu_amp75 at 1.130, 1.117 and 1.145 in signoff/cascode_amp1.toml and
 1.129, 1.117 and 1.145 in signoff/cascode_amp2.toml, each with its return at its drawn value.
 Each configuration's planted faults were caught: the bias cell's pmos mirror with its output fingers'
 gates on their drains fails iq_driver, a decade slip in amp75's interstage capacitor takes the
-model's own output power under 0 dBm (model_pout), a tripler diode drawn with longer connections
+model's own output power under 0 dBm (model_pout), a decade slip in one side of the detector's tap
+capacitor takes the input return loss to 3.7 dB at ss_hot (rl_in, on the stab bench), a tripler diode drawn with longer connections
 fails tests/test_tripler_layout.py, and the cascode cores' bypass return drawn a capacitor's length
 too long fails tests/test_cascode_layout.py.
 
-Seven items stay open on signoff/pending, each with its figure: the driver's cascode base moves
-32.1 mV with fast HBTs at 125 C and 2.3 V with 23 GHz in (3.8 mV at tt, 20.3 mV at tt with 23 GHz in)
+Six items stay open on signoff/pending, each with its figure: the driver's cascode base moves
+30.3 mV with fast HBTs at 125 C and 2.3 V with 23 GHz in (3.5 mV at tt, 19.0 mV at tt with 23 GHz in)
 against the plan's 30 mV; amp75's two stages carry peak currents above 3.5 mA per emitter at ff_cold,
-at ff_hot and with 23 GHz in at tt, and the tripler diodes at one crossing; one chain run takes 426 CPU-seconds against the plan's 2 CPU-minutes; the
-driver's gain is 13.3 dB against the plan's 14.0 dB; one model run takes up to 184 CPU-seconds at
-ff_cold against 3 CPU-minutes; CI takes 35.4 minutes against 35; and one chain run at a crossing
-corner stalled. bench/chain.sp prints, at each corner, each stage's quiescent and driven current,
+at ff_hot and with 23 GHz in at tt, and the tripler diodes at one crossing; one chain run takes 537
+CPU-seconds against the plan's 2 CPU-minutes; the driver's gain is 13.4 dB against the plan's
+14.0 dB; one model run takes up to 403 CPU-seconds at ff_cold against 3 CPU-minutes; and CI takes
+45.3 minutes against 35. bench/chain.sp prints, at each corner, each stage's quiescent and driven current,
 each cascode base's move under drive, the peak Vce and Vcb of every HBT (the bias cells' own
 included), each tripler diode's peak reverse voltage and every device's peak current per emitter,
 all read outside the drawn cells (build/signoff/wesmul/spec/chain/CORNER/run.log). The chain at each
@@ -92,30 +101,35 @@ corner, from the same run:
 
 | corner | pout | rej_f1 | rej_f2 | spur | DC power | largest peak Vcb | stage 2 current, quiescent and driven | driver cascode base move |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.8 dBm | 54.9 dB | 45.3 dB | 74.1 dB | 140 mW | 2.29 V | 8.7 and 18.0 mA | 3.8 mV |
-| ss_cold | 9.5 dBm | 49.6 dB | 42.2 dB | 75.3 dB | 121 mW | 2.11 V | 8.1 and 17.2 mA | 1.6 mV |
-| ss_hot | 4.2 dBm | 54.4 dB | 44.4 dB | 70.7 dB | 100 mW | 1.91 V | 8.5 and 10.6 mA | 2.9 mV |
-| ff_cold | 11.7 dBm | 40.7 dB | 36.7 dB | 72.0 dB | 205 mW | 2.94 V | 9.0 and 31.3 mA | 2.5 mV |
-| ff_hot | 9.4 dBm | 52.5 dB | 37.4 dB | 74.2 dB | 158 mW | 2.55 V | 9.8 and 17.5 mA | 2.2 mV |
+| tt | 9.8 dBm | 56.1 dB | 45.7 dB | 68.6 dB | 142 mW | 2.29 V | 8.7 and 18.0 mA | 3.5 mV |
+| ss_cold | 9.5 dBm | 49.3 dB | 42.0 dB | 72.4 dB | 122 mW | 2.10 V | 8.1 and 17.2 mA | 1.5 mV |
+| ss_hot | 4.1 dBm | 54.7 dB | 43.9 dB | 78.7 dB | 102 mW | 1.90 V | 8.5 and 10.6 mA | 3.1 mV |
+| ff_cold | 11.7 dBm | 40.7 dB | 36.5 dB | 67.6 dB | 207 mW | 2.94 V | 9.0 and 31.3 mA | 3.1 mV |
+| ff_hot | 9.4 dBm | 52.0 dB | 37.5 dB | 77.8 dB | 162 mW | 2.54 V | 9.8 and 17.5 mA | 2.8 mV |
 
 At ff_cold the chain is driven hard: stage 2's mean current rises from 9.0 to 31.3 mA, and the chain
-draws 205 mW (the DC power row binds tt alone). No HBT exceeds 3.8 V of peak Vcb (BVCBO minimum,
+draws 207 mW (the DC power row binds tt alone). No HBT exceeds 3.8 V of peak Vcb (BVCBO minimum,
 SG13G2 Process Specification, section 3.1), now that each cascode base moves with its bypass's
 drawn return. Each tripler diode is a collector-base junction with its base tied to its emitter, so
 its reverse drop, its twin's forward drop, falls on that junction, and the emitter-base junction
 sees none. Read at the cells' pins, junction charge included, the peak current per emitter exceeds
 3.5 mA in amp75 at ff_cold (stage 2 at 5.44 mA, stage 1 at 4.04 mA), at ff_hot (stage 2's Q2 at
-3.57 mA) and at tt with 23 GHz in (stage 2's Q2 at 3.84 mA). The tripler diodes peak at 3.38 mA
-(ff_cold) and 3.73 mA with fast HBTs and slow passives at -40 C and 23 GHz in (make crossings),
+3.56 mA) and at tt with 23 GHz in (stage 2's Q2 at 3.84 mA). The tripler diodes peak at 3.39 mA
+(ff_cold) and 3.79 mA with fast HBTs and slow passives at -40 C and 23 GHz in (make crossings),
 and the driver at 1.88 mA. doc/datasheet.md tabulates every HBT's stress, the bias cells'
 Q3, Q4, Qa and Qb included, with what each base sees; Qf's current cannot be read outside the drawn
 bias cell, and the datasheet says so.
 
-Every line of the output spectrum lies at a multiple of fin at every corner of that run, the
-largest other line 70.8 dB or more under the output. The largest after 3 fin is a harmonic above the
-band: 6 fin (150 GHz) 10.5 dB under the output at ff_cold and 18.3 to 24.8 dB under at ss_hot,
-ss_cold and tt, and 4 fin (100 GHz) 23.2 dB under at ff_hot. No row bounds these lines. The 3 fin
-amplitude of the first and last four periods of each window agrees within 0.02 %.
+The whole output spectrum of each corner's window was computed again from its chain_wave.txt. Apart
+from the multiples of fin, the largest lines lie at half-integer multiples of fin at tt and ss_cold,
+3.5 fin (87.5 GHz) 68.7 dB under the output at tt and 2.5 fin 72.6 dB under at ss_cold, with the
+other half-integer lines lower still; at ss_hot and ff_hot they are 101 dB or more under, and at
+ff_cold the largest other line is the skirt beside 3 fin, 67.6 dB under. Before the detect path the
+largest such line at tt lay 74.1 dB under the output. The largest line after 3 fin is a
+harmonic above the band: 6 fin (150 GHz) 10.5 dB under the output at ff_cold and 18.3 to 24.7 dB
+under at ss_hot, ss_cold and tt, and 4 fin (100 GHz) 23.1 dB under at ff_hot. No row bounds these
+harmonics. The 3 fin amplitude of the first and last four periods of each window agrees within
+0.01 %.
 
 chain.sp runs trapezoidal integration at reltol 1e-4, set as a card because the reset before each
 run drops options set in .control. The source rises over its first 1 ns, the driven window starts at
@@ -126,12 +140,13 @@ at ff_cold (doc/failures.md). A start at 27 ns moved pout and both rejections by
 tt, ss_hot and ff_cold with an earlier core and tolerance, and was not repeated.
 
 The crossings of the ranges (fast and hot at 2.3 V, slow HBTs with fast passives and the reverse at
-both ends of temperature, and ss_cold) were run once on this version with `make crossings`. Every row
-that they judge holds there, the bracket rows included (mu_amp75_lbase 1.108 at worst, with fast
-HBTs and slow passives at -40 C), and doc/crossings.md gives each figure with its corner. One run
-gave no figure: the chain at ss_cold with 27 GHz in stopped on 'timestep too small' 0.1 ns before
-its end, so the stretch row has no figure there (signoff/pending). DC power, which the specification
-bounds at tt alone, reaches 210.8 mW with fast HBTs and slow passives at -40 C.
+both ends of temperature, and ss_cold) were run once on this version with `make crossings`, the
+detector bench included. Every row that they judge holds there, the bracket rows included
+(mu_amp75_lbase 1.108 at worst, with fast HBTs and slow passives at -40 C), and doc/crossings.md gives
+each figure with its corner. Every run finished, the chain at ss_cold with 27 GHz in, which had
+stalled before, among them. The detector reads back within 1.38 dB there (slow HBTs with fast
+passives at 125 C) and 1.30 dB with fast HBTs at 125 C and 2.3 V. DC power, which the specification
+bounds at tt alone, reaches 214 mW with fast HBTs and slow passives at -40 C.
 
 ## Cascode cores and their bypass
 
@@ -147,14 +162,83 @@ extracted), and the gains are at tt.
 
 | stage | bypass | return | least mu, drawn return | least mu, 0.7 to 1.4 times | gain at tt |
 |---|---|---|---|---|---|
-| driver | 1950 fF through 3.1 ohm | 7.5 pH, 0.25 ohm | 1.106 (ff_cold, 146 GHz) | 1.106 (ff_cold) | S21 13.3 dB at 25 GHz |
+| driver | 1950 fF through 3.1 ohm | 7.5 pH, 0.25 ohm | 1.106 (ff_cold, 146 GHz) | 1.106 (ff_cold) | S21 13.4 dB at 25 GHz, with the detect path |
 | amp75 stage 1 | 1004 fF through 3.1 ohm | 5.0 pH, 0.32 ohm | 1.117 (ss_hot, 34 GHz), amp75 | 1.117 (ss_hot), amp75 | MAG 10.1 dB at 75 GHz |
 | amp75 stage 2 | 650 fF through 1.5 ohm | 4.4 pH, 0.39 ohm | as stage 1 | as stage 1 | MAG 18.1 dB; amp75's S21 19.5 dB |
 
 ![mu](doc/mu.png)
 
-The driver's S21 stays 0.7 dB under the 14.0 dB that its schematic gave on an ideal ground, and that
-budget stands on signoff/pending. amp75 gives 19.5 dB against its 17.2 dB.
+The driver's S21 with the detect path on its input stays 0.6 dB under the 14.0 dB that its schematic
+gave on an ideal ground, and that budget stands on signoff/pending. amp75 gives 19.5 dB against its 17.2 dB.
+
+## Detect path
+
+The detect path tells the transceiver that its LO is present and at level. A capacitive tap on
+rfin (45 fF into 545 fF, about 0.07 of the voltage at rfin) drives the bases of four interleaved
+npn13G2 instances (Nx=2, 25 uA each), whose mean collector current rises with the square of the RF
+voltage. An sg13_hv_pmos mirror turns that current into 4.9 kohm of rsil over a level diode, and an
+Nx=4 follower drives the transceiver's ADC input (2 pF in parallel with 100 kohm). The matched
+reference is four more instances in the same row (drawn d r r d d r r d), biased alike with no RF:
+it carries the bias current as a diode and sets the detector's base through an equal 300 ohm, and
+its output stage is a replica of the detector's. vdet - vdet_ref therefore cancels the base-emitter
+drop and its drift.
+
+The rise of a collector-loaded detector goes as R I / V_T squared, so the path makes its own bias
+current from iref with a Widlar pair (a diode at iref and one Nx=8 instance over 3.7 kohm of rhigh
+and 330 ohm of rppd), which rises about as T to the power 1.33, and its output resistor is rsil,
+which rises about 3100 ppm/K. The resistor corners move rsil and the Widlar resistor together, so
+their ratio stays within a few percent. The tap is the shunt arm of the driver's input match, which
+was retuned around it (400 ohm, 6 fF, a 1.5 pF DC block and 380 pH), so the driver is matched only
+with the path attached, and every bench that places the driver by itself places the path too.
+
+| pin | direction | function |
+|---|---|---|
+| iref_det | in | flat 100 uA reference from the transceiver's bandgap; the node sits one base-emitter drop above ground |
+| vdet | out | detector output, into the ADC input |
+| vdet_ref | out | reference output, into the ADC input |
+
+The transceiver takes a zero reading, vdet - vdet_ref with its LO off, and reads the input power
+back from the reading less the zero reading through one curve made at tt, 27 C and 2.5 V,
+wesmul/tables/detector.json (`make detector-cal`, tools/detector_cal.py, generated from the
+detector bench at tt). The curve runs from -12 to +8 dBm, 2 dB past the rows' range on each side, and
+records the sha256 of every file its circuit comes from, so a change to the path, the driver or
+their cells makes it stale and the benches that read it fail with a message that names
+`make detector-cal`. The offsets of each part drop out with the zero reading, and only its gain
+error stays.
+
+bench/detector.sp drives the path through 50 ohm with chain.sp's trapezoid, with the driver, its
+bias cell and the tripler behind rfin, first with the LO off, then from -12 to +8 dBm in 2 dB steps
+of 100 periods each, and in a second run from -10 to 0 dBm for the settling time. The tripler drives
+50 ohm there instead of amp75's first stage, which moved no reading by more than 0.02 dB at tt and
+cost a third of the run. Its post script (wesmul/detector.py) reads each step back through the
+committed curve.
+
+The path at each corner, from the CI run (detector and stab benches, the path's schematic with the
+five drawn cells extracted). The read-back error is the largest of the steps at -6, 0 and +6 dBm
+through the committed curve, and a negative S21 change is a gain that the path brings.
+
+| corner | zero reading | least 2 dB step | read-back error | settling | supply current | S21 without less with the path | input return loss, 23 to 27 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 14.5 mV | 3.73 mV | 0.00 dB | 1.2 ns | 1.40 mA | -0.14 dB | 16.4 dB |
+| ss_cold | 3.2 mV | 3.54 mV | 0.52 dB | 1.3 ns | 1.32 mA | -0.18 dB | 16.1 dB |
+| ss_hot | -4.7 mV | 4.07 mV | 0.66 dB | 1.6 ns | 1.27 mA | -0.37 dB | 16.3 dB |
+| ff_cold | 19.6 mV | 4.20 mV | 0.51 dB | 0.9 ns | 1.73 mA | 0.05 dB | 14.0 dB |
+| ff_hot | 58.2 mV | 4.13 mV | 0.40 dB | 1.2 ns | 1.82 mA | -0.11 dB | 16.6 dB |
+
+![detector curve](doc/detector_curve.png)
+
+The supply current is the largest over the run, which reaches +8 dBm, and includes the path's own
+100 uA reference. The zero reading differs between corners because the two followers run at different
+currents, and it drops out of every reading. In the chain's 10 mismatch samples at tt the zero reading
+runs from -40.2 to +71.7 mV, and the 0 dBm reading, less it, reads back within 0.88 dB (sample 9).
+The chain's DC power at tt rose from 139.7 to 141.7 mW with the path. doc/datasheet.md gives the
+curve at every step and corner, the read-back error at every step and the response to an LO step.
+
+While the path was designed, its detector bench at the five corners, from -10 to +6 dBm, put every
+HBT of the path inside BVCBO (1.56 V peak Vcb at most) and 3.5 mA per emitter (0.45 mA at most), and
+no base-emitter junction in reverse. The two output followers (2.39 V peak Vce), the detectors
+(1.86 V) and the Widlar transistor (1.65 V) exceed BVCEO's 1.4 V, each with its base held by 300 ohm,
+about 5 kohm of rsil or the iref diode, as the bias cells' own HBTs are.
 
 ## Model
 
@@ -180,6 +264,15 @@ output stops rising), fin outside 23 to 27 GHz, temperature outside -40 to 125 C
 to 2.7 V and an unknown corner are refused with a message and a non-zero exit. The tables in
 wesmul/tables/ are generated by `make model` (tools/model_tables.py), and each names the run that
 made it.
+
+The model also carries the detect path's curve at each corner, the reading less the zero reading
+against the available input power at 25 GHz from -12 to +8 dBm, which the model bench takes from
+its own run of bench/detector.sp at the table's temperature and supply. Between the two tables of ss
+or ff the reading is weighted in dB by temperature. tt has its 27 C table alone, so at another
+temperature the 27 C curve is used unchanged, and the printout says so, as it does where a table's
+own supply stands for another supply or the 25 GHz curve for another fin. `--vdet MV` reads an input
+power back through the transceiver's one calibration curve, wesmul/tables/detector.json, not
+through the model's curves.
 
 Model against the transistors, in the CI run (model bench, output power at 0 dBm in; the
 transistor figure is the bench's own chain transient on the five extracted cells):
@@ -344,7 +437,7 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 | command | what it does |
 |---|---|
 | `make bench CORNER=ss TEMP=-40 VCC=2.3` | the whole chain at one corner (tt, ss or ff, default tt, at the corner's own temperature and supply unless given): output power at 75 GHz, both rejections, the spur rejection, each stage's quiescent and driven current |
-| `python -m wesmul.model --pin 0 --fin 25e9 --corner ff --temp 125` | the model's output power, both rejections, the driver's and tripler's outputs and the added phase noise, each marked as the model's; `--vcc` defaults to the corner's own supply |
+| `python -m wesmul.model --pin 0 --fin 25e9 --corner ff --temp 125` | the model's output power, both rejections, the driver's and tripler's outputs, the detector's reading and the added phase noise, each marked as the model's; `--vcc` defaults to the corner's own supply |
 | `make model` | the model bench at the five corners, and its fresh tables copied into wesmul/tables/ |
 | `make datasheet` | doc/datasheet.md and its plots, from the last whole sign-off run (`SIGNOFF_RUNS`, default build/signoff), build/iq_sweep and the model; a missing input stops it and names the target that makes it |
 | `make iq-sweep` | each stage's quiescent current from -40 to 125 C at 2.3, 2.5 and 2.7 V and at tt, ss and ff, with the compensated cell and with the usual resistor-fed mirror (design/bias_mirror.sp), and each network's largest drift off its own tt, 2.5 V, 27 C current side by side |
@@ -353,19 +446,20 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 | `make layout` | the five drawn cells into build/gds, and their pictures in doc/ |
 | `make extract` | the capacitance-only netlists of the five cells into build/extracted, and the kit's DRC on each |
 | `make ctune STAGE=driver` | one stage's base bypass (driver, amp1 or amp2) swept over capacitance and series resistance at 0.7, 1 and 1.4 times its return, at tt and ff_cold, into doc/ctune.md; outside CI |
-| `make crossings` | chain, iq, stab, loop and startup once at the crossing corners (crossings/crossings.toml), written to doc/crossings.md; outside CI |
+| `make crossings` | chain, iq, stab, loop, startup and detector once at the crossing corners (crossings/crossings.toml), written to doc/crossings.md; outside CI |
+| `make detector-cal` | the detector bench at tt, 27 C and 2.5 V, and its curve written to wesmul/tables/detector.json, which every detector and chain run reads back through |
+| `python -m wesmul.model --vdet 84` | an input power read back from a detector reading less the zero reading, in mV, through the committed tt curve; a reading outside the curve, a negative one and a non-number are refused |
 | `make test` | pytest on the measurement code, the model and the layout, then the layout and `signoff run` on each configuration in signoff/ |
 
 The specification has no logic, so there is no OpenROAD flow and no Icarus bench.
 
 One chain run (bench/chain.sp at tt, 23.3 ns of transient at reltol 1e-4, five drawn cells
-extracted) took 426 CPU-seconds of user time against the plan's budget of 2 CPU-minutes (ngspice
-alone on a copy of a tt run folder of the version before stage 2's bypass was resized, with `make
-model` and `make crossings` running beside it), which stays on signoff/pending. `.ci/run` on a clean
-clone of this version, with an empty HOME, took 35 minutes 25 seconds of wall time and 172
-CPU-minutes of user time on 8 cores with no other simulation beside it, against an aim of 35
-minutes; the run before it, with `make crossings` beside it for 30 minutes, took 39 minutes 50
-seconds and gave the same figures. A clone with an empty HOME ran `make bench` with nothing
+extracted, the detect path in the top level) took 537 CPU-seconds of user time against the plan's
+budget of 2 CPU-minutes (ngspice alone on a copy of a tt run folder, with `make crossings` and one
+detector run beside it), which stays on signoff/pending. One detector run took 121 CPU-seconds in
+the same way, within its 3 CPU-minutes. `.ci/run` on a clean clone of this version, with an empty
+HOME and no other simulation beside it, took 45 minutes 20 seconds of wall time on 8 cores against an
+aim of 35 minutes; its CPU time was not recorded. A clone with an empty HOME ran `make bench` with nothing
 installed by hand: make built .venv from requirements.txt, drew the cells and ran the chain at tt at
 23, 25 and 27 GHz (the version before stage 2's bypass was resized, 13 minutes of wall time).
 doc/datasheet.md is written from the CI run.
@@ -374,11 +468,11 @@ doc/datasheet.md is written from the CI run.
 
 | folder | contents |
 |---|---|
-| design/ | one block a file: ind_q (lumped inductor, Q of 20 at 25 GHz and 12 at 75 GHz), bias_cell, bias_mirror, cascode_driver, cascode_amp1 and cascode_amp2 (the drawn cascode cores), driver, tripler_core, tripler, amp75, wesmul (top level, with each stage's Q3 resistors) |
+| design/ | one block a file: ind_q (lumped inductor, Q of 20 at 25 GHz and 12 at 75 GHz), bias_cell, bias_mirror, cascode_driver, cascode_amp1 and cascode_amp2 (the drawn cascode cores), driver, tripler_core, tripler, amp75, detector (the LO detect path), wesmul (top level, with each stage's Q3 resistors) |
 | layout/ | kit.py (the kit's PCells, layers and wiring helpers for gdstk), tripler_core.py, bias_cell.py and cascode.py (the three cascode cores) |
-| bench/ | plain ngspice decks: chain, iq, stab, loop, startup, iq_sweep, char, noise and noise_resistors (templates filled by the model bench), and ref100u (the bench model of the 100 uA reference) |
-| wesmul/ | harmonics.py (power at k fin, the rejections and the largest spur from the chain's waveform), stability.py (mu, K, the maximum gains and the interstage loop from Touchstone files), ctune.py (the bypass sweep's command bench), model.py (the model and its command line), model_bench.py (the model's command bench), phase_noise.py (the floor from .noise), tables/ (the model's tables, generated by `make model`) |
-| tests/ | pytest tests, with synthetic inputs in tests/cases/ (written by tests/cases/make_cases.py, make_noise_cases.py and make_gain_cases.py) and the planted faults in tests/faults/ |
+| bench/ | plain ngspice decks: chain, iq, stab, loop, startup, detector, iq_sweep, char, noise and noise_resistors (templates filled by the model bench), and ref100u (the bench model of the 100 uA reference) |
+| wesmul/ | harmonics.py (power at k fin, the rejections and the largest spur from the chain's waveform), stability.py (mu, K, the maximum gains and the interstage loop from Touchstone files), ctune.py (the bypass sweep's command bench), detector.py (the detector's read-back through its curve, the post script of the detector bench and the chain), model.py (the model and its command line), model_bench.py (the model's command bench), phase_noise.py (the floor from .noise), tables/ (the model's tables, generated by `make model`, and the detector's curve, generated by `make detector-cal`) |
+| tests/ | pytest tests, with synthetic inputs in tests/cases/ (written by tests/cases/make_cases.py, make_noise_cases.py, make_gain_cases.py, make_match_cases.py and make_detector_cases.py) and the planted faults in tests/faults/ |
 | signoff/ | wesmul.toml (kind models), tripler_core.toml, bias_cell.toml, cascode_driver.toml, cascode_amp1.toml and cascode_amp2.toml (kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners, outside signoff/ so that CI does not run them |
 | ctune/ | the bypass sweep's configuration, outside signoff/ for the same reason |

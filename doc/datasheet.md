@@ -1,7 +1,7 @@
 # WESMUL datasheet
 
 This file and its plots are written by `make datasheet` (tools/datasheet.py) from the sign-off run in
-/tmp/ci/main/build/signoff, the quiescent-current sweep in build/iq_sweep and the model (wesmul.model).
+/work/ci/main/build/signoff, the quiescent-current sweep in build/iq_sweep and the model (wesmul.model).
 The runs are listed under Sources. Do not edit it by hand.
 
 WESMUL multiplies a 25 GHz local oscillator by three for an E-band transceiver on IHP SG13G2. A 25 GHz
@@ -9,7 +9,7 @@ cascode driver feeds a passive tripler of anti-parallel npn13G2 collector-base d
 cascode amplifier restores the level into 50 ohm. Each amplifier stage is biased by a
 temperature-compensated cell, in which a bias HBT (Q3) shares the stage's emitter return and an emitter
 follower (Q4) supplies both base currents. Each cell takes a 100 uA reference that is flat in
-temperature.
+temperature. A detect path on rfin gives the transceiver a DC reading of the LO's level.
 
 ## Block diagram
 
@@ -18,9 +18,12 @@ temperature.
               |                    |                  |
          [bias_cell]          [bias_cell]        [bias_cell]
               | vb                 | vb1              | vb2
- rfin ---> [driver] ---> [tripler] -------------> [amp75] ---> rfout
- 50 ohm     25 GHz     low-pass, diodes,          75 GHz       50 ohm
-                       high-pass T
+ rfin -+-> [driver] ---> [tripler] -------------> [amp75] ---> rfout
+ 50 ohm |   25 GHz     low-pass, diodes,          75 GHz       50 ohm
+        |              high-pass T
+   [detector] ---> vdet, vdet_ref
+        |
+     iref_det
 ```
 
 ## Pins
@@ -33,6 +36,9 @@ temperature.
 | iref_drv | input | 100 uA reference current of the driver's bias cell, sunk into the cell |
 | iref_amp1 | input | 100 uA reference current of amp75 stage 1's bias cell |
 | iref_amp2 | input | 100 uA reference current of amp75 stage 2's bias cell |
+| iref_det | input | 100 uA reference current of the detect path |
+| vdet | output | the detector's DC output, into the transceiver's ADC |
+| vdet_ref | output | the detector's matched reference output, into the transceiver's ADC |
 | gnd | ground | every emitter return and the substrate |
 
 ## Operating conditions
@@ -72,48 +78,56 @@ limit. The status is that of the sign-off run, which ended SIGNOFF PASS.
 
 | row | parameter | min | typ | max | limit | unit | status | source | worst run |
 |---|---|---|---|---|---|---|---|---|---|
-| function_tt | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in, typical corner | 9.841 | 9.841 | 9.841 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
-| pout | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in | 4.155 | 9.841 | 11.7 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
-| rej_f1 | output at 3 fin over output at fin (fundamental rejection) | 40.7 | 54.89 | 54.89 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| rej_f2 | output at 3 fin over output at 2 fin (second-harmonic rejection) | 36.75 | 45.29 | 45.29 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| rej_f1_mismatch | fundamental rejection in every fixed-seed mismatch sample, typical corner | 52.35 |  | 56.72 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_3 |
-| rej_f2_mismatch | second-harmonic rejection in every fixed-seed mismatch sample, typical corner | 42.69 |  | 48.16 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| pdc | DC power from the supply while driven, references included | 139.7 | 139.7 | 139.7 | at most 150 | mW | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
-| pout_band | output power at 69 and 81 GHz (23 and 27 GHz in) | 9.592 |  | 9.653 | at least -4 | dBm | stretch, met: | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_fin_27000000000.0 |
+| function_tt | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in, typical corner | 9.838 | 9.838 | 9.838 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
+| pout | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in | 4.12 | 9.838 | 11.7 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
+| rej_f1 | output at 3 fin over output at fin (fundamental rejection) | 40.72 | 56.05 | 56.05 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| rej_f2 | output at 3 fin over output at 2 fin (second-harmonic rejection) | 36.48 | 45.7 | 45.7 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| rej_f1_mismatch | fundamental rejection in every fixed-seed mismatch sample, typical corner | 52.8 |  | 57.34 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
+| rej_f2_mismatch | second-harmonic rejection in every fixed-seed mismatch sample, typical corner | 42.53 |  | 47.9 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
+| pdc | DC power from the supply while driven, references included | 141.7 | 141.7 | 141.7 | at most 150 | mW | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
+| pout_band | output power at 69 and 81 GHz (23 and 27 GHz in) | 9.594 |  | 9.649 | at least -4 | dBm | stretch, met: | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_fin_27000000000.0 |
 | iq_driver | 25 GHz driver quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 8.734 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
 | iq_amp1 | 75 GHz amplifier first-stage quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 8.8 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
-| iq_amp2 | 75 GHz amplifier second-stage quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 9.17 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
+| iq_amp2 | 75 GHz amplifier second-stage quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 9.169 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
 | headroom | supply minus the highest bias-cell input node (two base-emitter drops), 2.3 V, -40 C | 0.5995 |  | 0.62 | at least 0.3 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ss_cold_temp_-40_vdd_2.3 |
-| mu_driver | least Edwards-Sinsky mu of the 25 GHz driver, 1 to 150 GHz | 1.106 | 1.122 | 1.127 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold |
+| mu_driver | least Edwards-Sinsky mu of the 25 GHz driver, 1 to 150 GHz | 1.106 | 1.122 | 1.126 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold |
 | mu_amp75 | least Edwards-Sinsky mu of the two-stage 75 GHz amplifier, 1 to 150 GHz | 1.117 | 1.129 | 1.145 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ss_hot |
-| bias_loop | least phase margin of the three bias-cell feedback loops | 71.33 | 75.67 | 82.69 | at least 45 | deg | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/loop/ff_cold |
+| bias_loop | least phase margin of the three bias-cell feedback loops | 71.33 | 76.58 | 82.58 | at least 45 | deg | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/loop/ff_cold |
 | startup | largest stage-current error at 2 us, after a 1 us supply ramp, against its final value | 0 |  | 0 | at most 5 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/startup/ss_cold |
-| model | model's output power against the transistor chain's at the same corner, absolute | 0.0383 | 0.0584 | 0.2617 | at most 1.5 | dB | met | model | wesmul/spec/model/ff_cold |
+| model | model's output power against the transistor chain's at the same corner, absolute | 0.0452 | 0.0728 | 0.2594 | at most 1.5 | dB | met | model | wesmul/spec/model/ff_cold |
 | interstage_amp75 | encirclements of +1 by the product of the reflections facing each other at amp75's interstage, 1 to 150 GHz | 0 | 0 | 0 | at most 0 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/tt |
-| mu_driver_lbase | least Edwards-Sinsky mu of the driver, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.106 |  | 1.128 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold_lbase_scale_0.7 |
+| mu_driver_lbase | least Edwards-Sinsky mu of the driver, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.106 |  | 1.127 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold_lbase_scale_0.7 |
 | mu_amp75_lbase | least Edwards-Sinsky mu of amp75, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.117 |  | 1.145 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ss_hot_lbase_scale_1.4 |
 | interstage_amp75_lbase | encirclements of +1 at amp75's interstage, with each bypass return at 0.7 and 1.4 times its drawn inductance | 0 |  | 0 | at most 0 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/tt_lbase_scale_0.7 |
-| spur | output at 3 fin over the largest line at any other frequency of the window (every bin of fin/N up to 6 fin, DC and k fin left out) | 70.74 | 74.12 | 75.32 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
-| spur_mismatch | spur rejection in every fixed-seed mismatch sample, typical corner | 73.3 |  | 80.47 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_8 |
-| vcb_peak | largest peak collector-base voltage of any amplifier hbt while driven | 1.914 | 2.291 | 2.935 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| vcb_peak_mismatch | largest peak collector-base voltage in every fixed-seed mismatch sample, typical corner | 2.167 |  | 2.44 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| model_band | model's output power against the bench's own chain at 23 and 27 GHz in, absolute | 0.171 |  | 0.2753 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_fin_27000000000.0 |
-| model_temp | model's output power against the bench's own chain at 80 C, tables at 27 C | 0.0058 |  | 0.0058 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_temp_80 |
+| spur | output at 3 fin over the largest line at any other frequency of the window (every bin of fin/N up to 6 fin, DC and k fin left out) | 67.63 | 68.57 | 78.73 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| spur_mismatch | spur rejection in every fixed-seed mismatch sample, typical corner | 72.81 |  | 80.85 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_10 |
+| vcb_peak | largest peak collector-base voltage of any amplifier hbt while driven | 1.9 | 2.285 | 2.938 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| vcb_peak_mismatch | largest peak collector-base voltage in every fixed-seed mismatch sample, typical corner | 2.153 |  | 2.442 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
+| model_band | model's output power against the bench's own chain at 23 and 27 GHz in, absolute | 0.1709 |  | 0.2703 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_fin_27000000000.0 |
+| model_temp | model's output power against the bench's own chain at 80 C, tables at 27 C | 0.0044 |  | 0.0044 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_temp_80 |
 | model_tables | output power from the committed tables against this run's fresh fit, absolute | 0 | 0 | 0 | at most 0.5 | dB | met | model | wesmul/spec/model/tt |
-| model_pout | model's output power at 3 fin, 0 dBm in | 3.979 | 9.865 | 11.92 | at least 0 | dBm | met | model | wesmul/spec/model/ss_hot |
+| model_pout | model's output power at 3 fin, 0 dBm in | 3.96 | 9.877 | 11.91 | at least 0 | dBm | met | model | wesmul/spec/model/ss_hot |
+| det_step | least rise of vdet - vdet_ref for a 2 dB step of the input power, -10 to +6 dBm at 25 GHz | 3.545 | 3.733 | 4.202 | at least 2 | mV | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_cold |
+| det_err | input power read back through the tt curve from the reading less the zero reading, against the true power, at -6, 0 and +6 dBm, absolute | 0 | 0 | 0.6639 | at most 2 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_hot |
+| det_err_mismatch | the chain's 0 dBm reading read back through the tt curve against its available power, in every fixed-seed mismatch sample | 0.016 |  | 0.8841 | at most 2 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/chain/tt_sample_9 |
+| det_table | the committed curve against this run's own, largest read-back error over the nine steps | 0 | 0 | 0 | at most 0.5 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/tt |
+| det_settle | time for the reading to come within 10 % of its final value after the input steps from -10 to 0 dBm | 0.8871 | 1.202 | 1.605 | at most 20 | ns | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_hot |
+| det_current | largest mean supply current of the detect path over the stepped run, its own reference included | 1.273 | 1.399 | 1.821 | at most 2 | mA | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ff_hot |
+| det_loading | the driver's S21 at 25 GHz without the path less with it | -0.3674 | -0.1363 | 0.0518 | at most 0.3 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/stab/ff_cold |
+| rl_in | least input return loss of the driver with the detect path, 23 to 27 GHz | 14.02 | 16.41 | 16.55 | at least 10 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/stab/ff_cold |
 
 ## DC power
 
-The chain draws this from vcc while driven with 0 dBm, the three references included. The
-specification bounds DC power at tt alone.
+The chain draws this from vcc while driven with 0 dBm, the four references and the detect path
+included. The specification bounds DC power at tt alone.
 
 | corner | process | supply (V) | temperature (C) | supply current (mA) | DC power (mW) | quiescent driver, stage 1, stage 2 (mA) | driven (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 2.5 | 27 | 55.9 | 139.7 | 17.3, 5.3, 8.7 | 22.4, 7.4, 18.0 |
-| ss_cold | ss | 2.3 | -40 | 52.6 | 121.0 | 16.1, 4.9, 8.1 | 21.4, 6.8, 17.2 |
-| ss_hot | ss | 2.3 | 125 | 43.3 | 99.5 | 17.1, 5.3, 8.5 | 19.7, 5.8, 10.6 |
-| ff_cold | ff | 2.7 | -40 | 75.8 | 204.6 | 17.4, 5.4, 9.0 | 25.2, 10.4, 31.3 |
-| ff_hot | ff | 2.7 | 125 | 58.5 | 157.8 | 18.9, 5.8, 9.8 | 24.0, 8.1, 17.5 |
+| tt | tt | 2.5 | 27 | 56.7 | 141.7 | 17.3, 5.3, 8.7 | 22.4, 7.4, 18.0 |
+| ss_cold | ss | 2.3 | -40 | 53.1 | 122.2 | 16.1, 4.9, 8.1 | 21.3, 6.8, 17.2 |
+| ss_hot | ss | 2.3 | 125 | 44.1 | 101.5 | 17.1, 5.3, 8.5 | 19.5, 5.8, 10.6 |
+| ff_cold | ff | 2.7 | -40 | 76.8 | 207.5 | 17.4, 5.4, 9.0 | 25.3, 10.4, 31.3 |
+| ff_hot | ff | 2.7 | 125 | 59.8 | 161.5 | 18.9, 5.8, 9.8 | 24.0, 8.1, 17.5 |
 
 ## Device stress
 
@@ -127,13 +141,13 @@ the forward drop of its twin, falls on that junction. The bias cells' figures ar
 | HBT | emitters | peak Vce (V) | peak Vcb (V) | reverse Veb (V) | peak current per emitter (mA) | base driven from | run |
 |---|---|---|---|---|---|---|---|
 | driver Q1 | 32 | **1.59** (ff_hot) | 0.88 (ff_hot) | | 1.88 (ff_cold) | 500 ohm choke to the bias follower, and the 50 ohm input match | chain, driven |
-| driver Q2 | 40 | **3.43** (ff_cold) | 2.71 (ff_cold) | | 1.61 (ff_cold) | divider of 259 and 607 ohm, and its bypass to cret (Cascode cores) | chain, driven |
+| driver Q2 | 40 | **3.44** (ff_cold) | 2.72 (ff_cold) | | 1.62 (ff_cold) | divider of 259 and 607 ohm, and its bypass to cret (Cascode cores) | chain, driven |
 | amp75 stage 1 Q1 | 10 | 1.35 (ff_hot) | 0.67 (ff_hot) | | **3.74** (ff_cold) | 1 kohm choke to the bias follower, and the input match | chain, driven |
-| amp75 stage 1 Q2 | 10 | **2.58** (ff_cold) | 1.77 (ff_cold) | | **4.04** (ff_cold) | divider of 1.9 and 4.4 kohm, and its bypass to cret | chain, driven |
+| amp75 stage 1 Q2 | 10 | **2.58** (ff_cold) | 1.77 (ff_cold) | | **4.05** (ff_cold) | divider of 1.9 and 4.4 kohm, and its bypass to cret | chain, driven |
 | amp75 stage 2 Q1 | 16 | **1.68** (ff_cold) | 1.02 (ff_hot) | | **5.24** (ff_cold) | 1 kohm choke to the bias follower, and the interstage | chain, driven |
 | amp75 stage 2 Q2 | 16 | **3.69** (ff_cold) | 2.94 (ff_cold) | | **5.44** (ff_cold) | divider of 775 ohm and 2.3 kohm, and its bypass to cret | chain, driven |
-| tripler diode 1 | 8 | 1.13 (ff_cold) | 1.13 (ff_cold) | 0 | 3.32 (ff_cold) | its own emitter | chain, driven |
-| tripler diode 2 | 8 | 1.14 (ff_cold) | 1.14 (ff_cold) | 0 | 3.38 (ff_cold) | its own emitter | chain, driven |
+| tripler diode 1 | 8 | 1.13 (ff_cold) | 1.13 (ff_cold) | 0 | 3.34 (ff_cold) | its own emitter | chain, driven |
+| tripler diode 2 | 8 | 1.14 (ff_cold) | 1.14 (ff_cold) | 0 | 3.39 (ff_cold) | its own emitter | chain, driven |
 | bias cell Q3 | 1 | **1.77** (ss_cold, amp75 stage 2) | 0.86 (ss_cold, amp75 stage 2) | | 0.55 (ff_hot, driver) | its base resistor to vb (16 kohm driver and stage 2, 10 kohm stage 1) | chain, driven |
 | bias cell Q4 | 2 | **2.01** (ff_hot, driver) | 1.28 (ff_hot, driver) | | 0.49 (ff_cold, driver) | node x, the pmos mirror output with 2.4 pF to ve | chain, driven |
 | bias cell Qf | 1 | **2.02** (ff_hot, driver) | 1.37 (ff_hot, driver) | | not read (collector on vcc, emitter on an inner net) | node iref, the 100 uA reference held by the Qa and Qf loop | chain, driven |
@@ -176,9 +190,94 @@ these choices.
 
 | stage | bypass as drawn | capacitance (fF) | series resistance (ohm) | return inductance (pH) | return resistance (ohm) | least mu, drawn returns | least mu, 0.7 to 1.4 times | amplifier S21 at tt (dB) | stage gain at tt (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| driver | cap_cmim 36 x 36 um, rsil 4 x 0.5 um | 1950 | 3.12 | 7.5 | 0.25 | 1.106 (ff_cold, 146 GHz) | 1.106 (ff_cold, drawn, 146 GHz) | 13.3 (driver at 25 GHz) | MAG 15.1 |
+| driver | cap_cmim 36 x 36 um, rsil 4 x 0.5 um | 1950 | 3.12 | 7.5 | 0.25 | 1.106 (ff_cold, 146 GHz) | 1.106 (ff_cold, drawn, 146 GHz) | 13.4 (driver at 25 GHz) | MAG 15.1 |
 | amp75 stage 1 | cap_cmim 25.82 x 25.82 um, rsil 4 x 0.5 um | 1004 | 3.12 | 5.0 | 0.32 | 1.117 (ss_hot, 34 GHz) | 1.117 (ss_hot, 1.4 times, 34 GHz) | 19.5 (amp75 at 75 GHz) | MAG 10.1 |
 | amp75 stage 2 | cap_cmim 20.76 x 20.76 um, rsil 8.33 x 0.5 um | 650 | 1.50 | 4.4 | 0.39 | 1.117 (ss_hot, 34 GHz) | 1.117 (ss_hot, 1.4 times, 34 GHz) | 19.5 (amp75 at 75 GHz) | MAG 18.1 |
+
+## Detect path
+
+The detect path samples the 25 GHz input at rfin and gives a DC voltage that rises with the input
+power. A matched reference, biased alike with no RF, gives vdet_ref, so the reading, vdet - vdet_ref
+in mV, cancels the base-emitter drop. The transceiver takes a zero reading with its LO off and reads
+the input power back from the reading less the zero reading, through one curve made at tt, 27 C and
+2.5 V (wesmul/tables/detector.json, written by `make detector-cal`). Each output drives an ADC input of
+2 pF in parallel with 100 kohm.
+
+| pin | top-level net | direction | function |
+|---|---|---|---|
+| rfin | rfin | input | the LO at the driver's input, tapped lightly |
+| vdet | vdet | output | detector output, into its ADC input |
+| vdet_ref | vdet_ref | output | reference output, biased as vdet with no RF, into its own ADC input |
+| vcc | vcc | supply | 2.3 to 2.7 V |
+| iref | iref_det | input | 100 uA reference current, flat in temperature, sunk into the path |
+| gnd | gnd | ground | every return and the substrate |
+
+The detector bench starts with the LO off for the zero reading, then steps the input from -12 to
++8 dBm at 25 GHz in 2 dB steps from 50 ohm, with the driver, its bias cell and the tripler behind
+rfin, and the rows judge -10 to +6 dBm. The stab bench gives the loss of the driver's S21 at 25 GHz
+to the path and the input return loss with the path attached. The path's tap is the shunt arm of the
+driver's input match, so a negative loss is a gain that the path brings. Every figure of this section comes from the detector runs wesmul/spec/detector/CORNER
+and the stab runs wesmul/spec/stab/CORNER, on the schematic of the detect path, with the drawn cells extracted.
+
+| corner | supply (V) | temperature (C) | zero reading (mV) | least rise of a 2 dB step (mV) | read-back error at -6, 0 and +6 dBm (dB) | settling (ns) | current from vcc (mA) | driver S21 lost to the path (dB) | input return loss, 23 to 27 GHz (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.5 | 27 | 14.494 | 3.73 | 0.00 | 1.2 | 1.399 | -0.136 | 16.4 |
+| ss_cold | 2.3 | -40 | 3.247 | 3.54 | 0.52 | 1.3 | 1.320 | -0.184 | 16.1 |
+| ss_hot | 2.3 | 125 | -4.670 | 4.07 | 0.66 | 1.6 | 1.273 | -0.367 | 16.3 |
+| ff_cold | 2.7 | -40 | 19.592 | 4.20 | 0.51 | 0.9 | 1.728 | 0.052 | 14.0 |
+| ff_hot | 2.7 | 125 | 58.168 | 4.13 | 0.40 | 1.2 | 1.821 | -0.114 | 16.6 |
+
+At tt the committed curve agrees with the run's own within 0.00 dB over every step (det_table_db).
+
+### Detector curve
+
+![Detector reading less its zero reading against available input power, and the input power read back through the committed tt curve less the true one, at the five corners (detector, wesmul/spec/detector/CORNER, schematic of the detect path, with the drawn cells extracted); the grey lines are 2 dB either side.](detector_curve.png)
+
+*Detector reading less its zero reading against available input power, and the input power read back through the committed tt curve less the true one, at the five corners (detector, wesmul/spec/detector/CORNER, schematic of the detect path, with the drawn cells extracted); the grey lines are 2 dB either side.*
+
+The reading less the zero reading at each step, in mV. The available input power of each step is its
+nominal level within 0.01 dB at every corner (det_pin_LEVEL_dbm).
+
+| step (dBm) | tt, 27 C | ss_cold, -40 C | ss_hot, 125 C | ff_cold, -40 C | ff_hot, 125 C |
+|---|---|---|---|---|---|
+| -12 | 3.92 | 3.34 | 3.80 | 4.68 | 4.57 |
+| -10 | 6.23 | 5.37 | 6.18 | 7.43 | 7.22 |
+| -8 | 9.96 | 8.91 | 10.25 | 11.63 | 11.35 |
+| -6 | 16.23 | 15.15 | 17.16 | 18.30 | 17.97 |
+| -4 | 27.29 | 26.64 | 28.94 | 30.28 | 29.10 |
+| -2 | 47.77 | 47.90 | 49.40 | 54.02 | 49.71 |
+| 0 | 84.07 | 84.61 | 84.44 | 94.33 | 86.97 |
+| 2 | 145.19 | 147.82 | 141.76 | 166.90 | 148.67 |
+| 4 | 247.28 | 261.87 | 230.71 | 281.67 | 244.72 |
+| 6 | 408.11 | 465.27 | 346.24 | 463.66 | 382.41 |
+| 8 | 670.08 | 796.32 | 450.15 | 769.45 | 551.10 |
+
+### Read-back error
+
+The input power read back through the committed curve (wesmul/tables/detector.json, b75398a315f7) by the
+detector's own reader (wesmul.detector), less the available input power, in dB. The row det_err
+judges the steps at -6, 0 and +6 dBm.
+A reading outside the curve cannot be read back, so the transceiver gets no input power at -12 dBm at ss_cold, -12 dBm at ss_hot, +8 dBm at ss_cold, +8 dBm at ff_cold.
+
+| step (dBm) | tt, 27 C | ss_cold, -40 C | ss_hot, 125 C | ff_cold, -40 C | ff_hot, 125 C |
+|---|---|---|---|---|---|
+| -12 | +0.00 | outside the curve | outside the curve | +0.77 | +0.67 |
+| -10 | +0.00 | -0.64 | -0.03 | +0.76 | +0.63 |
+| -8 | +0.00 | -0.47 | +0.12 | +0.64 | +0.54 |
+| -6 | +0.00 | -0.28 | +0.22 | +0.47 | +0.40 |
+| -4 | +0.00 | -0.09 | +0.22 | +0.38 | +0.24 |
+| -2 | +0.00 | +0.01 | +0.12 | +0.43 | +0.14 |
+| 0 | +0.00 | +0.02 | +0.02 | +0.42 | +0.12 |
+| 2 | +0.00 | +0.07 | -0.09 | +0.51 | +0.09 |
+| 4 | +0.00 | +0.23 | -0.27 | +0.51 | -0.04 |
+| 6 | +0.00 | +0.52 | -0.66 | +0.51 | -0.26 |
+| 8 | +0.00 | outside the curve | -1.62 | outside the curve | -0.79 |
+
+### LO step
+
+![Detector reading at tt as the LO steps (dashed, the source envelope v(env)); it is within 10 % of its final value 1.2 ns after the step from -10 to 0 dBm (detector, wesmul/spec/detector/tt, schematic of the detect path, with the drawn cells extracted).](detector_step.png)
+
+*Detector reading at tt as the LO steps (dashed, the source envelope v(env)); it is within 10 % of its final value 1.2 ns after the step from -10 to 0 dBm (detector, wesmul/spec/detector/tt, schematic of the detect path, with the drawn cells extracted).*
 
 ## Typical characteristics
 
@@ -259,7 +358,7 @@ estimate from .noise at the operating points, because ngspice has no periodic no
 |---|---|---|---|---|
 | tt | 9.54 | -161.2 | -161.2 | -161.2 |
 | ss | 9.54 | -159.3 | -159.3 | -159.3 |
-| ff | 9.54 | -162.0 | -162.0 | -162.0 |
+| ff | 9.54 | -161.9 | -161.9 | -161.9 |
 
 ## Comparison with the reference design
 
@@ -268,17 +367,17 @@ marked, and WESMUL's are simulated.
 
 | figure | WESMUL | source | reference design | source |
 |---|---|---|---|---|
-| output power | 9.8 dBm at 75 GHz, tt (4.2 dBm at ss_hot) | chain, simulated, extracted cascode cores, tripler_core and bias_cell | 10.9 dBm at 77 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| output power | 9.8 dBm at 75 GHz, tt (4.1 dBm at ss_hot) | chain, simulated, extracted cascode cores, tripler_core and bias_cell | 10.9 dBm at 77 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
 | output band | 9.6 dBm or more at 69 and 81 GHz, tt (nothing simulated beyond) | chain, simulated | 60 to 90 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| rejection of fin and 2 fin | 36.7 dB or more (ff_cold) | chain, simulated, five corners | more than 33.5 dBc within the 3 dB band | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| DC power | 139.7 mW at tt | chain, simulated | 137 mW | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| PAE, (P_out - P_in)/P_DC | 6.19 % at tt, 0 dBm in | chain, simulated | 8.25 % | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| rejection of fin and 2 fin | 36.5 dB or more (ff_cold) | chain, simulated, five corners | more than 33.5 dBc within the 3 dB band | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| DC power | 141.7 mW at tt | chain, simulated | 137 mW | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| PAE, (P_out - P_in)/P_DC | 6.09 % at tt, 0 dBm in | chain, simulated | 8.25 % | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
 | quiescent current of the output stage, compensated, -40 to 125 C | 8.51 to 9.07 mA at tt and 2.5 V, 8.08 to 9.78 mA over 2.3 to 2.7 V and process too | iq_sweep, simulated | 18.2 to 22.2 mA (Table I has no entry) | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, section III.C, simulated |
 | quiescent current of the output stage, uncompensated, -40 to 125 C | 6.38 to 7.03 mA at tt and 2.5 V, 4.47 to 9.58 mA over 2.3 to 2.7 V and process too (resistor-fed mirror) | iq_sweep, simulated | 4.73 to 44 mA | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, section III.C, simulated |
 
 ## Sources
 
-Runs of the sign-off run in /tmp/ci/main/build/signoff read for the figures above:
+Runs of the sign-off run in /work/ci/main/build/signoff read for the figures above:
 
 - wesmul/spec/chain/ff_cold
 - wesmul/spec/chain/ff_hot
@@ -286,9 +385,13 @@ Runs of the sign-off run in /tmp/ci/main/build/signoff read for the figures abov
 - wesmul/spec/chain/ss_hot
 - wesmul/spec/chain/tt
 - wesmul/spec/chain/tt_fin_27000000000.0
-- wesmul/spec/chain/tt_sample_3
-- wesmul/spec/chain/tt_sample_8
+- wesmul/spec/chain/tt_sample_10
 - wesmul/spec/chain/tt_sample_9
+- wesmul/spec/detector/ff_cold
+- wesmul/spec/detector/ff_hot
+- wesmul/spec/detector/ss_cold
+- wesmul/spec/detector/ss_hot
+- wesmul/spec/detector/tt
 - wesmul/spec/iq/ff_cold_temp_125_vdd_2.7
 - wesmul/spec/iq/ss_cold_temp_-40_vdd_2.3
 - wesmul/spec/loop/ff_cold
@@ -321,8 +424,10 @@ The quiescent-current sweep: every run under build/iq_sweep/spec/iq_sweep.
 
 The model's tables, with the first 12 digits of each file's SHA-256:
 
-- wesmul/tables/ff_cold.json (2823b5af78cb)
-- wesmul/tables/ff_hot.json (9758322cbd66)
-- wesmul/tables/ss_cold.json (69f9e026d938)
-- wesmul/tables/ss_hot.json (85642b6ddf02)
-- wesmul/tables/tt.json (9318750127f5)
+- wesmul/tables/ff_cold.json (74112f2b0d4a)
+- wesmul/tables/ff_hot.json (a5ca9efe5247)
+- wesmul/tables/ss_cold.json (4855fa3055bf)
+- wesmul/tables/ss_hot.json (123c9800e25f)
+- wesmul/tables/tt.json (b5bd75b97190)
+
+The detector's calibration curve, read through wesmul.detector: wesmul/tables/detector.json (b75398a315f7).

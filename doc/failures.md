@@ -282,7 +282,9 @@ In `make crossings`, the chain at ss_cold with 27 GHz in stopped 0.1 ns before i
 'timestep too small' in one copy of the driver's Q1 in the extracted cascode_driver. The crossings
 table left the stretch row out without a word, because the failed run wrote no figure to
 values.csv. tools/crossings_table.py now names every run that ended without its figures and every
-row that signoff reports as not measured. The stall itself stays open on signoff/pending.
+row that signoff reports as not measured. With the detect path in the top level and the driver's
+input match retuned around its tap, the same run finished in the next `make crossings`, and no
+crossing run stalled.
 
 ## Detector base fed through 10 kohm
 
