@@ -181,7 +181,9 @@ Nx=4 follower drives the transceiver's ADC input (2 pF in parallel with 100 kohm
 reference is four more instances in the same row (drawn d r r d d r r d), biased alike with no RF:
 it carries the bias current as a diode and sets the detector's base through an equal 300 ohm, and
 its output stage is a replica of the detector's. vdet - vdet_ref therefore cancels the base-emitter
-drop and its drift.
+drop and its drift. The output resistor with its node's capacitance, and the follower into the ADC's
+2 pF, filter the reading, whose 25 GHz ripple is under 1 mV peak to peak at 0 dBm (detector_wave.txt
+of the CI run at tt).
 
 The rise of a collector-loaded detector goes as R I / V_T squared, so the path makes its own bias
 current from iref with a Widlar pair (a diode at iref and one Nx=8 instance over 3.7 kohm of rhigh
