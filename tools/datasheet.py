@@ -761,8 +761,9 @@ The detector bench starts with the LO off for the zero reading, then steps the i
 +8 dBm at 25 GHz in 2 dB steps from 50 ohm, with the driver, its bias cell and the tripler behind
 rfin, and the rows judge -10 to +6 dBm. The stab bench gives the loss of the driver's S21 at 25 GHz
 to the path and the input return loss with the path attached. The path's tap is the shunt arm of the
-driver's input match, so a negative loss is a gain that the path brings. Every figure of this section comes from the detector runs {detector_folders}
-and the stab runs {stab_folders}, on the {DETECT_PATH}.
+driver's input match, so a negative loss is a gain that the path brings. Every figure of this
+section comes from the detector runs {detector_folders} and the stab runs {stab_folders}, on the
+{DETECT_PATH}.
 
 {chr(10).join(figures)}
 

@@ -37,6 +37,14 @@ AC_STOP = 85e9
 TRIPLER_DRIVE_DBM = 12.0
 TRIPLER_PERIODS = 10
 
+# the transceiver's adc input on each detector output
+ADC_LOADS = """\
+radc_det vdet 0 100k
+cadc_det vdet 0 2p
+radc_ref vdet_ref 0 100k
+cadc_ref vdet_ref 0 2p
+"""
+
 # the detect path's tap is part of the driver's input match, so the driver's node rfin carries it
 CIRCUIT_DRIVER = """\
 xref_driver vcc iref_drv ref100u
@@ -45,11 +53,7 @@ xtrim_driver vb_driver base_driver emitter_driver 0 0 bias_trim_driver
 cwire_driver vb_driver 0 {cwire_bias}
 xref_det vcc iref_det ref100u
 xdetector rfin vdet vdet_ref vcc iref_det 0 detector
-radc_det vdet 0 100k
-cadc_det vdet 0 2p
-radc_ref vdet_ref 0 100k
-cadc_ref vdet_ref 0 2p
-"""
+""" + ADC_LOADS
 
 CIRCUIT_AMP = """\
 xref_{stage}1 vcc iref_{stage}1 ref100u
@@ -284,11 +288,7 @@ xref_amp1 vcc iref_amp1 ref100u
 xref_amp2 vcc iref_amp2 ref100u
 xref_det vcc iref_det ref100u
 xdut rfin rfout vcc iref_drv iref_amp1 iref_amp2 iref_det vdet vdet_ref 0 wesmul
-radc_det vdet 0 100k
-cadc_det vdet 0 2p
-radc_ref vdet_ref 0 100k
-cadc_ref vdet_ref 0 2p
-{CLOCK}
+{ADC_LOADS}{CLOCK}
 
 .control
 * the default reltol of 1e-3, where chain.sp runs at 1e-4: the output power moved 0.005 dB between

@@ -216,8 +216,9 @@ The detector bench starts with the LO off for the zero reading, then steps the i
 +8 dBm at 25 GHz in 2 dB steps from 50 ohm, with the driver, its bias cell and the tripler behind
 rfin, and the rows judge -10 to +6 dBm. The stab bench gives the loss of the driver's S21 at 25 GHz
 to the path and the input return loss with the path attached. The path's tap is the shunt arm of the
-driver's input match, so a negative loss is a gain that the path brings. Every figure of this section comes from the detector runs wesmul/spec/detector/CORNER
-and the stab runs wesmul/spec/stab/CORNER, on the schematic of the detect path, with the drawn cells extracted.
+driver's input match, so a negative loss is a gain that the path brings. Every figure of this
+section comes from the detector runs wesmul/spec/detector/CORNER and the stab runs wesmul/spec/stab/CORNER, on the
+schematic of the detect path, with the drawn cells extracted.
 
 | corner | supply (V) | temperature (C) | zero reading (mV) | least rise of a 2 dB step (mV) | read-back error at -6, 0 and +6 dBm (dB) | settling (ns) | current from vcc (mA) | driver S21 lost to the path (dB) | input return loss, 23 to 27 GHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
