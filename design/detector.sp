@@ -8,15 +8,23 @@ cwire_det vdet gnd 50f ; estimated wire load, 500 um to the adc
 cwire_ref vdet_ref gnd 50f ; estimated wire load, 500 um to the adc
 
 * ptat current from the flat reference
-* the rectified current also falls with temperature, so the law must be steeper than t and the
-* emitter resistor is mostly rhigh
 xqp1 iref iref gnd gnd npn13G2 Nx=1 ; iref diode
 xqp2 ptat iref widlar gnd npn13G2 Nx=8 ; 8 times qp1 in one instance, 25 ua
-xrph widlar wmid gnd rhigh w=1u l=2.4u ; 3.7k, falls with temperature
-xrpp wmid gnd gnd rppd w=1u l=1u ; 330 ohm, trims the law
+xre widlar gnd gnd rppd w=1u l=14u ; 3.7k
 xmp1 ptat ptat vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; ptat mirror input
-xmp2 vbias ptat vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 4 times xmp1 into the reference
-xmp3 oref ptat vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 4 times xmp1, the reference output's current
+xmp4 level ptat vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; as xmp1, into the level diode
+
+* bias current, the ptat current times rsil over rppd
+* the rectified current also falls with temperature, so the law must be steeper than t; the rise of
+* the rsil steepens it to about t to the power 1.2, and the base-emitter drops of xqv and xqi cancel
+xqv level level top gnd npn13G2 Nx=1 ; level diode, 25 ua
+xrvs top tmid gnd rsil w=0.5u l=344u ; 4.6k, rises 3100 ppm/k
+xrvp tmid gnd gnd rppd w=1u l=12.6u ; 3.3k, trims the law, 0.2 v over both at 27 c
+xqi bias level ei gnd npn13G2 Nx=1 ; follower, at xqv's density
+xri ei gnd gnd rppd w=1u l=33.3u ; 8.6k, 25 ua at 27 c
+xmb bias bias vcc vcc sg13_hv_pmos w=10u l=1u ng=1 ; bias mirror input
+xmp2 vbias bias vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 4 times xmb into the reference
+xmp3 oref bias vcc vcc sg13_hv_pmos w=40u l=1u ng=4 ; 4 times xmb, the reference output's current
 
 * the reference carries the bias as a diode and sets the detector's base through an equal resistor
 xcvb vbias gnd cap_cmim w=20u l=20u ; 600 ff, 11 ohm at fin so the reference sees no rf
