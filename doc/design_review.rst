@@ -5,10 +5,10 @@ The plan of WESMUL was reviewed by reading and hand calculation before any circu
 second reading of the plan raised two more cases. Findings 13 to 18 come from a review of the first
 cut's waveforms and of the plan for the drawn core, and 19 and 20 from the review of the plan for the
 model and the bias comparison. Findings 21 to 29 come from the review of the signed-off design and
-of the plan for the drawn amplifier cores, and 30 to 32 from the review of the plan for the 25 GHz
-power-detect path. Figures quoted for findings 1 to 12 are from the
+of the plan for the drawn amplifier cores, 30 to 32 from the review of the plan for the 25 GHz
+power-detect path, and 33 from the built path. Figures quoted for findings 1 to 12 are from the
 schematic, those for 13 to 20 from the chain with the extracted tripler_core and bias_cell, and those
-for 21 to 32 from benches with all five drawn cells extracted, from the bench that each row names
+for 21 to 33 from benches with all five drawn cells extracted, from the bench that each row names
 (for 19, ``make iq-sweep``). Each finding below gives the failing case, its
 severity, the change made and the test or run of this project that covers it. Where a covering run
 is still open, signoff/pending lists it.
@@ -284,10 +284,10 @@ is still open, signoff/pending lists it.
        times (1 + Gamma_in), so the input match enters the reading, and a committed curve goes stale
        when the driver or the path changes.
      - high
-     - The collector-loaded detector's rise goes as R I / V_T squared, so its current comes from a
-       Widlar pair on iref whose emitter resistor is mostly rhigh (the current rises about as T to
-       the power 1.33, because the rectification itself falls with temperature), and its output
-       resistor is rsil, which rises with temperature. The input match was retuned around the tap
+     - The collector-loaded detector's rise goes as R I / V_T squared, so its current is a Widlar
+       current on iref and rppd times a ratio of rsil to rppd (it rises about as T to the power 1.2,
+       because the rectification itself falls with temperature), and its output resistor is rsil,
+       which rises with temperature. The input match was retuned around the tap
        and is held with the path attached. The curve records the sha256 of every file its circuit
        comes from, and the post script fails on a stale curve with a message that names
        ``make detector-cal``.
@@ -309,6 +309,12 @@ is still open, signoff/pending lists it.
        from the chain's own runs, and the loading from the driver's S21 in stab. One detector run
        stays under 3 CPU-minutes.
      - the CPU figures of signoff/pending and the README
+   * - 33
+     - The detect path's Widlar resistor was rhigh, outside the specification's rsil and rppd, and
+       no test read device types.
+     - low
+     - The bias is made from rppd and rsil alone, and a test reads every netlist's device types.
+     - tests/test_device_types.py; det_err
 
 Smaller points were taken into the design as they stood. Every drift, error and margin is printed
 as a magnitude; det_loading_db, a change of gain, keeps its sign, because the path's tap is part of

@@ -144,8 +144,8 @@ both ends of temperature, and ss_cold) were run once on this version with `make 
 detector bench included. Every row that they judge holds there, the bracket rows included
 (mu_amp75_lbase 1.108 at worst, with fast HBTs and slow passives at -40 C), and doc/crossings.md gives
 each figure with its corner. Every run finished, the chain at ss_cold with 27 GHz in, which had
-stalled before, among them. The detector reads back within 1.38 dB there (slow HBTs with fast
-passives at 125 C) and 1.30 dB with fast HBTs at 125 C and 2.3 V. DC power, which the specification
+stalled before, among them. The detector reads back within 1.13 dB there (slow HBTs with fast
+passives at 125 C) and 1.11 dB with fast HBTs at 125 C and 2.3 V. DC power, which the specification
 bounds at tt alone, reaches 214 mW with fast HBTs and slow passives at -40 C.
 
 ## Cascode cores and their bypass
@@ -186,10 +186,15 @@ drop and its drift. The output resistor with its node's capacitance, and the fol
 of the CI run at tt).
 
 The rise of a collector-loaded detector goes as R I / V_T squared, so the path makes its own bias
-current from iref with a Widlar pair (a diode at iref and one Nx=8 instance over 3.7 kohm of rhigh
-and 330 ohm of rppd), which rises about as T to the power 1.33, and its output resistor is rsil,
-which rises about 3100 ppm/K. The resistor corners move rsil and the Widlar resistor together, so
-their ratio stays within a few percent. The tap is the shunt arm of the driver's input match, which
+current, and its output resistor is rsil, which rises about 3100 ppm/K. A Widlar pair on iref (a
+diode at iref and one Nx=8 instance over 3.7 kohm of rppd) gives 25 uA that rises about as T to the
+power 0.75. A copy of it flows through a level diode over 4.6 kohm of rsil and 3.3 kohm of rppd, and
+a follower at the diode's density repeats the 0.2 V across 8.6 kohm of rppd, so the bias is the
+Widlar current times that ratio of rsil to rppd and rises about as T to the power 1.2. The two
+base-emitter drops cancel, and their offset of 3.7 mV sigma moves the bias by about 2 %. Every resistor
+of the path is rsil or rppd, which move 14 and 10 % over the resistor corners, so the bias no longer
+offsets the output resistor's corner: the ss corners read a few tenths of a dB high and the ff
+corners low. The tap is the shunt arm of the driver's input match, which
 was retuned around it (400 ohm, 6 fF, a 1.5 pF DC block and 380 pH), so the driver is matched only
 with the path attached, and every bench that places the driver by itself places the path too.
 
@@ -236,11 +241,13 @@ runs from -40.2 to +71.7 mV, and the 0 dBm reading, less it, reads back within 0
 The chain's DC power at tt rose from 139.7 to 141.7 mW with the path. doc/datasheet.md gives the
 curve at every step and corner, the read-back error at every step and the response to an LO step.
 
-While the path was designed, its detector bench at the five corners, from -10 to +6 dBm, put every
-HBT of the path inside BVCBO (1.56 V peak Vcb at most) and 3.5 mA per emitter (0.45 mA at most), and
-no base-emitter junction in reverse. The two output followers (2.39 V peak Vce), the detectors
-(1.86 V) and the Widlar transistor (1.65 V) exceed BVCEO's 1.4 V, each with its base held by 300 ohm,
-about 5 kohm of rsil or the iref diode, as the bias cells' own HBTs are.
+The path's own HBTs were read over the whole first run of the detector bench (LO off, then -12 to
++8 dBm) at the five corners, in design runs of that bench that also save the path's nodes and
+collector currents. Every HBT stays inside BVCBO (1.60 V peak Vcb at most) and 3.5 mA per emitter
+(0.67 mA at most, the detector's output follower at +8 dBm at ff_cold), and no base-emitter junction
+is reversed. The two output followers (2.42 V peak Vce), the detectors (1.88 V), the Widlar
+transistor (1.64 V) and the bias follower (1.60 V) exceed BVCEO's 1.4 V, each with its base held by
+300 ohm, about 5 kohm of rsil, the iref diode or the level diode, as the bias cells' own HBTs are.
 
 ## Model
 
@@ -474,7 +481,7 @@ doc/datasheet.md is written from the CI run.
 | layout/ | kit.py (the kit's PCells, layers and wiring helpers for gdstk), tripler_core.py, bias_cell.py and cascode.py (the three cascode cores) |
 | bench/ | plain ngspice decks: chain, iq, stab, loop, startup, detector, iq_sweep, char, noise and noise_resistors (templates filled by the model bench), and ref100u (the bench model of the 100 uA reference) |
 | wesmul/ | harmonics.py (power at k fin, the rejections and the largest spur from the chain's waveform), stability.py (mu, K, the maximum gains and the interstage loop from Touchstone files), ctune.py (the bypass sweep's command bench), detector.py (the detector's read-back through its curve, the post script of the detector bench and the chain), model.py (the model and its command line), model_bench.py (the model's command bench), phase_noise.py (the floor from .noise), tables/ (the model's tables, generated by `make model`, and the detector's curve, generated by `make detector-cal`) |
-| tests/ | pytest tests, with synthetic inputs in tests/cases/ (written by tests/cases/make_cases.py, make_noise_cases.py, make_gain_cases.py, make_match_cases.py and make_detector_cases.py) and the planted faults in tests/faults/ |
+| tests/ | pytest tests, with synthetic inputs in tests/cases/ (written by tests/cases/make_cases.py, make_noise_cases.py, make_gain_cases.py, make_match_cases.py and make_detector_cases.py, and by hand for the device-type test's netlists, devices_*.sp) and the planted faults in tests/faults/ |
 | signoff/ | wesmul.toml (kind models), tripler_core.toml, bias_cell.toml, cascode_driver.toml, cascode_amp1.toml and cascode_amp2.toml (kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners, outside signoff/ so that CI does not run them |
 | ctune/ | the bypass sweep's configuration, outside signoff/ for the same reason |

@@ -300,8 +300,10 @@ curve follows the square law within the Bessel term.
 With the detector's current rising about as T, its 0 dBm reading still fell 0.5 dB from 27 to 125 C and
 rose 0.4 dB at -40 C (first cut, detector on a 50 ohm tap, tt), because the HBT's rectification falls short
 of the ideal exponential by an amount that grows with temperature. The Widlar resistor that sets the
-current is now mostly rhigh, whose resistance falls with temperature, so the current rises about as
-T to the power 1.33, and the detector alone reads within 0.14 dB at 0 dBm at -40 and 125 C.
+current was then made mostly rhigh, whose resistance falls with temperature, so the current rose
+about as T to the power 1.33, and the detector alone read within 0.14 dB at 0 dBm at -40 and 125 C.
+rhigh is outside the specification's resistors, and the entry "Detect-path bias on rhigh" gives the
+law that replaced it.
 
 ## Narrow detector mirror
 
@@ -339,3 +341,25 @@ det_loading_db was printed as the magnitude of the change in the driver's S21, s
 0.3 dB row at ss_hot (0.37 dB) where it raises the driver's gain, because its tap is part of the
 match. The figure now keeps its sign, S21 without the path less S21 with it, and the stab bench
 lists it under as_printed so that a negative figure is judged as printed.
+
+## Detect-path bias on rhigh
+
+The Widlar resistor of the detect path's bias was 3.7 kohm of rhigh with 330 ohm of rppd, although
+the specification allows rsil and rppd alone. No test compared the netlists' devices with that list,
+so every row held and CI passed. tests/test_device_types.py now reads every netlist in design/ and
+fails on a kit resistor other than rsil or rppd, a kit capacitor other than cap_cmim and a plain
+capacitor that is not an estimated wire load. It failed on that detector.sp.
+
+Neither allowed resistor falls with temperature (rppd rises about 170 ppm/K, rsil 3100 ppm/K), so a
+Widlar pair on rppd alone gives a current that rises only about as T to the power 0.75. The bias is
+now that current times a ratio of rsil to rppd: a copy of it flows through a level diode over rsil
+and rppd, and a follower at the same density repeats that voltage across rppd. Four slopes were run
+at the five corners and at tt's ends (detector bench, path schematic, extracted cells), each with its
+own tt curve. The largest read-back error at -6, 0 and +6 dBm was 0.94, 0.88, 1.01 and 1.26 dB for
+slopes of 1.1, 1.2, 1.3 and 1.45, so 1.2 was kept.
+
+rhigh moved 25 % over the resistor corners, against 14 % for rsil and 10 % for rppd, so the old bias
+offset most of the output resistor's corner. The rsil that now sets the slope moves with that corner
+instead, and the ss corners read about 0.3 dB higher and the ff corners about 0.4 dB lower than
+before. The largest error at the five corners rose from 0.66 dB (ss_hot) to 0.88 dB (ss_cold, +6 dBm),
+and in `make crossings` it fell from 1.38 to 1.13 dB (slow HBTs with fast passives at 125 C).
