@@ -42,7 +42,7 @@ the row. All six configurations ended in SIGNOFF PASS.
 | rej_f2: 3 fin over 2 fin | at least 25 dB | 45.7 dB | 36.5 dB (ff_cold) | met | chain, extracted cells |
 | rej_f1_mismatch: 10 seeds at tt | at least 20 dB | | 52.8 dB (sample 9) | met | chain, extracted cells |
 | rej_f2_mismatch: 10 seeds at tt | at least 20 dB | | 42.5 dB (sample 9) | met | chain, extracted cells |
-| pdc: driven, references and detect path included, tt | at most 150 mW | 141.7 mW | | met | chain, extracted cells |
+| pdc: driven, references and detect path included, tt | at most 150 mW | 141.8 mW | | met | chain, extracted cells |
 | pout_band (stretch): 69 and 81 GHz, tt | at least -4 dBm | 9.6 and 9.6 dBm | | met | chain, extracted cells |
 | iq_driver: drift over -40 to 125 C, 2.3 to 2.7 V | at most 20 % | | 8.7 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
 | iq_amp1: drift | at most 20 % | | 8.8 % (ff, 125 C, 2.7 V) | met | iq, extracted cells |
@@ -57,20 +57,20 @@ the row. All six configurations ended in SIGNOFF PASS.
 | mu_driver_lbase (project row): mu_driver, returns at 0.7 and 1.4 times | at least 1.05 | 1.121 | 1.106 (ff_cold, 0.7 times) | met | stab, extracted cells |
 | mu_amp75_lbase (project row): mu_amp75, returns at 0.7 and 1.4 times | at least 1.05 | 1.129 | 1.117 (ss_hot, 1.4 times) | met | stab, extracted cells |
 | interstage_amp75_lbase (project row): encirclements, returns at 0.7 and 1.4 times | 0 | 0 | 0 | met | stab |
-| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 68.6 dB | 67.6 dB (ff_cold) | met | chain, extracted cells |
-| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 72.8 dB (sample 10) | met | chain, extracted cells |
+| spur (project row): 3 fin over the largest other line, every corner | at least 40 dB | 68.5 dB | 68.5 dB (tt) | met | chain, extracted cells |
+| spur_mismatch (project row): 10 seeds at tt | at least 40 dB | | 72.1 dB (sample 8) | met | chain, extracted cells |
 | vcb_peak (project row): largest peak Vcb of the amplifier HBTs | at most 3.8 V | 2.29 V | 2.94 V (ff_cold) | met | chain, extracted cells |
 | vcb_peak_mismatch (project row): 10 seeds at tt | at most 3.8 V | | 2.44 V (sample 9) | met | chain, extracted cells |
 | model_band (project row): model at tt, 23 and 27 GHz in | at most 1.5 dB | | 0.27 dB (27 GHz) | met | model bench |
-| model_temp (project row): model at tt and 80 C, where no table is fitted | at most 1.5 dB | 0.00 dB | | met | model bench |
+| model_temp (project row): model at tt and 80 C, where no table is fitted | at most 1.5 dB | 0.01 dB | | met | model bench |
 | model_tables (project row): committed tables against the fresh fit | at most 0.5 dB | 0 dB | 0 dB | met | model bench |
 | model_pout (project row): the model's own output power | at least 0 dBm | 9.9 dBm | 4.0 dBm (ss_hot) | met | model bench |
-| det_step (project row): least rise of a 2 dB step, -10 to +6 dBm | at least 2 mV | 3.73 mV | 3.54 mV (ss_cold) | met | detector, path schematic, extracted cells |
-| det_err (project row): power read back through the tt curve at -6, 0 and +6 dBm | at most 2 dB | 0.00 dB | 0.66 dB (ss_hot) | met | detector, path schematic, extracted cells |
-| det_err_mismatch (project row): the chain's 0 dBm reading, 10 seeds at tt | at most 2 dB | | 0.88 dB (sample 9) | met | chain, path schematic, extracted cells |
+| det_step (project row): least rise of a 2 dB step, -10 to +6 dBm | at least 2 mV | 3.75 mV | 3.57 mV (ff_hot) | met | detector, path schematic, extracted cells |
+| det_err (project row): power read back through the tt curve at -6, 0 and +6 dBm | at most 2 dB | 0.00 dB | 0.88 dB (ss_cold) | met | detector, path schematic, extracted cells |
+| det_err_mismatch (project row): the chain's 0 dBm reading, 10 seeds at tt | at most 2 dB | | 0.68 dB (sample 4) | met | chain, path schematic, extracted cells |
 | det_table (project row): committed curve against the run's own, tt | at most 0.5 dB | 0.00 dB | | met | detector, path schematic, extracted cells |
 | det_settle (project row): within 10 % after a step from -10 to 0 dBm | at most 20 ns | 1.2 ns | 1.6 ns (ss_hot) | met | detector, path schematic, extracted cells |
-| det_current (project row): the path's supply current, its reference included | at most 2 mA | 1.40 mA | 1.82 mA (ff_hot, +8 dBm) | met | detector, path schematic, extracted cells |
+| det_current (project row): the path's supply current, its reference included | at most 2 mA | 1.45 mA | 1.68 mA (ff_hot, +8 dBm) | met | detector, path schematic, extracted cells |
 | det_loading (project row): driver's S21 at 25 GHz without the path less with it | at most 0.3 dB | -0.14 dB | 0.05 dB (ff_cold) | met | stab, path schematic, extracted cells |
 | rl_in (project row): input return loss with the path, 23 to 27 GHz | at least 10 dB | 16.4 dB | 14.0 dB (ff_cold) | met | stab, path schematic, extracted cells |
 
@@ -87,13 +87,12 @@ capacitor takes the input return loss to 3.7 dB at ss_hot (rl_in, on the stab be
 fails tests/test_tripler_layout.py, and the cascode cores' bypass return drawn a capacitor's length
 too long fails tests/test_cascode_layout.py.
 
-Six items stay open on signoff/pending, each with its figure: the driver's cascode base moves
-30.3 mV with fast HBTs at 125 C and 2.3 V with 23 GHz in (3.5 mV at tt, 19.0 mV at tt with 23 GHz in)
+Four items stay open on signoff/pending, each with its figure: the driver's cascode base moves
+30.2 mV with fast HBTs at 125 C and 2.3 V with 23 GHz in (3.5 mV at tt, 19.0 mV at tt with 23 GHz in)
 against the plan's 30 mV; amp75's two stages carry peak currents above 3.5 mA per emitter at ff_cold,
-at ff_hot and with 23 GHz in at tt, and the tripler diodes at one crossing; one chain run takes 537
-CPU-seconds against the plan's 2 CPU-minutes; the driver's gain is 13.4 dB against the plan's
-14.0 dB; one model run takes up to 403 CPU-seconds at ff_cold against 3 CPU-minutes; and CI takes
-45.3 minutes against 35. bench/chain.sp prints, at each corner, each stage's quiescent and driven current,
+at ff_hot and with 23 GHz in at tt, and the tripler diodes at one crossing; one chain run takes 186
+CPU-seconds against the plan's 2 CPU-minutes; and the driver's gain is 13.4 dB against the plan's
+14.0 dB. bench/chain.sp prints, at each corner, each stage's quiescent and driven current,
 each cascode base's move under drive, the peak Vce and Vcb of every HBT (the bias cells' own
 included), each tripler diode's peak reverse voltage and every device's peak current per emitter,
 all read outside the drawn cells (build/signoff/wesmul/spec/chain/CORNER/run.log). The chain at each
@@ -101,11 +100,11 @@ corner, from the same run:
 
 | corner | pout | rej_f1 | rej_f2 | spur | DC power | largest peak Vcb | stage 2 current, quiescent and driven | driver cascode base move |
 |---|---|---|---|---|---|---|---|---|
-| tt | 9.8 dBm | 56.1 dB | 45.7 dB | 68.6 dB | 142 mW | 2.29 V | 8.7 and 18.0 mA | 3.5 mV |
-| ss_cold | 9.5 dBm | 49.3 dB | 42.0 dB | 72.4 dB | 122 mW | 2.10 V | 8.1 and 17.2 mA | 1.5 mV |
-| ss_hot | 4.1 dBm | 54.7 dB | 43.9 dB | 78.7 dB | 102 mW | 1.90 V | 8.5 and 10.6 mA | 3.1 mV |
-| ff_cold | 11.7 dBm | 40.7 dB | 36.5 dB | 67.6 dB | 207 mW | 2.94 V | 9.0 and 31.3 mA | 3.1 mV |
-| ff_hot | 9.4 dBm | 52.0 dB | 37.5 dB | 77.8 dB | 162 mW | 2.54 V | 9.8 and 17.5 mA | 2.8 mV |
+| tt | 9.8 dBm | 56.1 dB | 45.7 dB | 68.5 dB | 142 mW | 2.29 V | 8.7 and 18.0 mA | 3.5 mV |
+| ss_cold | 9.5 dBm | 49.3 dB | 42.0 dB | 72.8 dB | 122 mW | 2.10 V | 8.1 and 17.2 mA | 1.6 mV |
+| ss_hot | 4.1 dBm | 54.7 dB | 43.9 dB | 78.9 dB | 102 mW | 1.90 V | 8.5 and 10.6 mA | 3.1 mV |
+| ff_cold | 11.7 dBm | 40.7 dB | 36.5 dB | 69.0 dB | 207 mW | 2.94 V | 9.0 and 31.3 mA | 3.1 mV |
+| ff_hot | 9.4 dBm | 52.1 dB | 37.4 dB | 78.2 dB | 161 mW | 2.54 V | 9.8 and 17.5 mA | 2.8 mV |
 
 At ff_cold the chain is driven hard: stage 2's mean current rises from 9.0 to 31.3 mA, and the chain
 draws 207 mW (the DC power row binds tt alone). No HBT exceeds 3.8 V of peak Vcb (BVCBO minimum,
@@ -113,7 +112,7 @@ SG13G2 Process Specification, section 3.1), now that each cascode base moves wit
 drawn return. Each tripler diode is a collector-base junction with its base tied to its emitter, so
 its reverse drop, its twin's forward drop, falls on that junction, and the emitter-base junction
 sees none. Read at the cells' pins, junction charge included, the peak current per emitter exceeds
-3.5 mA in amp75 at ff_cold (stage 2 at 5.44 mA, stage 1 at 4.04 mA), at ff_hot (stage 2's Q2 at
+3.5 mA in amp75 at ff_cold (stage 2 at 5.44 mA, stage 1 at 4.05 mA), at ff_hot (stage 2's Q2 at
 3.56 mA) and at tt with 23 GHz in (stage 2's Q2 at 3.84 mA). The tripler diodes peak at 3.39 mA
 (ff_cold) and 3.79 mA with fast HBTs and slow passives at -40 C and 23 GHz in (make crossings),
 and the driver at 1.88 mA. doc/datasheet.md tabulates every HBT's stress, the bias cells'
@@ -121,15 +120,16 @@ Q3, Q4, Qa and Qb included, with what each base sees; Qf's current cannot be rea
 bias cell, and the datasheet says so.
 
 The whole output spectrum of each corner's window was computed again from its chain_wave.txt. Apart
-from the multiples of fin, the largest lines lie at half-integer multiples of fin at tt and ss_cold,
-3.5 fin (87.5 GHz) 68.7 dB under the output at tt and 2.5 fin 72.6 dB under at ss_cold, with the
-other half-integer lines lower still; at ss_hot and ff_hot they are 101 dB or more under, and at
-ff_cold the largest other line is the skirt beside 3 fin, 67.6 dB under. Before the detect path the
-largest such line at tt lay 74.1 dB under the output. The largest line after 3 fin is a
-harmonic above the band: 6 fin (150 GHz) 10.5 dB under the output at ff_cold and 18.3 to 24.7 dB
-under at ss_hot, ss_cold and tt, and 4 fin (100 GHz) 23.1 dB under at ff_hot. No row bounds these
-harmonics. The 3 fin amplitude of the first and last four periods of each window agrees within
-0.01 %.
+from the multiples of fin, the largest lines at tt lie at half-integer multiples of fin, 3.5 fin
+(87.5 GHz) 68.5 dB under the output, 2.5 fin 70.1 dB and 4.5 fin 72.8 dB under. At ss_cold a group
+of lines spreads from 2.34 to 2.75 fin, the largest at 2.44 fin 72.8 dB under, while 2.5 fin itself
+is 81.4 dB under. At ss_hot and ff_hot the half-integer lines are 101 dB or more under. At those two
+corners and at ff_cold the largest other line is the skirt beside 3 fin (69.0 dB under at ff_cold).
+Before the detect path the largest such line at tt lay 74.1 dB under the output. The largest line
+after 3 fin is a harmonic above the band: 6 fin (150 GHz) 10.4 dB under the output at ff_cold and
+18.2 to 24.7 dB under at ss_hot, ss_cold and tt, and 4 fin (100 GHz) 23.2 dB under at ff_hot. No row
+bounds these harmonics. The 3 fin amplitude of the first and last four periods of each window agrees
+within 0.01 %.
 
 chain.sp runs trapezoidal integration at reltol 1e-4, set as a card because the reset before each
 run drops options set in .control. The source rises over its first 1 ns, the driven window starts at
@@ -191,12 +191,12 @@ diode at iref and one Nx=8 instance over 3.7 kohm of rppd) gives 25 uA that rise
 power 0.75. A copy of it flows through a level diode over 4.6 kohm of rsil and 3.3 kohm of rppd, and
 a follower at the diode's density repeats the 0.2 V across 8.6 kohm of rppd, so the bias is the
 Widlar current times that ratio of rsil to rppd and rises about as T to the power 1.2. The two
-base-emitter drops cancel, and their offset of 3.7 mV sigma moves the bias by about 2 %. Every resistor
-of the path is rsil or rppd, which move 14 and 10 % over the resistor corners, so the bias no longer
-offsets the output resistor's corner: the ss corners read a few tenths of a dB high and the ff
-corners low. The tap is the shunt arm of the driver's input match, which
-was retuned around it (400 ohm, 6 fF, a 1.5 pF DC block and 380 pH), so the driver is matched only
-with the path attached, and every bench that places the driver by itself places the path too.
+base-emitter drops cancel, and their offset of 3.7 mV sigma moves the bias by about 2 %. Every
+resistor of the path is rsil or rppd, which move 14 and 10 % over the resistor corners, so the bias
+does not offset the output resistor's corner, and the slow corners read a few tenths of a dB higher
+than the fast ones. The tap is the shunt arm of the driver's input match, which was retuned around
+it (400 ohm, 6 fF, a 1.5 pF DC block and 380 pH), so the driver is matched only with the path
+attached, and every bench that places the driver by itself places the path too.
 
 | pin | direction | function |
 |---|---|---|
@@ -226,20 +226,25 @@ through the committed curve, and a negative S21 change is a gain that the path b
 
 | corner | zero reading | least 2 dB step | read-back error | settling | supply current | S21 without less with the path | input return loss, 23 to 27 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 14.5 mV | 3.73 mV | 0.00 dB | 1.2 ns | 1.40 mA | -0.14 dB | 16.4 dB |
-| ss_cold | 3.2 mV | 3.54 mV | 0.52 dB | 1.3 ns | 1.32 mA | -0.18 dB | 16.1 dB |
-| ss_hot | -4.7 mV | 4.07 mV | 0.66 dB | 1.6 ns | 1.27 mA | -0.37 dB | 16.3 dB |
-| ff_cold | 19.6 mV | 4.20 mV | 0.51 dB | 0.9 ns | 1.73 mA | 0.05 dB | 14.0 dB |
-| ff_hot | 58.2 mV | 4.13 mV | 0.40 dB | 1.2 ns | 1.82 mA | -0.11 dB | 16.6 dB |
+| tt | 14.5 mV | 3.75 mV | 0.00 dB | 1.2 ns | 1.45 mA | -0.14 dB | 16.4 dB |
+| ss_cold | 3.1 mV | 3.95 mV | 0.88 dB | 1.3 ns | 1.45 mA | -0.18 dB | 16.1 dB |
+| ss_hot | -6.7 mV | 4.22 mV | 0.86 dB | 1.6 ns | 1.37 mA | -0.37 dB | 16.3 dB |
+| ff_cold | 18.5 mV | 3.78 mV | 0.12 dB | 0.9 ns | 1.62 mA | 0.05 dB | 14.0 dB |
+| ff_hot | 60.1 mV | 3.57 mV | 0.70 dB | 1.2 ns | 1.68 mA | -0.11 dB | 16.6 dB |
 
 ![detector curve](doc/detector_curve.png)
 
 The supply current is the largest over the run, which reaches +8 dBm, and includes the path's own
-100 uA reference. The zero reading differs between corners because the two followers run at different
-currents, and it drops out of every reading. In the chain's 10 mismatch samples at tt the zero reading
-runs from -40.2 to +71.7 mV, and the 0 dBm reading, less it, reads back within 0.88 dB (sample 9).
-The chain's DC power at tt rose from 139.7 to 141.7 mW with the path. doc/datasheet.md gives the
-curve at every step and corner, the read-back error at every step and the response to an LO step.
+100 uA reference. The zero reading differs between corners because the two followers run at
+different currents, and it drops out of every reading. In the chain's 10 mismatch samples at tt the
+zero reading runs from -15.5 to +97.9 mV, and the 0 dBm reading, less it, reads back within 0.68 dB
+(sample 4). The largest errors are at +6 dBm, where the HBTs' large-signal rectification moves with
+temperature more than the small-signal one that the bias law follows: ss_cold reads 0.88 dB high
+there. At ss_hot the pmos mirror into the output resistor is left 0.31 V at +6 dBm and 2.3 V,
+against 0.65 V with the LO off (a design run of the detector bench that saves the path's nodes), so
+the top steps read low at that corner, 0.86 dB at +6 dBm. The chain's DC power at tt is 141.8 mW
+with the path, against 139.7 mW without it. doc/datasheet.md gives the curve at every step and
+corner, the read-back error at every step and the response to an LO step.
 
 The path's own HBTs were read over the whole first run of the detector bench (LO off, then -12 to
 +8 dBm) at the five corners, in design runs of that bench that also save the path's nodes and
@@ -288,17 +293,16 @@ transistor figure is the bench's own chain transient on the five extracted cells
 
 | point | model | transistors | difference | CPU of the run |
 |---|---|---|---|---|
-| tt, 25 GHz | 9.86 dBm | 9.81 dBm | 0.06 dB | 118 s |
-| ss_cold | 9.45 dBm | 9.54 dBm | 0.09 dB | 154 s |
-| ss_hot | 3.98 dBm | 4.12 dBm | 0.14 dB | 126 s |
-| ff_cold | 11.92 dBm | 11.66 dBm | 0.26 dB | 184 s |
-| ff_hot | 9.34 dBm | 9.30 dBm | 0.04 dB | 157 s |
-| tt, 23 and 27 GHz | 9.80 and 9.28 dBm | 9.63 and 9.56 dBm | 0.17 and 0.28 dB | 131 and 129 s |
-| tt, 80 C, no table there | 8.60 dBm | 8.60 dBm | 0.01 dB | 131 s |
+| tt, 25 GHz | 9.88 dBm | 9.80 dBm | 0.07 dB | 99 s |
+| ss_cold | 9.45 dBm | 9.54 dBm | 0.09 dB | 128 s |
+| ss_hot | 3.96 dBm | 4.12 dBm | 0.16 dB | 106 s |
+| ff_cold | 11.91 dBm | 11.66 dBm | 0.25 dB | 143 s |
+| ff_hot | 9.34 dBm | 9.30 dBm | 0.04 dB | 119 s |
+| tt, 23 and 27 GHz | 9.79 and 9.29 dBm | 9.62 and 9.56 dBm | 0.17 and 0.27 dB | 57 and 56 s |
+| tt, 80 C, no table there | 8.60 dBm | 8.59 dBm | 0.01 dB | 55 s |
 
-One model run took 118 to 184 CPU-seconds there (cpu_s, which the bench prints), with the rest of CI
-and, for its first 30 minutes, `make crossings` beside it; ff_cold is over the plan's 3 CPU-minutes,
-which stays on signoff/pending. The model's rejections come from the linear leak path alone and
+One model run took 55 to 143 CPU-seconds there (cpu_s, which the bench prints), its detector run 41
+to 55 of them, with the rest of CI beside it, within the plan's 3 CPU-minutes. The model's rejections come from the linear leak path alone and
 read several dB above the bench's chain, because the driven amp75 also mixes fin and 2 fin with 3
 fin. They are printed for the record and bound nothing; the chain's own rejections are the
 signed-off ones.
@@ -463,12 +467,13 @@ SIGNOFF OPEN means that everything that failed is on signoff/pending.
 The specification has no logic, so there is no OpenROAD flow and no Icarus bench.
 
 One chain run (bench/chain.sp at tt, 23.3 ns of transient at reltol 1e-4, five drawn cells
-extracted, the detect path in the top level) took 537 CPU-seconds of user time against the plan's
-budget of 2 CPU-minutes (ngspice alone on a copy of a tt run folder, with `make crossings` and one
-detector run beside it), which stays on signoff/pending. One detector run took 121 CPU-seconds in
-the same way, within its 3 CPU-minutes. `.ci/run` on a clean clone of this version, with an empty
-HOME and no other simulation beside it, took 45 minutes 20 seconds of wall time on 8 cores against an
-aim of 35 minutes; its CPU time was not recorded. A clone with an empty HOME ran `make bench` with nothing
+extracted, the detect path in the top level) took 186 CPU-seconds of user time against the plan's
+budget of 2 CPU-minutes (ngspice alone on a copy of a tt run folder, with one other chain run beside
+it), which stays on signoff/pending. One detector run took 41 CPU-seconds in the same way, with one
+other detector run beside it, within its 3 CPU-minutes. `.ci/run` on a clean clone of this version,
+with an empty HOME and no other simulation beside it, took 19 minutes 26 seconds of wall time on 8
+cores and 96 CPU-minutes (user and system time of .ci/run and everything it started), within the
+plan's 35 minutes and 180 CPU-minutes. A clone with an empty HOME ran `make bench` with nothing
 installed by hand: make built .venv from requirements.txt, drew the cells and ran the chain at tt at
 23, 25 and 27 GHz (the version before stage 2's bypass was resized, 13 minutes of wall time).
 doc/datasheet.md is written from the CI run.

@@ -1,7 +1,7 @@
 # WESMUL datasheet
 
 This file and its plots are written by `make datasheet` (tools/datasheet.py) from the sign-off run in
-/work/ci/main/build/signoff, the quiescent-current sweep in build/iq_sweep and the model (wesmul.model).
+build/signoff, the quiescent-current sweep in build/iq_sweep and the model (wesmul.model).
 The runs are listed under Sources. Do not edit it by hand.
 
 WESMUL multiplies a 25 GHz local oscillator by three for an E-band transceiver on IHP SG13G2. A 25 GHz
@@ -81,10 +81,10 @@ limit. The status is that of the sign-off run, which ended SIGNOFF PASS.
 | function_tt | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in, typical corner | 9.838 | 9.838 | 9.838 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
 | pout | output power at 3 fin (75 GHz) into 50 ohm, 0 dBm in | 4.12 | 9.838 | 11.7 | at least 0 | dBm | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ss_hot |
 | rej_f1 | output at 3 fin over output at fin (fundamental rejection) | 40.72 | 56.05 | 56.05 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| rej_f2 | output at 3 fin over output at 2 fin (second-harmonic rejection) | 36.48 | 45.7 | 45.7 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| rej_f1_mismatch | fundamental rejection in every fixed-seed mismatch sample, typical corner | 52.8 |  | 57.34 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| rej_f2_mismatch | second-harmonic rejection in every fixed-seed mismatch sample, typical corner | 42.53 |  | 47.9 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| pdc | DC power from the supply while driven, references included | 141.7 | 141.7 | 141.7 | at most 150 | mW | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
+| rej_f2 | output at 3 fin over output at 2 fin (second-harmonic rejection) | 36.49 | 45.7 | 45.7 | at least 25 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| rej_f1_mismatch | fundamental rejection in every fixed-seed mismatch sample, typical corner | 52.85 |  | 57.22 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
+| rej_f2_mismatch | second-harmonic rejection in every fixed-seed mismatch sample, typical corner | 42.53 |  | 47.87 | at least 20 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
+| pdc | DC power from the supply while driven, references included | 141.8 | 141.8 | 141.8 | at most 150 | mW | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
 | pout_band | output power at 69 and 81 GHz (23 and 27 GHz in) | 9.594 |  | 9.649 | at least -4 | dBm | stretch, met: | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_fin_27000000000.0 |
 | iq_driver | 25 GHz driver quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 8.734 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
 | iq_amp1 | 75 GHz amplifier first-stage quiescent current, untrimmed, off its 27 C, 2.5 V value | 0 | 0 | 8.8 | at most 20 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/iq/ff_cold_temp_125_vdd_2.7 |
@@ -94,26 +94,26 @@ limit. The status is that of the sign-off run, which ended SIGNOFF PASS.
 | mu_amp75 | least Edwards-Sinsky mu of the two-stage 75 GHz amplifier, 1 to 150 GHz | 1.117 | 1.129 | 1.145 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ss_hot |
 | bias_loop | least phase margin of the three bias-cell feedback loops | 71.33 | 76.58 | 82.58 | at least 45 | deg | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/loop/ff_cold |
 | startup | largest stage-current error at 2 us, after a 1 us supply ramp, against its final value | 0 |  | 0 | at most 5 | % | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/startup/ss_cold |
-| model | model's output power against the transistor chain's at the same corner, absolute | 0.0452 | 0.0728 | 0.2594 | at most 1.5 | dB | met | model | wesmul/spec/model/ff_cold |
+| model | model's output power against the transistor chain's at the same corner, absolute | 0.0428 | 0.0729 | 0.253 | at most 1.5 | dB | met | model | wesmul/spec/model/ff_cold |
 | interstage_amp75 | encirclements of +1 by the product of the reflections facing each other at amp75's interstage, 1 to 150 GHz | 0 | 0 | 0 | at most 0 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/tt |
 | mu_driver_lbase | least Edwards-Sinsky mu of the driver, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.106 |  | 1.127 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ff_cold_lbase_scale_0.7 |
 | mu_amp75_lbase | least Edwards-Sinsky mu of amp75, 1 to 150 GHz, with each bypass return at 0.7 and 1.4 times its drawn inductance | 1.117 |  | 1.145 | at least 1.05 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/ss_hot_lbase_scale_1.4 |
 | interstage_amp75_lbase | encirclements of +1 at amp75's interstage, with each bypass return at 0.7 and 1.4 times its drawn inductance | 0 |  | 0 | at most 0 |  | met | extracted cascode cores and bias_cell | wesmul/spec/stab/tt_lbase_scale_0.7 |
-| spur | output at 3 fin over the largest line at any other frequency of the window (every bin of fin/N up to 6 fin, DC and k fin left out) | 67.63 | 68.57 | 78.73 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
-| spur_mismatch | spur rejection in every fixed-seed mismatch sample, typical corner | 72.81 |  | 80.85 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_10 |
-| vcb_peak | largest peak collector-base voltage of any amplifier hbt while driven | 1.9 | 2.285 | 2.938 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
+| spur | output at 3 fin over the largest line at any other frequency of the window (every bin of fin/N up to 6 fin, DC and k fin left out) | 68.54 | 68.54 | 78.86 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt |
+| spur_mismatch | spur rejection in every fixed-seed mismatch sample, typical corner | 72.08 |  | 79.39 | at least 40 | dB | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_8 |
+| vcb_peak | largest peak collector-base voltage of any amplifier hbt while driven | 1.9 | 2.285 | 2.939 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/ff_cold |
 | vcb_peak_mismatch | largest peak collector-base voltage in every fixed-seed mismatch sample, typical corner | 2.153 |  | 2.442 | at most 3.8 | V | met | extracted cascode cores, tripler_core and bias_cell | wesmul/spec/chain/tt_sample_9 |
-| model_band | model's output power against the bench's own chain at 23 and 27 GHz in, absolute | 0.1709 |  | 0.2703 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_fin_27000000000.0 |
-| model_temp | model's output power against the bench's own chain at 80 C, tables at 27 C | 0.0044 |  | 0.0044 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_temp_80 |
+| model_band | model's output power against the bench's own chain at 23 and 27 GHz in, absolute | 0.1669 |  | 0.2695 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_fin_27000000000.0 |
+| model_temp | model's output power against the bench's own chain at 80 C, tables at 27 C | 0.0054 |  | 0.0054 | at most 1.5 | dB | met | model | wesmul/spec/model/tt_temp_80 |
 | model_tables | output power from the committed tables against this run's fresh fit, absolute | 0 | 0 | 0 | at most 0.5 | dB | met | model | wesmul/spec/model/tt |
 | model_pout | model's output power at 3 fin, 0 dBm in | 3.96 | 9.877 | 11.91 | at least 0 | dBm | met | model | wesmul/spec/model/ss_hot |
-| det_step | least rise of vdet - vdet_ref for a 2 dB step of the input power, -10 to +6 dBm at 25 GHz | 3.545 | 3.733 | 4.202 | at least 2 | mV | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_cold |
-| det_err | input power read back through the tt curve from the reading less the zero reading, against the true power, at -6, 0 and +6 dBm, absolute | 0 | 0 | 0.6639 | at most 2 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_hot |
-| det_err_mismatch | the chain's 0 dBm reading read back through the tt curve against its available power, in every fixed-seed mismatch sample | 0.016 |  | 0.8841 | at most 2 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/chain/tt_sample_9 |
+| det_step | least rise of vdet - vdet_ref for a 2 dB step of the input power, -10 to +6 dBm at 25 GHz | 3.571 | 3.754 | 4.219 | at least 2 | mV | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ff_hot |
+| det_err | input power read back through the tt curve from the reading less the zero reading, against the true power, at -6, 0 and +6 dBm, absolute | 0 | 0 | 0.8777 | at most 2 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_cold |
+| det_err_mismatch | the chain's 0 dBm reading read back through the tt curve against its available power, in every fixed-seed mismatch sample | 0.0169 |  | 0.6767 | at most 2 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/chain/tt_sample_4 |
 | det_table | the committed curve against this run's own, largest read-back error over the nine steps | 0 | 0 | 0 | at most 0.5 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/tt |
-| det_settle | time for the reading to come within 10 % of its final value after the input steps from -10 to 0 dBm | 0.8871 | 1.202 | 1.605 | at most 20 | ns | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_hot |
-| det_current | largest mean supply current of the detect path over the stepped run, its own reference included | 1.273 | 1.399 | 1.821 | at most 2 | mA | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ff_hot |
-| det_loading | the driver's S21 at 25 GHz without the path less with it | -0.3674 | -0.1363 | 0.0518 | at most 0.3 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/stab/ff_cold |
+| det_settle | time for the reading to come within 10 % of its final value after the input steps from -10 to 0 dBm | 0.8951 | 1.201 | 1.575 | at most 20 | ns | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ss_hot |
+| det_current | largest mean supply current of the detect path over the stepped run, its own reference included | 1.373 | 1.454 | 1.683 | at most 2 | mA | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/detector/ff_hot |
+| det_loading | the driver's S21 at 25 GHz without the path less with it | -0.3674 | -0.1362 | 0.0517 | at most 0.3 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/stab/ff_cold |
 | rl_in | least input return loss of the driver with the detect path, 23 to 27 GHz | 14.02 | 16.41 | 16.55 | at least 10 | dB | met | schematic of the detect path, with the drawn cells extracted | wesmul/spec/stab/ff_cold |
 
 ## DC power
@@ -123,11 +123,11 @@ included. The specification bounds DC power at tt alone.
 
 | corner | process | supply (V) | temperature (C) | supply current (mA) | DC power (mW) | quiescent driver, stage 1, stage 2 (mA) | driven (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 2.5 | 27 | 56.7 | 141.7 | 17.3, 5.3, 8.7 | 22.4, 7.4, 18.0 |
-| ss_cold | ss | 2.3 | -40 | 53.1 | 122.2 | 16.1, 4.9, 8.1 | 21.3, 6.8, 17.2 |
-| ss_hot | ss | 2.3 | 125 | 44.1 | 101.5 | 17.1, 5.3, 8.5 | 19.5, 5.8, 10.6 |
-| ff_cold | ff | 2.7 | -40 | 76.8 | 207.5 | 17.4, 5.4, 9.0 | 25.3, 10.4, 31.3 |
-| ff_hot | ff | 2.7 | 125 | 59.8 | 161.5 | 18.9, 5.8, 9.8 | 24.0, 8.1, 17.5 |
+| tt | tt | 2.5 | 27 | 56.7 | 141.8 | 17.3, 5.3, 8.7 | 22.4, 7.4, 18.0 |
+| ss_cold | ss | 2.3 | -40 | 53.2 | 122.5 | 16.1, 4.9, 8.1 | 21.3, 6.8, 17.2 |
+| ss_hot | ss | 2.3 | 125 | 44.3 | 101.8 | 17.1, 5.3, 8.5 | 19.5, 5.8, 10.6 |
+| ff_cold | ff | 2.7 | -40 | 76.8 | 207.4 | 17.4, 5.4, 9.0 | 25.3, 10.4, 31.3 |
+| ff_hot | ff | 2.7 | 125 | 59.7 | 161.2 | 18.9, 5.8, 9.8 | 24.0, 8.1, 17.5 |
 
 ## Device stress
 
@@ -142,7 +142,7 @@ the forward drop of its twin, falls on that junction. The bias cells' figures ar
 |---|---|---|---|---|---|---|---|
 | driver Q1 | 32 | **1.59** (ff_hot) | 0.88 (ff_hot) | | 1.88 (ff_cold) | 500 ohm choke to the bias follower, and the 50 ohm input match | chain, driven |
 | driver Q2 | 40 | **3.44** (ff_cold) | 2.72 (ff_cold) | | 1.62 (ff_cold) | divider of 259 and 607 ohm, and its bypass to cret (Cascode cores) | chain, driven |
-| amp75 stage 1 Q1 | 10 | 1.35 (ff_hot) | 0.67 (ff_hot) | | **3.74** (ff_cold) | 1 kohm choke to the bias follower, and the input match | chain, driven |
+| amp75 stage 1 Q1 | 10 | 1.35 (ff_hot) | 0.67 (ff_hot) | | **3.75** (ff_cold) | 1 kohm choke to the bias follower, and the input match | chain, driven |
 | amp75 stage 1 Q2 | 10 | **2.58** (ff_cold) | 1.77 (ff_cold) | | **4.05** (ff_cold) | divider of 1.9 and 4.4 kohm, and its bypass to cret | chain, driven |
 | amp75 stage 2 Q1 | 16 | **1.68** (ff_cold) | 1.02 (ff_hot) | | **5.24** (ff_cold) | 1 kohm choke to the bias follower, and the interstage | chain, driven |
 | amp75 stage 2 Q2 | 16 | **3.69** (ff_cold) | 2.94 (ff_cold) | | **5.44** (ff_cold) | divider of 775 ohm and 2.3 kohm, and its bypass to cret | chain, driven |
@@ -222,11 +222,11 @@ schematic of the detect path, with the drawn cells extracted.
 
 | corner | supply (V) | temperature (C) | zero reading (mV) | least rise of a 2 dB step (mV) | read-back error at -6, 0 and +6 dBm (dB) | settling (ns) | current from vcc (mA) | driver S21 lost to the path (dB) | input return loss, 23 to 27 GHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 27 | 14.494 | 3.73 | 0.00 | 1.2 | 1.399 | -0.136 | 16.4 |
-| ss_cold | 2.3 | -40 | 3.247 | 3.54 | 0.52 | 1.3 | 1.320 | -0.184 | 16.1 |
-| ss_hot | 2.3 | 125 | -4.670 | 4.07 | 0.66 | 1.6 | 1.273 | -0.367 | 16.3 |
-| ff_cold | 2.7 | -40 | 19.592 | 4.20 | 0.51 | 0.9 | 1.728 | 0.052 | 14.0 |
-| ff_hot | 2.7 | 125 | 58.168 | 4.13 | 0.40 | 1.2 | 1.821 | -0.114 | 16.6 |
+| tt | 2.5 | 27 | 14.473 | 3.75 | 0.00 | 1.2 | 1.454 | -0.136 | 16.4 |
+| ss_cold | 2.3 | -40 | 3.071 | 3.95 | 0.88 | 1.3 | 1.452 | -0.184 | 16.1 |
+| ss_hot | 2.3 | 125 | -6.720 | 4.22 | 0.86 | 1.6 | 1.373 | -0.367 | 16.3 |
+| ff_cold | 2.7 | -40 | 18.520 | 3.78 | 0.12 | 0.9 | 1.620 | 0.052 | 14.0 |
+| ff_hot | 2.7 | 125 | 60.066 | 3.57 | 0.70 | 1.2 | 1.683 | -0.114 | 16.6 |
 
 At tt the committed curve agrees with the run's own within 0.00 dB over every step (det_table_db).
 
@@ -241,38 +241,38 @@ nominal level within 0.01 dB at every corner (det_pin_LEVEL_dbm).
 
 | step (dBm) | tt, 27 C | ss_cold, -40 C | ss_hot, 125 C | ff_cold, -40 C | ff_hot, 125 C |
 |---|---|---|---|---|---|
-| -12 | 3.92 | 3.34 | 3.80 | 4.68 | 4.57 |
-| -10 | 6.23 | 5.37 | 6.18 | 7.43 | 7.22 |
-| -8 | 9.96 | 8.91 | 10.25 | 11.63 | 11.35 |
-| -6 | 16.23 | 15.15 | 17.16 | 18.30 | 17.97 |
-| -4 | 27.29 | 26.64 | 28.94 | 30.28 | 29.10 |
-| -2 | 47.77 | 47.90 | 49.40 | 54.02 | 49.71 |
-| 0 | 84.07 | 84.61 | 84.44 | 94.33 | 86.97 |
-| 2 | 145.19 | 147.82 | 141.76 | 166.90 | 148.67 |
-| 4 | 247.28 | 261.87 | 230.71 | 281.67 | 244.72 |
-| 6 | 408.11 | 465.27 | 346.24 | 463.66 | 382.41 |
-| 8 | 670.08 | 796.32 | 450.15 | 769.45 | 551.10 |
+| -12 | 3.94 | 3.73 | 3.95 | 4.21 | 3.96 |
+| -10 | 6.26 | 5.99 | 6.42 | 6.68 | 6.24 |
+| -8 | 10.02 | 9.94 | 10.64 | 10.47 | 9.81 |
+| -6 | 16.32 | 16.90 | 17.80 | 16.47 | 15.55 |
+| -4 | 27.44 | 29.71 | 29.99 | 27.25 | 25.18 |
+| -2 | 48.03 | 53.38 | 51.07 | 48.65 | 43.06 |
+| 0 | 84.54 | 94.20 | 86.94 | 85.04 | 75.48 |
+| 2 | 145.99 | 164.25 | 144.65 | 150.49 | 129.54 |
+| 4 | 248.59 | 290.09 | 230.47 | 254.51 | 215.29 |
+| 6 | 410.27 | 510.84 | 331.82 | 422.00 | 345.22 |
+| 8 | 672.28 | 819.86 | 417.03 | 704.74 | 538.71 |
 
 ### Read-back error
 
-The input power read back through the committed curve (wesmul/tables/detector.json, b75398a315f7) by the
+The input power read back through the committed curve (wesmul/tables/detector.json, 9c915435f03d) by the
 detector's own reader (wesmul.detector), less the available input power, in dB. The row det_err
 judges the steps at -6, 0 and +6 dBm.
-A reading outside the curve cannot be read back, so the transceiver gets no input power at -12 dBm at ss_cold, -12 dBm at ss_hot, +8 dBm at ss_cold, +8 dBm at ff_cold.
+A reading outside the curve cannot be read back, so the transceiver gets no input power at -12 dBm at ss_cold, +8 dBm at ss_cold, +8 dBm at ff_cold.
 
 | step (dBm) | tt, 27 C | ss_cold, -40 C | ss_hot, 125 C | ff_cold, -40 C | ff_hot, 125 C |
 |---|---|---|---|---|---|
-| -12 | +0.00 | outside the curve | outside the curve | +0.77 | +0.67 |
-| -10 | +0.00 | -0.64 | -0.03 | +0.76 | +0.63 |
-| -8 | +0.00 | -0.47 | +0.12 | +0.64 | +0.54 |
-| -6 | +0.00 | -0.28 | +0.22 | +0.47 | +0.40 |
-| -4 | +0.00 | -0.09 | +0.22 | +0.38 | +0.24 |
-| -2 | +0.00 | +0.01 | +0.12 | +0.43 | +0.14 |
-| 0 | +0.00 | +0.02 | +0.02 | +0.42 | +0.12 |
-| 2 | +0.00 | +0.07 | -0.09 | +0.51 | +0.09 |
-| 4 | +0.00 | +0.23 | -0.27 | +0.51 | -0.04 |
-| 6 | +0.00 | +0.52 | -0.66 | +0.51 | -0.26 |
-| 8 | +0.00 | outside the curve | -1.62 | outside the curve | -0.79 |
+| -12 | +0.00 | outside the curve | +0.01 | +0.29 | +0.01 |
+| -10 | +0.00 | -0.19 | +0.10 | +0.28 | -0.01 |
+| -8 | +0.00 | -0.03 | +0.25 | +0.18 | -0.09 |
+| -6 | +0.00 | +0.14 | +0.34 | +0.03 | -0.19 |
+| -4 | +0.00 | +0.29 | +0.33 | -0.03 | -0.32 |
+| -2 | +0.00 | +0.37 | +0.22 | +0.04 | -0.39 |
+| 0 | +0.00 | +0.39 | +0.10 | +0.03 | -0.40 |
+| 2 | +0.00 | +0.44 | -0.04 | +0.11 | -0.44 |
+| 4 | +0.00 | +0.61 | -0.30 | +0.09 | -0.55 |
+| 6 | +0.00 | +0.88 | -0.86 | +0.12 | -0.70 |
+| 8 | +0.00 | outside the curve | -1.95 | outside the curve | -0.90 |
 
 ### LO step
 
@@ -371,14 +371,14 @@ marked, and WESMUL's are simulated.
 | output power | 9.8 dBm at 75 GHz, tt (4.1 dBm at ss_hot) | chain, simulated, extracted cascode cores, tripler_core and bias_cell | 10.9 dBm at 77 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
 | output band | 9.6 dBm or more at 69 and 81 GHz, tt (nothing simulated beyond) | chain, simulated | 60 to 90 GHz | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
 | rejection of fin and 2 fin | 36.5 dB or more (ff_cold) | chain, simulated, five corners | more than 33.5 dBc within the 3 dB band | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
-| DC power | 141.7 mW at tt | chain, simulated | 137 mW | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
+| DC power | 141.8 mW at tt | chain, simulated | 137 mW | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
 | PAE, (P_out - P_in)/P_DC | 6.09 % at tt, 0 dBm in | chain, simulated | 8.25 % | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, Table I, measured |
 | quiescent current of the output stage, compensated, -40 to 125 C | 8.51 to 9.07 mA at tt and 2.5 V, 8.08 to 9.78 mA over 2.3 to 2.7 V and process too | iq_sweep, simulated | 18.2 to 22.2 mA (Table I has no entry) | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, section III.C, simulated |
 | quiescent current of the output stage, uncompensated, -40 to 125 C | 6.38 to 7.03 mA at tt and 2.5 V, 4.47 to 9.58 mA over 2.3 to 2.7 V and process too (resistor-fed mirror) | iq_sweep, simulated | 4.73 to 44 mA | An E-Band SiGe High Efficiency, High Harmonic Suppression Amplifier Multiplier Chain With Wide Temperature Operating Range, section III.C, simulated |
 
 ## Sources
 
-Runs of the sign-off run in /work/ci/main/build/signoff read for the figures above:
+Runs of the sign-off run in build/signoff read for the figures above:
 
 - wesmul/spec/chain/ff_cold
 - wesmul/spec/chain/ff_hot
@@ -386,7 +386,8 @@ Runs of the sign-off run in /work/ci/main/build/signoff read for the figures abo
 - wesmul/spec/chain/ss_hot
 - wesmul/spec/chain/tt
 - wesmul/spec/chain/tt_fin_27000000000.0
-- wesmul/spec/chain/tt_sample_10
+- wesmul/spec/chain/tt_sample_4
+- wesmul/spec/chain/tt_sample_8
 - wesmul/spec/chain/tt_sample_9
 - wesmul/spec/detector/ff_cold
 - wesmul/spec/detector/ff_hot
@@ -425,10 +426,10 @@ The quiescent-current sweep: every run under build/iq_sweep/spec/iq_sweep.
 
 The model's tables, with the first 12 digits of each file's SHA-256:
 
-- wesmul/tables/ff_cold.json (74112f2b0d4a)
-- wesmul/tables/ff_hot.json (a5ca9efe5247)
-- wesmul/tables/ss_cold.json (4855fa3055bf)
-- wesmul/tables/ss_hot.json (123c9800e25f)
-- wesmul/tables/tt.json (b5bd75b97190)
+- wesmul/tables/ff_cold.json (971fad8589fc)
+- wesmul/tables/ff_hot.json (548430e9cf3b)
+- wesmul/tables/ss_cold.json (1253d0a0e2ef)
+- wesmul/tables/ss_hot.json (2951fbed608a)
+- wesmul/tables/tt.json (84341a2a89c3)
 
-The detector's calibration curve, read through wesmul.detector: wesmul/tables/detector.json (b75398a315f7).
+The detector's calibration curve, read through wesmul.detector: wesmul/tables/detector.json (9c915435f03d).

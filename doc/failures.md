@@ -360,6 +360,8 @@ slopes of 1.1, 1.2, 1.3 and 1.45, so 1.2 was kept.
 
 rhigh moved 25 % over the resistor corners, against 14 % for rsil and 10 % for rppd, so the old bias
 offset most of the output resistor's corner. The rsil that now sets the slope moves with that corner
-instead, and the ss corners read about 0.3 dB higher and the ff corners about 0.4 dB lower than
-before. The largest error at the five corners rose from 0.66 dB (ss_hot) to 0.88 dB (ss_cold, +6 dBm),
-and in `make crossings` it fell from 1.38 to 1.13 dB (slow HBTs with fast passives at 125 C).
+instead. Against the rhigh bias, ss_cold reads about 0.4 dB higher and the ff corners 0.4 to 0.5 dB
+lower, and at ss_hot the +6 dBm step reads 0.2 dB lower, where more current leaves the output mirror
+less headroom. The largest error at the five corners rose from 0.66 dB (ss_hot) to 0.88 dB (ss_cold,
++6 dBm), and in `make crossings` it fell from 1.38 to 1.13 dB (slow HBTs with fast passives at
+125 C).
