@@ -246,13 +246,14 @@ the top steps read low at that corner, 0.86 dB at +6 dBm. The chain's DC power a
 with the path, against 139.7 mW without it. doc/datasheet.md gives the curve at every step and
 corner, the read-back error at every step and the response to an LO step.
 
-The path's own HBTs were read over the whole first run of the detector bench (LO off, then -12 to
-+8 dBm) at the five corners, in design runs of that bench that also save the path's nodes and
-collector currents. Every HBT stays inside BVCBO (1.60 V peak Vcb at most) and 3.5 mA per emitter
-(0.67 mA at most, the detector's output follower at +8 dBm at ff_cold), and no base-emitter junction
-is reversed. The two output followers (2.42 V peak Vce), the detectors (1.88 V), the Widlar
-transistor (1.64 V) and the bias follower (1.60 V) exceed BVCEO's 1.4 V, each with its base held by
-300 ohm, about 5 kohm of rsil, the iref diode or the level diode, as the bias cells' own HBTs are.
+The path's own HBTs were read over the whole first run of the detector bench (LO off, then -12 to +8
+dBm) at the five corners, in design runs of that bench that also save the path's nodes and collector
+currents (path schematic, five drawn cells extracted). Every HBT stays inside BVCBO (1.60 V peak Vcb
+at most) and 3.5 mA per emitter (0.67 mA at most, the detector's output follower at +8 dBm at
+ff_cold), and no base-emitter junction is reversed. The two output followers (2.42 V peak Vce), the
+detectors (1.88 V), the Widlar transistor (1.64 V) and the bias follower (1.60 V) exceed BVCEO's 1.4
+V, each with its base held by 300 ohm, about 5 kohm of rsil, the iref diode or the level diode, as
+the bias cells' own HBTs are.
 
 ## Model
 
@@ -302,10 +303,10 @@ transistor figure is the bench's own chain transient on the five extracted cells
 | tt, 80 C, no table there | 8.60 dBm | 8.59 dBm | 0.01 dB | 55 s |
 
 One model run took 55 to 143 CPU-seconds there (cpu_s, which the bench prints), its detector run 41
-to 55 of them, with the rest of CI beside it, within the plan's 3 CPU-minutes. The model's rejections come from the linear leak path alone and
-read several dB above the bench's chain, because the driven amp75 also mixes fin and 2 fin with 3
-fin. They are printed for the record and bound nothing; the chain's own rejections are the
-signed-off ones.
+to 55 of them, with the rest of CI beside it, within the plan's 3 CPU-minutes. The model's
+rejections come from the linear leak path alone and read several dB above the bench's chain, because
+the driven amp75 also mixes fin and 2 fin with 3 fin. They are printed for the record and bound
+nothing; the chain's own rejections are the signed-off ones.
 
 ## Phase noise
 
